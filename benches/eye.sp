@@ -1,0 +1,71 @@
+watdrive eye bench
+.include ../circuits/ptat_loop.spice
+.include ../circuits/tfcs_loop.spice
+.include ../circuits/bias_chain.spice
+.include ../circuits/comparator.spice
+.include ../circuits/core.spice
+.include ../circuits/bias_sink.spice
+.include ../circuits/cascode_bias.spice
+.include vcsel.spice
+.include cml_source.spice
+.include prbs7.spice
+
+.param bitrate=5e9
+.param start=0.2n
+.csparam bitrate={bitrate}
+.csparam start={start}
+.csparam stop={start + 157/bitrate}
+.tran 1p {start + 157/bitrate}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddh vddh 0 {vdd33}
+
+* LOOPS AND BIAS CHAIN AT CODE 28
+xptat vdd 0 0 0 vdd vdd vdd 0 vpp ptat_loop
+xtfcs vdd 0 0 0 vdd vdd vdd 0 vpp vpt tfcs_loop
+xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
+
+* COMPARATOR IDLE AS THE LOAD OF THE COMPARED COPY
+iref 0 iref_pin 30u
+cref_pin iref_pin 0 0.5p
+xcomparator vdd 0 itf_cal iref_pin 0 cmp comparator
+
+* DATA
+xprbs prbs prbs7 rate={bitrate} start={start} edge=50p
+xsource vdd dp dn prbs cml_source
+
+* OUTPUT STAGE
+xcascode vdd vddh 0 vcas cascode_bias
+xcore vdd vddh 0 dp dn vcas imod_ref out core
+xbias vddh 0 ibias_ref out bias_sink
+xcw_vcas vcas 0 cparasitic c=30f
+
+* PAD, BOND WIRE AND LASER
+* The AC source is idle in the transient and measures the capacitance at OUT afterwards.
+cpad out 0 200f
+itest 0 out dc 0 ac 1
+vbond out bond 0
+lbond cathode bond 1n
+xvcsel vddh cathode vcsel
+
+.control
+save i(v.xvcsel.vj) v(vcas) v(out) i(vbond)
+run
+wrdata eye_wave.txt i(v.xvcsel.vj)
+echo "$&bitrate $&start" > eye_timing.txt
+
+* VCAS DISTURBANCE WITH DATA
+let settled = start + 10 / bitrate
+meas tran vcas_max max v(vcas) from=$&settled to=$&stop
+meas tran vcas_min min v(vcas) from=$&settled to=$&stop
+let vcas_pp_mv = (vcas_max - vcas_min) * 1e3
+echo "vcas_pp_mv = $&vcas_pp_mv"
+
+* CAPACITANCE AT OUT
+* The current into the bond wire is taken off, so the figure holds the pad and the driver only.
+ac lin 1 1g 1g
+let out_cap_ff = imag((1 - i(vbond)) / v(out)) / (2 * pi * 1e9) * 1e15
+print out_cap_ff
+.endc
+.end

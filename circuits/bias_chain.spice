@@ -1,0 +1,105 @@
+.subckt bias_chain VDD VSS VPP VPT IMOD_REF IBIAS_REF ITF_CAL BIAS_OK
+
+* GATE FILTERS
+* capacitors to VDD so that the copies keep the loops' supply rejection
+xrfp VPP gp VSS rppd w=1u l=7.51u $ 2 kohm, a larger value leaves a slow doublet in the PTAT loop
+xcfp gp VDD cap_cmim w=12u l=12u
+xrft VPT gt VSS rppd w=1u l=7.51u $ 2 kohm, about 8 ns with the copy gates
+xcft gt VDD cap_cmim w=12u l=12u
+
+* PTAT COPY FOR THE MODULATION PATH
+* 10 um fingers as in the unit, because the model's current per um moves with finger width
+* half the unit's length to keep the PTAT gate line light, ratio set from simulation
+xmpm np gp VDD VDD sg13_lv_pmos w=90.9u l=1u ng=9 as=17.17p ad=17.17p ps=104.40u pd=104.40u
+* strong inversion puts np near the level of sub, because the DIBL of this device is large
+xmnp np np VSS VSS sg13_lv_nmos w=10u l=4u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u
+xmns sub np VSS VSS sg13_lv_nmos w=10u l=4u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u
+
+* TFCS COPIES
+* delivered and compared copies, 90 um2 each, placed in common centroid
+xmtd td gt VDD VDD sg13_lv_pmos w=45u l=2u ng=3 as=10.20p ad=10.20p ps=61.36u pd=61.36u
+xmtc tc gt VDD VDD sg13_lv_pmos w=45u l=2u ng=3 as=10.20p ad=10.20p ps=61.36u pd=61.36u
+
+* Equal cascodes hold both copies at the same drain voltage, because sub follows VDD and ITF_CAL does not.
+xmcd sub vcb td VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.20p ad=6.80p ps=62.04u pd=41.36u
+xmcc ITF_CAL vcb tc VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.20p ad=6.80p ps=62.04u pd=41.36u
+
+* cascode gate about 0.8 V below VDD, from 5 uA of TFCS current
+xmcbd vcb vcb VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcbn vcb nt VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* SUBTRACTION
+* the diode at sub takes I_P - I_TF, and its copies deliver it
+xmdd sub sub VDD VDD sg13_lv_pmos w=60u l=2u ng=6 as=13.60p ad=10.20p ps=82.72u pd=62.04u
+xmdo IMOD_REF sub VDD VDD sg13_lv_pmos w=60u l=2u ng=6 as=13.60p ad=10.20p ps=82.72u pd=62.04u
+
+* BIAS PATH
+* one sixth of the difference, sunk through an hv cascode because IBIAS_REF sits near 2.3 V
+xmdb nb sub VDD VDD sg13_lv_pmos w=10u l=2u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u
+xmnbd nb nb VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnbs cb nb VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gate on VDD keeps cb below VDD and cuts the path when VDD is absent
+xmhc IBIAS_REF VDD cb VSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* BIAS_OK DETECTORS
+* TFCS copy of 10 uA against 0.75 PTAT units, which stays below 90% of I_TF at 70 C
+xmkt kt gt VDD VDD sg13_lv_pmos w=15u l=2u ng=1 as=5.10p ad=5.10p ps=30.68u pd=30.68u
+xmktn kt np VSS VSS sg13_lv_nmos w=0.86u l=4u ng=1 as=0.29p ad=0.29p ps=2.40u pd=2.40u
+
+* PTAT unit against 7.5 uA taken from a TFCS copy
+xmtr nt gt VDD VDD sg13_lv_pmos w=15u l=2u ng=1 as=5.10p ad=5.10p ps=30.68u pd=30.68u
+xmntd nt nt VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmkp kp gp VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u
+xmkpn kp nt VSS VSS sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* Both detector nodes float while the loops are off, so weak pull-downs hold them low.
+xmktw kt VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xmkpw kp VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* SUPPLY LEVEL DETECTOR
+* reference from a TFCS copy into rppd, a ratio of resistors times a bandgap voltage
+xmvr vref gt VDD VDD sg13_lv_pmos w=15u l=2u ng=1 as=5.10p ad=5.10p ps=30.68u pd=30.68u
+xrvr vref VSS VSS rppd w=0.5u l=68.21u $ 35 kohm, 0.35 V
+* divider ratio 0.344 puts the threshold near 1.04 V
+xrv1 VDD vdiv VSS rppd w=0.5u l=307.80u $ 157 kohm
+xrv2 vdiv VSS VSS rppd w=0.5u l=161.27u $ 83 kohm
+
+* pmos pair for the 0.35 V input level, tail half a PTAT unit
+xmvt vtail gp VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
+xmv1 kv vref vtail VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmv2 nv vdiv vtail VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvd nv nv VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvm kv nv VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* COARSE SUPPLY GUARD
+* Near 0.85 V the loops run part way and the reference above falls faster than VDD, so the fine
+* detector reads high there. This guard needs no loop current and holds BIAS_OK low below about 0.95 V.
+* (VDD - V_BE)/50k against (VDD - V_kc)/92k, a ratio of resistors times V_BE
+xrga VDD na VSS rppd w=0.5u l=97.56u $ 50 kohm
+xqga na na VSS VSS npn13G2 Nx=1
+xqgb kc na VSS VSS npn13G2 Nx=1
+xrgb VDD kc VSS rppd w=0.5u l=179.74u $ 92 kohm
+xmgp kg kc VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgn kg kc VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* BIAS_OK LOGIC
+xmap1 ok_n kt VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmap2 ok_n kp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmap3 ok_n kv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xman1 ok_n kt an1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xman2 an1 kp an2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xman3 an2 kv an3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmop BIAS_OK ok_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmap4 ok_n kg VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xman4 an3 kg VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmon BIAS_OK ok_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WIRING
+xcwp VPP VSS cparasitic c=30f
+xcwt VPT VSS cparasitic c=30f
+xcws sub VSS cparasitic c=20f
+xcwcb vcb VSS cparasitic c=5f
+xcwm IMOD_REF VSS cparasitic c=30f
+xcwb IBIAS_REF VSS cparasitic c=30f
+xcwc ITF_CAL VSS cparasitic c=20f
+.ends bias_chain

@@ -1,0 +1,35 @@
+.subckt input_buffer VDD VSS INP INN OUTP OUTN
+
+* TAIL BIAS
+* 0.32 mA from VDD across 1.6 kOhm, mirrored 15:1 and 25:1 into the tails (4.5 and 6 mA)
+xrbias VDD nbias VSS rppd w=1u l=6u
+* L = 0.5u on the mirror for output resistance at 0.2 V of tail drain
+xmbias nbias nbias VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3 as=1.36p ad=1.36p ps=3.36u pd=3.36u
+xmtail1 tail1 nbias VSS VSS sg13_lv_nmos w=90u l=0.5u ng=30 as=16.32p ad=15.3p ps=16.88u pd=10.2u
+xmtail2 tail2 nbias VSS VSS sg13_lv_nmos w=150u l=0.5u ng=50 as=26.52p ad=25.5p ps=23.68u pd=17u
+
+* TRANSCONDUCTANCE STAGE
+* 80u pair leaves 0.3 V across the tail at the lowest input common mode
+xm1 xn INP tail1 VSS sg13_lv_nmos w=80u l=0.13u ng=8 as=17p ad=13.6p ps=23.4u pd=2.72u
+xm2 xp INN tail1 VSS sg13_lv_nmos w=80u l=0.13u ng=8 as=17p ad=13.6p ps=23.4u pd=2.72u
+* 130 Ohm loads keep the second stage's input common mode near 0.95 V
+xr1p VDD xp VSS rppd w=2u l=1u
+xr1n VDD xn VSS rppd w=2u l=1u
+
+* TRANSIMPEDANCE STAGE
+* 60u pair switches its full tail with 0.3 V at its input
+xm3 OUTN xp tail2 VSS sg13_lv_nmos w=60u l=0.13u ng=6 as=13.6p ad=10.2p ps=22.72u pd=2.04u
+xm4 OUTP xn tail2 VSS sg13_lv_nmos w=60u l=0.13u ng=6 as=13.6p ad=10.2p ps=22.72u pd=2.04u
+* 90 Ohm loads give 0.47 V of swing at the switch gates
+xr2p VDD OUTP VSS rppd w=4u l=1.4u
+xr2n VDD OUTN VSS rppd w=4u l=1.4u
+* 1.2 kOhm shunt feedback sets the gain to 12 dB and leaves the response without peaking
+xrfp OUTN xp VSS rppd w=2u l=9u
+xrfn OUTP xn VSS rppd w=2u l=9u
+
+* WIRING
+xcxp xp VSS cparasitic c=10f
+xcxn xn VSS cparasitic c=10f
+xcop OUTP VSS cparasitic c=20f
+xcon OUTN VSS cparasitic c=20f
+.ends input_buffer

@@ -1,0 +1,88 @@
+.subckt ptat_loop VDD VSS T0 T1 T2 T3 T4 T5 VPP
+
+* LOOP BRANCHES
+* unit 10 uA at 30 C, V_SD headroom about 0.3 V at 1.08 V and 0 C
+xmpa va VPP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u
+xmpb vb VPP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u
+
+* single diode
+xqa va va VSS VSS npn13G2 Nx=1
+
+* eight diodes around the single one for V_T ln8
+xqb1 vb vb e8 VSS npn13G2 Nx=1
+xqb2 vb vb e8 VSS npn13G2 Nx=1
+xqb3 vb vb e8 VSS npn13G2 Nx=1
+xqb4 vb vb e8 VSS npn13G2 Nx=1
+xqb5 vb vb e8 VSS npn13G2 Nx=1
+xqb6 vb vb e8 VSS npn13G2 Nx=1
+xqb7 vb vb e8 VSS npn13G2 Nx=1
+xqb8 vb vb e8 VSS npn13G2 Nx=1
+
+* R_PTAT WITH TRIM
+* Every bit segment is made larger than its share so that its step is exact with the switch's 10 ohm across it.
+* The fixed part carries the residue of the closed switches.
+xrpf e8 p5 VSS rppd w=1u l=17.978u $ 4691 ohm, fixed part
+xrp5 p5 p4 VSS rppd w=2u l=7.287u $ 974.2 ohm, bit 5
+xrp4 p4 p3 VSS rppd w=2u l=3.546u $ 492.0 ohm, bit 4
+xrp3 p3 p2 VSS rppd w=4u l=3.614u $ 250.7 ohm, bit 3
+xrp2 p2 p1 VSS rppd w=8u l=3.749u $ 129.8 ohm, bit 2
+xrp1 p1 p0 VSS rppd w=8u l=1.867u $ 69.0 ohm, bit 1
+xrp0 p0 VSS VSS rppd w=8u l=0.908u $ 38.1 ohm, bit 0
+* switches of about 10 ohm
+xsp5 p5 nb5 p4 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
+xsp4 p4 nb4 p3 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
+xsp3 p3 nb3 p2 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
+xsp2 p2 nb2 p1 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
+xsp1 p1 nb1 p0 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
+xsp0 p0 nb0 VSS VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
+
+* TRIM DECODE
+* a set bit opens its switch, so higher code means more resistance
+xip0 nb0 T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin0 nb0 T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xip1 nb1 T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin1 nb1 T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xip2 nb2 T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin2 nb2 T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xip3 nb3 T3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin3 nb3 T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xip4 nb4 T4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin4 nb4 T4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xip5 nb5 T5 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin5 nb5 T5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ERROR AMPLIFIER
+* tail of about 33 uA, short channel to keep VPP light
+xmpt nt VPP VDD VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u
+xmnd nt nt VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xmnt tail nt VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+
+* vb on the mirror side makes vb the non-inverting input
+* narrow pair for a high V_GS, which keeps the tail out of triode near 1.0 V
+* long channel because the pair offset goes straight into I_P, which the trim does not correct
+xm1 x vb tail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm2 vo va tail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* load at the unit's current density
+xml1 x x VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.20p ad=6.80p ps=62.04u pd=41.36u
+xml2 vo x VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.20p ad=6.80p ps=62.04u pd=41.36u
+
+* The loop bench reads the loop current across this resistor, so keep it in series with the amplifier output.
+xrz vo VPP VSS rppd w=2u l=1.28u $ 200 ohm, pole far above crossover
+
+* dominant pole with the branch gates
+xcc VPP VDD cap_cmim w=14u l=14u
+
+* START-UP
+* sense copy against a weak pull-down, released once the loop carries a few uA
+xmss k VPP VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmsd k VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xmsip kb k VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsin kb k VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmst VPP kb VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* WIRING
+xcwa va VSS cparasitic c=5f
+xcwb vb VSS cparasitic c=8f
+xcwp VPP VSS cparasitic c=20f
+.ends ptat_loop

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was broken by hand calculation against the requirements before any circuit was drawn.
+Each line gives the failing case, its severity, the fix, and the run or test that covers it.
+A second reading of the plan added the cases R1 to R4 at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An hv cascode sized for 0.15 V of headroom at 7.2 mA is 1.5 to 2 mm wide. OUT then holds about 1 pF, and the 20-80% time adds up to about 81 ps.
+     - High
+     - The cascode is sized for speed (V_ov near 0.35 V, about 350 um). OUT is budgeted at 0.45 pF and the stack is rebalanced (node C 0.30 V, node P 0.20 V, VCAS near 1.45 V).
+     - Rows rise_time and fall_time, and out_cap_ff printed by the eye bench.
+   * - 2
+     - An hv NMOS diode at the bias sink's density sits near 1.08 V at ss and 0 C, so a PMOS copy on VDD has no drain voltage left and Ibias collapses.
+     - High
+     - IBIAS_REF is sunk from an hv PMOS mirror on VDDH, which feeds the hv NMOS diode.
+     - Rows bias_ratio and main_law at slow_cold (top bench).
+   * - 3
+     - A 0.8 V input common mode leaves the buffer tail about 0.07 V at slow_cold, so the tail current falls about 20% and the damping moves.
+     - Medium
+     - The input common mode is VDD - 0.25 V to VDD, as a CML source with 50 Ohm pull-ups gives.
+     - Buffer bench at the lowest common mode (row buffer_peaking, cm_drop 0.25 V).
+   * - 4
+     - Below the diode knee both Banba loop nodes sit at I R_A, and the error voltage stays under one sigma of OTA offset up to about 45% of the current. The loop can stall near half current.
+     - High
+     - The TFCS loop is started from the running PTAT loop, with its OTA tail from a PTAT copy and PTAT current injected until its branch passes two thirds of nominal.
+     - Rows startup_law and startup_time, own rows startup_ip and startup_itf.
+   * - 5
+     - If RST_N rises before I_TF is within 10% of final, the MSB is cleared and I_TF ends about 11% high at fast_hot.
+     - High
+     - The SAR starts only after a synchronised bias_ok.
+     - Top bench (RST_N released during the supply ramp) and the RTL bench case with bias_ok late.
+   * - 6
+     - A 5 MHz TFCS loop with 45 degrees of margin leaves 2 to 23% of a 16-code step at a strobe 100 ns after the change.
+     - High
+     - The strobe moves to the falling edge of the second clock (150 ns), and the loop is held to 0.1% of a 16-code step at 140 ns.
+     - Own row tf_step_residual (loop bench).
+   * - 7
+     - The truncating SAR ends 0 to +1 step high, and small compared and delivered copies differ by about 2% at three sigma. The budget recomputes to 3.35 to 3.8% against 3%.
+     - High
+     - The ITF_CAL load is half a step larger than the IREF load, the two copies are at least 90 um2 a device at the same drain voltage, and the error is taken on the modulation-path copy.
+     - Rows tfcs_trim and tfcs_trim_mismatch.
+   * - 8
+     - The latch kicks about 3 fC into each input. The ITF_CAL node dips about 50 mV and the IREF pin about 6 mV, a systematic error far beyond the offset budget.
+     - High
+     - A resistively loaded preamplifier of gain about 4 sits before the latch, and both inputs see equal impedance. The cal bench carries the pin capacitance.
+     - Row tfcs_trim.
+   * - 9
+     - With VDDH up and VDD at 0 the cascode bias floats up and the cascodes lift node C to about 2.8 V across thin oxide.
+     - High
+     - VCAS collapses whenever VDD is absent (replica current drawn by a VDD-domain NMOS, VDD-gated pull-down, 1.6 V clamp).
+     - Sequence bench, own row lv_stress.
+   * - 10
+     - A whole-circuit transient at a 1 ps step for 8 us takes about two hours a corner.
+     - Medium
+     - The top bench runs at a 1 ns step and reads levels and mean power. Edges and eye belong to the eye bench, and the calibration and its DC points share one ngspice session.
+     - CI wall time, recorded in the README.
+   * - 11
+     - A trim range of 0.85 to 1.15 centred in resistance leaves only 3.5% beyond the bcs resistor corner, less than the OTA offset at three sigma.
+     - Medium
+     - The trim runs 0.85 + 0.34 c/63 with a 0.54% step, about 7% to spare at both ends.
+     - Row tfcs_trim at the corners. The fast_hot mismatch sweep has not been run yet.

@@ -1,0 +1,134 @@
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "eye_measure.py"
+RATE = 5e9
+START = 0.2e-9
+LOW, HIGH = 1e-3, 7e-3
+
+
+def prbs7(count):
+    state = [1] * 7
+    bits = []
+    for _ in range(count):
+        new = state[6] ^ state[5]
+        state = [new] + state[:6]
+        bits.append(state[6])
+    return np.array(bits)
+
+
+def waveform(rise_ramp, fall_ramp, isi=0.0, delay=0.0, bits=157):
+    # levels after each bit, the first bit of a run short of the settled level by isi
+    pattern = prbs7(bits)
+    levels = pattern.astype(float)
+    levels[1:] -= isi * (pattern[1:] - pattern[:-1])
+    levels = LOW + (HIGH - LOW) * levels
+
+    unit = 1 / RATE
+    time = np.arange(0, START + bits * unit, 1e-12)
+    current = np.full(time.shape, levels[0])
+    for index in range(1, bits):
+        edge = START + delay * unit + index * unit
+        ramp = rise_ramp if levels[index] > levels[index - 1] else fall_ramp
+        progress = np.clip((time - edge) / ramp, 0, 1)
+        current = np.where(time >= edge, levels[index - 1] + (levels[index] - levels[index - 1]) * progress, current)
+    return time, current
+
+
+def write_case(folder, time, current, rate=RATE, start=START):
+    np.savetxt(folder / "eye_wave.txt", np.column_stack([time, current]))
+    (folder / "eye_timing.txt").write_text(f"{rate} {start}\n")
+
+
+def run(folder):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures
+
+
+def test_clean_edges(tmp_path):
+    write_case(tmp_path, *waveform(50e-12, 100e-12))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["opening_pct"] == pytest.approx(100, abs=1)
+    assert figures["rise_ps"] == pytest.approx(30, abs=1.5)
+    assert figures["fall_ps"] == pytest.approx(60, abs=3)
+    assert figures["imod_ma"] == pytest.approx(6, rel=0.01)
+
+
+def test_edges_not_swapped(tmp_path):
+    write_case(tmp_path, *waveform(100e-12, 50e-12))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["rise_ps"] == pytest.approx(60, abs=3)
+    assert figures["fall_ps"] == pytest.approx(30, abs=1.5)
+
+
+@pytest.mark.parametrize("isi, opening", [(0.1, 80), (0.25, 50)])
+def test_intersymbol_closure(tmp_path, isi, opening):
+    write_case(tmp_path, *waveform(40e-12, 40e-12, isi=isi))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["opening_pct"] == pytest.approx(opening, abs=1.5)
+
+
+def test_best_phase_either_side(tmp_path):
+    results = []
+    for delay in (0.25, 0.75):
+        folder = tmp_path / f"delay{delay}"
+        folder.mkdir()
+        write_case(folder, *waveform(40e-12, 40e-12, isi=0.1, delay=delay))
+        code, figures = run(folder)
+        assert code == 0
+        results.append(figures["opening_pct"])
+    assert results[0] == pytest.approx(80, abs=1.5)
+    assert results[1] == pytest.approx(results[0], abs=0.5)
+
+
+def test_missing_wave(tmp_path):
+    (tmp_path / "eye_timing.txt").write_text(f"{RATE} {START}\n")
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_missing_timing(tmp_path):
+    time, current = waveform(40e-12, 40e-12)
+    np.savetxt(tmp_path / "eye_wave.txt", np.column_stack([time, current]))
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_garbled_wave(tmp_path):
+    write_case(tmp_path, *waveform(40e-12, 40e-12))
+    with open(tmp_path / "eye_wave.txt", "a") as handle:
+        handle.write("1.0e-9 nonsense\n")
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_garbled_timing(tmp_path):
+    write_case(tmp_path, *waveform(40e-12, 40e-12))
+    (tmp_path / "eye_timing.txt").write_text("fast\n")
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_too_short(tmp_path):
+    time, current = waveform(40e-12, 40e-12, bits=30)
+    write_case(tmp_path, time, current)
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_flat_current(tmp_path):
+    time = np.arange(0, 30e-9, 1e-12)
+    write_case(tmp_path, time, np.full(time.shape, 5e-3))
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
