@@ -1,4 +1,4 @@
-watdrive temperature law of the two loops at code 28
+watdrive temperature law of the two loops at code 28 and the TFCS current where BIAS_OK rises
 
 .include ../circuits/ptat_loop.spice
 .include ../circuits/tfcs_loop.spice
@@ -6,85 +6,74 @@ watdrive temperature law of the two loops at code 28
 .include ../circuits/mod_sink.spice
 
 * SUPPLIES
-vdd vdd 0 {vdd}
+vsupply vdd_src 0 {vdd}
+rdd vdd_src vdd 0.5
 vddh vddh 0 {vdd33}
+.csparam vdd_corner={vdd}
 
 * CODE 28
-vc0 t0 0 0
-vc1 t1 0 0
-vc2 t2 0 {vdd}
-vc3 t3 0 {vdd}
-vc4 t4 0 {vdd}
-vc5 t5 0 0
+rc0 t0 0 1k
+rc1 t1 0 1k
+rc2 vdd t2 1k
+rc3 vdd t3 1k
+rc4 vdd t4 1k
+rc5 t5 0 1k
 
 * LOOPS AND BIAS CHAIN
 xptat vdd 0 t0 t1 t2 t3 t4 t5 vpp ptat_loop
 xtfcs vdd 0 t0 t1 t2 t3 t4 t5 vpp vpt tfcs_loop
-xbias vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
+xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 
 * LOADS
-* modulation sink reference, current read on the way in
+* modulation sink with its hv cascode, current read on the way in
 vimod imod_ref imod_in 0
-xsink 0 imod_in p mod_sink
-xcasc vddh vdd p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
+xsink vdd 0 imod_in p mod_sink
+xcasc vddh vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
+vcas vcas 0 1.45
 
 * bias sink input, an hv pmos diode on VDDH
 vibias ibias_in ibias_ref 0
 xbpd ibias_in ibias_in vddh vddh sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.4u pd=20.7u
 
 * comparator input load, 18 kohm as on INP
-vical itf_cal ical_in 0
-xrcal ical_in 0 0 rppd w=2u l=139.37u
+xrcal itf_cal 0 0 rppd w=2u l=139.37u
+xcok bias_ok 0 cparasitic c=10f
 
-* unit probes at the loops' own drain level
+* unit probe at the loop's own drain level
 xpp pd vpp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.4u pd=20.7u
 vpd pd 0 0.72
-xpt td vpt vdd vdd sg13_lv_pmos w=45u l=2u ng=3 as=10.2p ad=10.2p ps=61.4u pd=61.4u
-vtd td 0 0.72
 
 .control
 set num_threads=1
+save v(vdd) v(bias_ok) i(vpd) i(vimod) i(vibias) @n.xchain.xmtd.nsg13_lv_pmos[ids]
+
+* SLOW SUPPLY RAMP
+* Each point starts from the one below, as in a slow ramp, so the sweep must start with the loops off.
+dc vsupply 0.3 1.32 0.002
+let itf_ua = abs(@n.xchain.xmtd.nsg13_lv_pmos[ids]) * 1e6
+let ok_level = v(bias_ok) - 0.5 * v(vdd)
+meas dc bias_ok_src when ok_level=0 rise=1
+meas dc bias_ok_vdd find v(vdd) at=bias_ok_src
+meas dc itf_ok find itf_ua at=bias_ok_src
+meas dc itf_corner find itf_ua at=$&vdd_corner
+let itf_supply_pct = 100 * (itf_ok - itf_corner) / itf_corner
+echo "bias_ok_vdd = $&bias_ok_vdd"
+echo "itf_supply_pct = $&itf_supply_pct"
+echo "itf_corner_ua = $&itf_corner"
+
+* TEMPERATURE LAW AT THE CORNER SUPPLY
 dc temp 0 70 10
-let ip_ua = i(vpd)*1e6
-let itf_ua = i(vtd)*1e6
-let imod_ma = i(vimod)*105e3
-let ibias_ua = i(vibias)*1e6
-meas dc ip_0c find ip_ua at=0
+let ip_ua = i(vpd) * 1e6
+let imod_ma = i(vimod) * 105e3
 meas dc ip_30c find ip_ua at=30
-meas dc ip_70c find ip_ua at=70
-meas dc itf_0c find itf_ua at=0
-meas dc itf_30c find itf_ua at=30
-meas dc itf_70c find itf_ua at=70
 meas dc imod_0c find imod_ma at=0
 meas dc imod_30c find imod_ma at=30
 meas dc imod_70c find imod_ma at=70
-meas dc ibias_30c find ibias_ua at=30
-let ical_ua = i(vical)*1e6
-meas dc itf_cal_30c find ical_ua at=30
-let imod_rise = imod_70c - imod_0c
-let itf_drift = (itf_70c - itf_0c)/itf_30c*100
-echo "imod_rise_ma = $&imod_rise"
-echo "itf_drift_pct = $&itf_drift"
-
-* SUPPLY SWEEP AT THE CORNER TEMPERATURE
-dc vdd 0.9 1.32 0.005
-let ip_ua = i(vpd)*1e6
-let itf_ua = i(vtd)*1e6
-meas dc bias_ok_vdd when v(bias_ok)=0.5*v(vdd) rise=1
-meas dc ip_nom find ip_ua at=1.2
-meas dc itf_nom find itf_ua at=1.2
-meas dc ip_ok find ip_ua at=bias_ok_vdd
-meas dc itf_ok find itf_ua at=bias_ok_vdd
-meas dc ip_low find ip_ua at=1.08
-meas dc itf_low find itf_ua at=1.08
-let ip_at_ok_pct = (ip_ok/ip_nom - 1)*100
-let itf_at_ok_pct = (itf_ok/itf_nom - 1)*100
-let ip_at_1v08_pct = (ip_low/ip_nom - 1)*100
-let itf_at_1v08_pct = (itf_low/itf_nom - 1)*100
-echo "ip_at_ok_pct = $&ip_at_ok_pct"
-echo "itf_at_ok_pct = $&itf_at_ok_pct"
-echo "ip_at_1v08_pct = $&ip_at_1v08_pct"
-echo "itf_at_1v08_pct = $&itf_at_1v08_pct"
-wrdata vdd_sweep.txt ip_ua itf_ua v(bias_ok)
+let imod_rise_ma = imod_70c - imod_0c
+echo "ip_30c_ua = $&ip_30c"
+echo "idiff_imod_0c_ma = $&imod_0c"
+echo "idiff_imod_30c_ma = $&imod_30c"
+echo "idiff_imod_70c_ma = $&imod_70c"
+echo "idiff_imod_rise_ma = $&imod_rise_ma"
 .endc
 .end

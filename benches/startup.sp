@@ -6,10 +6,13 @@ watdrive start-up of both bandgap loops from a 1 us supply ramp
 .include ../circuits/mod_sink.spice
 
 * SUPPLIES
-* The dc values give the settled operating point, the pwl values the ramp from 0 V.
-vdd vdd_src 0 dc {vdd} pwl(0 0 1u {vdd})
+* The ramps start at full supply for the settled operating point and from 0 V for the transient.
+* A flat pwl is used there because a transient operating point, which ngspice falls back to when
+* gmin and source stepping fail, takes the pwl value at time 0 and not the dc value.
+.param ramp_from=1
+vdd vdd_src 0 dc {vdd} pwl(0 {ramp_from*vdd} 1u {vdd})
 rdd vdd_src vdd 0.5
-vddh vddh_src 0 dc {vdd33} pwl(0 0 1u {vdd33})
+vddh vddh_src 0 dc {vdd33} pwl(0 {ramp_from*vdd33} 1u {vdd33})
 rddh vddh_src vddh 0.5
 
 * RESET CODE 32
@@ -27,9 +30,9 @@ xbias vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 
 * MODULATION SINK
 * hv cascode as in the core, its gate following the supplies up to 1.45 V
-xsink 0 imod_ref p mod_sink
+xsink vdd 0 imod_ref p mod_sink
 xcasc out vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
-vcas vcas_src 0 dc 1.45 pwl(0 0 1u 1.45)
+vcas vcas_src 0 dc 1.45 pwl(0 {ramp_from*1.45} 1u 1.45)
 rcas vcas_src vcas 10k
 xccas vcas 0 cap_cmim w=20u l=20u
 * Imod read in the load's supply lead, 200 ohm in place of the laser
@@ -67,6 +70,9 @@ set itf_settled = $&itf_op
 set law_settled = $&law_op
 
 * RAMP
+* alterparam and reset keep the mismatch sample
+alterparam ramp_from=0
+reset
 tran 10n 41u 0 20n
 meas tran imod_40 find i(vimod) at=40u
 meas tran ip_41 find i(vpd) at=41u

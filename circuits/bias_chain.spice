@@ -76,8 +76,9 @@ xmvm kv nv VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 * detector reads high there. This guard needs no loop current and holds BIAS_OK low below about 0.95 V.
 * (VDD - V_BE)/50k against (VDD - V_kc)/92k, a ratio of resistors times V_BE
 xrga VDD na VSS rppd w=0.5u l=97.56u $ 50 kohm
-xqga na na VSS VSS npn13G2 Nx=1
-xqgb kc na VSS VSS npn13G2 Nx=1
+* self-heating off, about 10 uW a diode
+xqga na na VSS VSS npn13G2 Nx=1 selft=0
+xqgb kc na VSS VSS npn13G2 Nx=1 selft=0
 xrgb VDD kc VSS rppd w=0.5u l=179.74u $ 92 kohm
 xmgp kg kc VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgn kg kc VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -16,15 +16,16 @@ xmpcopy VCAS npg VDDH VDDH sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68
 * REPLICA STACK
 * 1u hv diode at the current density of the output cascode
 xmcas VCAS VCAS nc VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* lv diode standing in for node C
-xmnode nc nc VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* lv diode standing in for node C. 1u/3u puts VCAS near 1.6 V and node C near 0.45 V, so the
+* on switch leaves deep triode and node P rises by about 0.07 V.
+xmnode nc nc VSS VSS sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PULL-DOWN WITHOUT VDD
 * hv PMOS with its gate on VDD conducts only when VDD is below VCAS - |V_th|
 xmpull VSS VDD VCAS VCAS sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CLAMP
-* Two minimum hv diodes form a soft clamp, about 1 uA at 1.45 V and three times that at 1.6 V.
+* two minimum hv diodes in series, a soft clamp on VCAS
 xmclamp1 VCAS VCAS nclamp VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmclamp2 nclamp nclamp VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

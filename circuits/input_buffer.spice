@@ -20,12 +20,13 @@ xr1n VDD xn VSS rppd w=2u l=1u
 * 60u pair switches its full tail with 0.3 V at its input
 xm3 OUTN xp tail2 VSS sg13_lv_nmos w=60u l=0.13u ng=6 as=13.6p ad=10.2p ps=22.72u pd=2.04u
 xm4 OUTP xn tail2 VSS sg13_lv_nmos w=60u l=0.13u ng=6 as=13.6p ad=10.2p ps=22.72u pd=2.04u
-* 90 Ohm loads give 0.47 V of swing at the switch gates
-xr2p VDD OUTP VSS rppd w=4u l=1.4u
-xr2n VDD OUTN VSS rppd w=4u l=1.4u
-* 1.2 kOhm shunt feedback sets the gain to 12 dB and leaves the response without peaking
-xrfp OUTN xp VSS rppd w=2u l=9u
-xrfn OUTP xn VSS rppd w=2u l=9u
+* 120 Ohm loads give 0.45 to 0.7 V of swing at the switch gates from the smallest input,
+* which keeps the leakage of the off switch under 0.3% of Imod at 70 C
+xr2p VDD OUTP VSS rppd w=4u l=1.85u
+xr2n VDD OUTN VSS rppd w=4u l=1.85u
+* 2.4 kOhm shunt feedback sets the gain to 14 dB and leaves the response without peaking
+xrfp OUTN xp VSS rppd w=2u l=18u
+xrfn OUTP xn VSS rppd w=2u l=18u
 
 * WIRING
 xcxp xp VSS cparasitic c=10f

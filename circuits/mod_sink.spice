@@ -1,16 +1,38 @@
-.subckt mod_sink VSS IMOD_REF P
+.subckt mod_sink VDD VSS IMOD_REF P
 
-* REFERENCE DIODE
+* REFERENCE
 * two 10u/2u fingers, 40 um2 for a sigma(Vth) near 0.6 mV
-xmref IMOD_REF IMOD_REF VSS VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=21.36u pd=0.68u
+* The drain takes IMOD_REF and the gate is driven by the amplifier below, so that the
+* reference runs at the drain voltage of the sink.
+xmref IMOD_REF gate VSS VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=21.36u pd=0.68u
 
 * SINK
-* 110 copies of the reference as 220 fingers of one device. Node P sits near 0.29 V, 70 mV
-* below the diode, and output conductance and switch leakage cost about 4.5% at OUT, so the
-* count is set from the whole-circuit run for 105 times IMOD_REF.
-xmsink P IMOD_REF VSS VSS sg13_lv_nmos w=2200u l=2u ng=220 as=377.4p ad=374.0p ps=95.88u pd=74.80u
+* 105 copies of the reference as 210 fingers of one device
+xmsink P gate VSS VSS sg13_lv_nmos w=2100u l=2u ng=210 as=360.4p ad=357.0p ps=92.48u pd=71.40u
+
+* START-UP
+* The amplifier alone would take about 8 us to charge the 30 pF sink gate, so this diode
+* passes IMOD_REF to the gate until the reference drain is within a threshold of it.
+xmstart IMOD_REF IMOD_REF gate VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* DRAIN MATCHING AMPLIFIER
+* Node P sits anywhere from 0.19 to 0.44 V over the corners and the sink gains about 3% for
+* every 100 mV of drain, so the reference drain is held at the level of P instead of at its
+* own V_GS. P is sensed through a filter because it steps with every data edge.
+xrsense P psense VSS rppd w=0.5u l=192u                         $ 100 kohm
+xcsense psense VSS cap_cmim w=26u l=26u                         $ 1 pF
+xrbias nbias VSS VSS rppd w=0.5u l=230u                          $ 120 kohm, about 5 uA
+xmbias nbias nbias VDD VDD sg13_lv_pmos w=4u l=2u ng=4 as=1.36p ad=1.02p ps=5.36u pd=4.02u
+* a quarter of the bias puts the loop crossover near 2 MHz, well below the pole at IMOD_REF
+xmtail tail nbias VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmin1 n1 IMOD_REF tail VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmin2 vo psense tail VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmload1 n1 n1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmload2 vo n1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrz vo gate VSS rppd w=2u l=1.28u $ 200 ohm, the loop bench reads the amplifier current across it
 
 * WIRING
-xcg IMOD_REF VSS cparasitic c=20f
+xcg gate VSS cparasitic c=20f
+xcr IMOD_REF VSS cparasitic c=10f
 xcp P VSS cparasitic c=30f
 .ends mod_sink

@@ -5,18 +5,48 @@
 xmpa va VPP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u
 xmpb vb VPP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u
 
-* single diode
-xqa va va VSS VSS npn13G2 Nx=1
+* DIODES
+* Self-heating is off because each diode dissipates under 10 uW (well under 0.1 K), and its thermal
+* node turned NaN from the zero start and stalled the operating point.
+* four diodes in common centroid with 32, the 8:1 of V_T ln8 at half the area mismatch of a 1:8 set
+xqa1 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa2 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa3 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa4 va va VSS VSS npn13G2 Nx=1 selft=0
 
-* eight diodes around the single one for V_T ln8
-xqb1 vb vb e8 VSS npn13G2 Nx=1
-xqb2 vb vb e8 VSS npn13G2 Nx=1
-xqb3 vb vb e8 VSS npn13G2 Nx=1
-xqb4 vb vb e8 VSS npn13G2 Nx=1
-xqb5 vb vb e8 VSS npn13G2 Nx=1
-xqb6 vb vb e8 VSS npn13G2 Nx=1
-xqb7 vb vb e8 VSS npn13G2 Nx=1
-xqb8 vb vb e8 VSS npn13G2 Nx=1
+* 32 diodes around the four
+xqb1 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb2 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb3 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb4 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb5 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb6 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb7 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb8 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb9 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb10 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb11 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb12 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb13 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb14 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb15 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb16 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb17 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb18 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb19 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb20 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb21 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb22 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb23 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb24 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb25 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb26 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb27 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb28 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb29 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb30 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb31 vb vb e8 VSS npn13G2 Nx=1 selft=0
+xqb32 vb vb e8 VSS npn13G2 Nx=1 selft=0
 
 * R_PTAT WITH TRIM
 * Every bit segment is made larger than its share so that its step is exact with the switch's 10 ohm across it.
@@ -59,7 +89,8 @@ xmnt tail nt VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd
 
 * vb on the mirror side makes vb the non-inverting input
 * narrow pair for a high V_GS, which keeps the tail out of triode near 1.0 V
-* long channel because the pair offset goes straight into I_P, which the trim does not correct
+* Kept at 8/2 um although its offset goes straight into I_P, because a pair of 32 um2 or more
+* loads va and vb enough to take the phase margin under 47 degrees.
 xm1 x vb tail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xm2 vo va tail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 

@@ -5,18 +5,20 @@
 xmta va VPT VDD VDD sg13_lv_pmos w=45u l=2u ng=3 as=10.20p ad=10.20p ps=61.36u pd=61.36u
 xmtb vb VPT VDD VDD sg13_lv_pmos w=45u l=2u ng=3 as=10.20p ad=10.20p ps=61.36u pd=61.36u
 
+* Self-heating is off as in the PTAT loop. The single diode would run about 0.25 K warm at
+* 30 uA, an offset that the calibration takes out.
 * single diode
-xqa va va VSS VSS npn13G2 Nx=1
+xqa va va VSS VSS npn13G2 Nx=1 selft=0
 
 * eight diodes around the single one for V_T ln8
-xqb1 vb vb eb VSS npn13G2 Nx=1
-xqb2 vb vb eb VSS npn13G2 Nx=1
-xqb3 vb vb eb VSS npn13G2 Nx=1
-xqb4 vb vb eb VSS npn13G2 Nx=1
-xqb5 vb vb eb VSS npn13G2 Nx=1
-xqb6 vb vb eb VSS npn13G2 Nx=1
-xqb7 vb vb eb VSS npn13G2 Nx=1
-xqb8 vb vb eb VSS npn13G2 Nx=1
+xqb1 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb2 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb3 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb4 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb5 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb6 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb7 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb8 vb vb eb VSS npn13G2 Nx=1 selft=0
 
 * TRIMMED RESISTORS
 * The three arrays are copies of the PTAT array scaled in resistance, with switch widths scaled the other way.

@@ -69,3 +69,23 @@ A second reading of the plan added the cases R1 to R4 at the end of the table.
      - Medium
      - The trim runs 0.85 + 0.34 c/63 with a 0.54% step, about 7% to spare at both ends.
      - Row tfcs_trim at the corners. The fast_hot mismatch sweep has not been run yet.
+   * - R1
+     - The cal bench held no modulation sink, so imod_rise read 105 times IMOD_REF and could not see a mismatch between the sink and its diode (12 mV gives 16%) or compression of the sink.
+     - High
+     - The cal bench now carries the core, cascode_bias, bias_sink and the VCSEL with static data, and imod_rise is the current that reaches OUT with data high less that with data low, at 0 and 70 C with the code held.
+     - Rows imod_rise and imod_rise_mismatch.
+   * - R2
+     - A TFCS loop stuck just above its start-up release still gives a law_ratio inside 0.8 to 1.2, because the calibration never starts and the code stays at 32.
+     - High
+     - The startup bench prints I_P and I_TF, each over its settled operating point, and the top bench gives no figure when DONE never rises.
+     - Own rows startup_ip and startup_itf (0.97 to 1.03, every corner and 20 mismatch samples), and the top bench.
+   * - R3
+     - With a slow VDD ramp and RST_N high, bias_ok could rise near 1.0 V while the loops are still short of their final current, and the SAR would hold a code trimmed at the wrong supply.
+     - Medium
+     - bias_ok includes a supply detector that holds it low below about 1.04 V, and a guard that needs no loop current holds it low below about 0.9 V.
+     - Own rows supply_trim_error (I_TF where bias_ok rises against I_TF at the corner supply, within 0.8%) and bias_ok_level, at every corner and in 20 mismatch samples, from a slow DC sweep of VDD in the law bench.
+   * - R4
+     - The eye bench fed VCAS from an ideal source, while the cascodes kick about 0.1 pC into VCAS at each edge.
+     - Medium
+     - The eye bench holds cascode_bias with its 10 pF of decoupling, and prints the data-dependent movement of VCAS.
+     - Rows eye_5g, rise_time and fall_time, and vcas_pp_mv printed by the eye bench.

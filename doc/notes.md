@@ -1,4 +1,132 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix that was taken.
+Each entry is a failure met while designing, with its cause and the fix that was taken. The figures come from ngspice runs of the transistor schematics made while designing (single benches at one corner, or the hand runs named in the entry). None of them is from an extracted layout, and the sign-off figures are those of the README.
 
+## Bandgap loops and bias chain
+
+### PTAT start-up stayed partly on when cold
+
+- What failed: I_P read 9.81 uA at 0 C against 9.07 uA expected from a clean PTAT law. The release node k sat at 0.64 V at 0 and 10 C.
+- Cause: the long-channel pull-down on k (0.3/20 um) sank more than the 2.5 uA sense copy at low temperature, so the starter kept pulling VPP.
+- Fix: a weaker pull-down (0.15/40 um, about 0.6 uA) against a 5 uA sense copy. k now sits within 13 mV of VDD from 0 to 70 C.
+
+### Wide fingers changed the mirror ratio
+
+- What failed: the 8.68-unit PTAT copy (173.5 um, 8 fingers of 21.7 um) delivered 6.86 units. A single 173.5 um finger gave almost no current.
+- Cause: the model's current per um of width depends on finger width, so a copy with fingers wider than the unit's 10 um does not scale by W.
+- Fix: every copy keeps the 10 um finger of its reference and scales by finger count. Ratios that are not whole fingers are set from simulation.
+
+### NMOS mirror error in the subtraction node
+
+- What failed: I_DIFF came out at 62 uA instead of 57 uA, so Imod was 6.53 mA at 30 C.
+- Cause: the NMOS diode (np, 0.41 V) and its copy (sub, 0.63 V) sat 0.23 V apart in weak inversion, and DIBL gave +4.8% at L = 2 um and still +4.3% at L = 4 um.
+- Fix: a 10/4 um pair in strong inversion, which puts np at 0.63 V next to sub.
+
+### TFCS step residual 1.2% at 140 ns
+
+- What failed: tf_step_residual_pct was 1.17 against 0.1, with a tail of about 300 ns.
+- Cause: the PTAT loop crossed over at 0.7 MHz because VPP carried about 10 pF of copy gates. Its slow settling moved the TFCS amplifier tail, and the amplifier's systematic offset follows that current.
+- Fix: short-channel copies for the amplifier tails, injection and sense, a modulation copy at L = 1 um, a 2 kohm gate filter and stronger amplifier tails (about 33 and 65 uA). The PTAT loop now crosses at 7.3 MHz with 54 degrees and the residual is 0.036% at typical (0.061% at slow_cold).
+- Tried and dropped: a 10 kohm filter on the PTAT copy gates left a pole-zero doublet near 3.5 MHz with a 45 ns tail (0.076%). Loads at L = 4 um in the TFCS amplifier lowered its mirror pole and gave 70 degrees and 0.97%.
+
+### TFCS stall found by a DC sweep of VDD
+
+- What failed: sweeping VDD up from 0.3 V left the TFCS loop stalled at every supply. Both loop nodes sat at 0.28 V, the release detector balanced at its threshold with the injection half on, and BIAS_OK never rose.
+- Cause: below about 0.45 V both amplifier inputs are out of the NMOS pair's range, so the amplifier is dead and injection into the loop nodes alone cannot pull the loop out of the dead band.
+- Fix: while the detector holds the start-up active, a PTAT unit also pulls VPT down through a switch. The same sweep now starts the loop near 0.9 V.
+
+### BIAS_OK high below its threshold
+
+- What failed: with the first amplifiers BIAS_OK was high at VDD = 0.9 V, low from 0.93 V and high again from 1.02 V. After the amplifier fix, a sweep up from 0.3 V still showed BIAS_OK high from 0.84 to 0.87 V, and in the 1 us ramp it rose at 0.75 us with VDD near 0.9 V.
+- Cause: the supply detector compares VDD with a reference made from a TFCS copy. Where the loops run only part way, I_TF and so the reference fall faster than VDD, while the two current checks are ratios of the loops and pass.
+- Fix: narrower input pairs raise V_GS and keep the amplifier tails out of triode, so I_TF is 9% low at 0.9 V instead of 18%. A guard that needs no loop current, (VDD - V_BE)/50k against the pull-up of a 92 kohm resistor, holds BIAS_OK low below 0.88 V (70 C) to 1.01 V (0 C). BIAS_OK now rises only at 1.04 to 1.05 V in the DC sweeps at 0, 30 and 70 C and at slow_cold, and at 0.87 us (VDD 1.04 V) in the typical ramp.
+
+### Compared copy above the delivered copy
+
+- What failed: with the comparator's 18 kohm INP load the compared copy (ITF_CAL) carried 0.46% more than the delivered copy at 1.2 V, and the gap moves with VDD.
+- Cause: the delivered copy drains into sub, which sits at VDD - V_SG (0.645 V at 1.2 V), while ITF_CAL sits at 30 uA times the load (0.54 V).
+- Fix: two equal PMOS cascodes with one gate bias about 0.8 V below VDD hold both copy drains at the same voltage. The copies now agree within 0.06% from 1.08 to 1.32 V. The PTAT copy was retuned (90.9 um) because the cascoded copies carry 1.4% less than the loop branch.
+
+### Release threshold lower than intended
+
+- What failed: the TFCS start-up released near 55% of nominal instead of two thirds.
+- Cause: the amplifier tail that feeds the threshold carried 65.6 uA, not the 80 uA assumed from the W/L of its short-channel source.
+- Fix: the threshold device was widened from 1.33 to 1.62 um.
+
+### PTAT current spread in mismatch
+
+- What failed: hand runs with the kit's mismatch libraries at typical (14 seeds of ngspice's own generator, not the signoff seeds) gave I_P from 9.34 to 11.70 uA at code 28, and one startup law_ratio of 1.24 against 0.8 to 1.2.
+- Cause: I_P is V_T ln8 over R, so every millivolt of amplifier offset or V_BE mismatch moves it by about 1.8%, and the trim corrects I_TF, not I_P. The 4/1 um input pair (4 um2) was the largest term we could change.
+- Fix, partial: an 8/2 um pair keeps the same W/L and V_GS with four times the area. The worst seed moved from +19% to +14% and its law_ratio to 1.17. The single npn13G2 diode against the eight is the other large term and is left as it is.
+
+### Operating point lost at fast_hot and in mismatch samples
+
+- What failed: the eye, buffer and ripple decks at fast_hot, and the held-code DC sweep of the cal bench at fast_hot and in 4 of 20 typical samples, ended with "timestep too small" at the PTAT single diode, after a "temperature limiting function received NaN" warning.
+- Cause: two things together. The npn13G2 thermal node turned NaN in the first Newton step from the zero start, in every deck. The VCSEL bench model also defeats dynamic gmin stepping (it needs true gmin stepping even alone), and true gmin stepping fails once the loops and the bias chain sit beside it (4 of 8 temperatures at fast_hot in a deck holding both, unconnected). ngspice then falls back to its transient operating point (100 ns steps from zero, all supplies at once), which fails at the first time point on the PTAT diode node.
+- Fix, partial: self-heating off (selft=0) on every diode of both loops and of the supply guard, which run at 10 uW or less. The NaN is gone, and the eye and buffer decks at fast_hot and the held-code sweep of typical sample 4 now solve. The ripple deck and the held-code sweep at fast_hot still fail at the first time point of the transient operating point. Both pass with resistors in place of the kit's tie cells (ripple) or without the calibration logic (cal), and both pass with `optran 1 1 1 10n 10u 0` as the ngspice init of the configuration, which also carried all 20 typical cal samples (10 of them needed the transient operating point).
+- Tried and dropped: a current-limited start-up pull-down (0.3/10 um) and four diodes in place of the single one changed nothing.
+
+### Transient operating point reads the pwl at time 0
+
+- What failed: a fast_hot startup sample gave ip_ratio 5.9e7. Its settled operating point had every loop current near 1e-13 A.
+- Cause: the operating point fell back to the transient method, which takes each source's pwl value at time 0 (0 V here) and not its dc value, so it solved the circuit unpowered.
+- Fix: the startup ramps start at full supply for the operating point, and alterparam with reset moves them to 0 V for the transient. The mismatch sample is kept.
+
+### PTAT current spread, second pass
+
+- What failed: I_P at code 32 spread with a sigma of 4.8% over 20 hand seeds (9.00 to 10.96 uA).
+- Cause: with the kit's mismatch libraries each npn13G2 has its own area spread (10% sigma), which gives about 4.2% of I_P for one diode against eight. The amplifier offset (1.35 mV sigma) gives most of the rest.
+- Fix: four diodes against 32, placed in common centroid. The sigma of I_P fell to 3.6% (8.94 to 10.35 uA). Phase margin is 53, 51 and 55 degrees and the step residual 0.044, 0.016 and 0.082% at typical, fast_hot and slow_cold.
+- Tried and dropped: larger input pairs. 16/4, 12/3, 16/2 and 24/2 um took the PTAT phase margin to 38, 47, 46 and 40 degrees and the step residual to 1.2, 0.17, 0.25 and 0.55% at typical, because the pair gates load va and vb. Eight diodes against 64 gave 2.8% but lowered I_P by 3.5% and left 0.117% of step residual at slow_cold.
+
+### TFCS held at its release threshold in a slow ramp (open)
+
+- What failed: in a DC sweep of VDD from 0.3 V, 1 of 20 typical samples and 4 of 20 slow_cold samples ended with I_TF at 10 to 15 uA. In one typical sample the settled operating point of the startup deck also landed there (itf_ratio 1.93).
+- Cause: the release detector is continuous. Where the Banba loop is still in its dead band, a partly released pull-down on VPT balances the loop at the threshold, with the detector node at mid-rail (0.62 V) and the injection off.
+- Tried and dropped: the release detector's sink at 2.16 um (release near two thirds) removed the stall from the typical samples and from 2 of the 4 slow_cold ones, and every startup mismatch row passed. But the held-code sweep of the cal bench then failed at fast_hot and gave two operating points 0.8% apart at typical, so it was taken back. At 2.5 um the start-up stayed on at fast_hot (I_TF 7% high). Hysteresis alone would keep an unstable DC solution, so the release must move above the dead band or the pull-down must act until the loop drives itself.
+
+### BIAS_OK threshold in mismatch (open)
+
+- What failed: the slow ramp of the law bench gave BIAS_OK at 0.98 to 1.09 V over 20 typical samples and at 1.03 to 1.17 V at slow_cold, where two samples with a running TFCS loop never raised it up to 1.32 V.
+- Cause, in part: the supply detector and the guard are set 40 to 60 mV under the lowest supply, about one sigma of the spread seen here. The two samples that never raised it are not explained yet.
+
+### Imod low at slow_cold after calibration
+
+- What failed: the whole-circuit bench gave Imod 4.67 mA at slow_cold (code 9) against 5.14 mA from the law.
+- Cause: the law bench at code 9 gives 105 I_DIFF = 4.73 mA at 0 C, so the bias chain delivers 7.9% too little and the output stage loses a further 1.3%. Against typical at 0 C (5.06 mA at code 24) the 6.5% gap splits into the PTAT copy at 1.2% low (about 2% of I_DIFF) and the NMOS mirror of the subtraction, whose copy drain (sub) sits at 0.50 V against 0.63 V on its diode at 1.08 V, ss and 0 C (1.7% low, about 4% of I_DIFF).
+- Not fixed. A 20/8 um mirror gained only 1% and moved the BIAS_OK threshold, because the detector copies the same diode.
+
+## Data path and VCSEL bench model
+
+- **VCSEL model stalled at zero bias.** The first model held the junction voltage as a function of the carrier density. With VDDH ramping and no current, the junction source became stiff enough to stall the time step ("timestep too small" at the junction). We moved to the current form: recombination and carrier storage are a diode whose transit time is the carrier lifetime (2.5 ns), and the carrier density is read from the junction voltage.
+- **VCSEL photon equation had a second, negative root.** The operating point could land on a negative photon density, which is unstable, and the transient then diverged within 50 ps. The gain terms now act on the positive part of the photon density only, which leaves one root.
+- **Modulation sink in weak inversion.** The first cut (10u/0.5u units, 1050u sink) sat at V_GS 0.34 V, and the sink current moved from 5.5 to 7.5 mA between 0.2 and 1.0 V of drain. The units are now 10u/2u fingers, a 20u/2u reference and a 2160u/2u sink. V_GS is 0.36 V, and sigma(Imod) from the mirror alone is 0.60% (200 samples).
+- **Imod about 3% low from output conductance.** Even at L = 2u the sink gains about 3% for every 100 mV of drain. Node P sits near 0.29 V, 70 mV below the reference diode, so 105 units gave 101 times IMOD_REF. The sink is now 108 units, which gives 104.5 times IMOD_REF at 0.29 V. Imod still moves about 3% for 100 mV on node P.
+- **Buffer tail in triode.** Large first-stage loads dropped the second stage's input common mode until its tail node sat at 0.07 to 0.15 V. The first-stage loads are now 130 Ohm and the feedback resistor sets the gain (12 dB).
+- **Switch leak and sink starvation.** With a 60u switch pair node P sat at 0.24 V, the sink lost 7% of its current and the off switch (V_GS 0.39 V) leaked 0.1 mA into OUT. A 100u pair holds node P near 0.29 V.
+- **Bias sink 22% low.** A 1u diode against one 105u wide finger read 0.78 mA instead of 1.0 mA (narrow-width effect). The sink is now 105 fingers of the diode's own 1u width, and L = 2u holds the copy within 1% for OUT between 1.0 and 1.6 V (1.006 mA from 9.5 uA).
+- **Fall time set by node C.** After the switch turns off, the cascode keeps conducting from OUT until its source (about 0.75 pF) has risen by 0.3 V, which leaves a tail on the junction current. The fall time is 60 ps against 42 ps for the rise at typical. Not fixed in this cut. A 1 mA standing current at node C gave 53 ps, and a 250u cascode gave 55 ps at the cost of 2.5% of Imod.
+- **OUT capacitance read 1.39 pF.** The eye bench first raised the bond wire to 1 H before its AC point. The new operating point then landed on a false state (OUT at 0.14 V, 19 uA in the laser). The AC point now keeps the circuit as it is and subtracts the bond-wire current, which gives 0.416 pF.
+- **Sequence bench could not run two transients.** The co-simulated SAR refuses a second run in one session ("This VVP simulation has already run"). Both supply orders now share one 24 us transient.
+- **Off switch conducting at 70 C.** With the smallest CML input the buffer gave 0.45 V of swing, while the on switch needed 0.8 to 0.88 V of V_GS because node C (0.35 V) held it deep in triode. The off switch sat near 0.4 V of V_GS and carried 3.5% of Imod at typical and 6% at fast_hot, 70 C, so the data-low current rose with Imod and the data-high current lost the same. VCAS is now about 1.6 V (node C near 0.5 V), which lowers the on V_GS by about 0.1 V, and the buffer's second stage has 120 Ohm loads and 2.4 kOhm feedback (14 dB). The off-side leakage is now at most 0.27% of Imod from 0 to 70 C at every corner at the lowest input common mode.
+- **Modulation sink ratio set by node P.** Node P ranged from 0.19 to 0.46 V over corners and temperature, against a reference diode at 0.33 to 0.42 V, and the sink moves about 3% for 100 mV of drain. The ratio went from +5% (fast, 0 C) to -6% (slow, 70 C), and the 110-unit count only fitted typical. A PMOS-input amplifier now holds the reference drain at the filtered level of P and drives the common gate, and the count is back to 105. Its loop gain is 56 to 57 dB with a crossover of 1.6 to 2.3 MHz and 87 to 88 degrees of margin. The current at OUT is now within -0.15 to -1.7% of 105 times IMOD_REF from 0 to 70 C at every corner, at both ends of the input common mode.
+- **Amplifier too slow at power-up.** With its 1.3 uA tail the amplifier took about 6 us to charge the 30 pF sink gate. A diode from IMOD_REF to the gate now carries the reference current until the reference drain is within a threshold of the gate, and Imod is within 0.5% of its final value 5 us after the ramp at every corner.
+- **Bias sink count trimmed for one corner.** The hv PMOS copy ran at about 1 V of drain against 2 V on its input, and the hv NMOS diode at its own V_GS against OUT. Each device is now a long lower device under a short upper one on the same gate, the sink has 105 fingers, and Imod over Ibias from an ideal reference reads 5.93 to 6.02 from 0 to 70 C at every corner.
+- **Ibias slow to settle.** The 180 kOhm, 10 pF filter charged from the 9.5 uA diode current and left Ibias 12% low 8 us after the ramp (23% at slow_cold). Two 0.5 us sections did not help, because the loaded ladder has its slow pole 2.6 times the section time constant and the hv sink gate adds 1.8 pF. The single filter stays, and a switch across its resistor is held on by a timer charged from a copy of IBIAS_REF until 4 to 6.6 us after the ramp starts. Ibias is within 0.4% 8 us after the ramp at every corner with the code held.
+- **Fall time.** The 350u cascode put most of the 0.75 pF on node C. A 250u cascode brings the fall time from 60 to 53 ps at typical (64 to 56 ps at slow_cold). It lowers node P by about 0.02 V, which the drain-matching amplifier absorbs.
+
+## Calibration logic and comparator
+
+- **Comparator decided for INP at -1 LSB.** With I_TF one step below IREF (-1.5 mV at the inputs, -5.6 mV at the latch) the StrongARM still discharged the INP side, so OUTP stayed high. Cause: kickback through the latch input pair's gate-drain capacitance onto the 20 kOhm preamplifier outputs. The side that falls faster pulls its own gate down further, and the transient showed the latch input difference swinging from -5.6 mV to +2.6 mV inside the first 0.5 ns of evaluation. Fix: 100 fF cap_cmim on each preamplifier output and a 1 um latch tail device in place of 4 um, so the pair integrates longer against a smaller kick. Buffering the latch outputs with inverters ahead of the SR latch (tried first, kept for equal loading) did not cure it alone.
+- **Comparator trip points 1.4 mV apart at fast_hot, up against down.** The first OUTP crossing on the rising ramp came at -1.6 mV, yet a constant -0.8 mV input gave a steady 0. Cause: near the trip point both StrongARM outputs dip together before one recovers, and the mid-rail inverters ahead of the NOR SR latch raised set and reset at once, so OUTP glitched high for a fraction of a nanosecond and the measure took the glitch for a decision. Fix: the inverters are skewed (PMOS 0.3 um, NMOS 2 um) for a threshold near 0.3 V, and the bench takes the trip from OUTP sampled on the rising clock edge, as cal_sar reads it. After the fix the two trips differ by 0.07 mV at fast_hot and the first OUTP edge never leads the deciding strobe.
+- **DONE appeared to rise 24 ns into the supply ramp.** Cause: `{vdd/2}` is not evaluated inside a .control block, so the measure crossed a wrong level. Fix: the benches take the threshold from a measured v(vdd) and pass it as `$&half`.
+- **ngspice 45 measures failed on `find v(a,b)` and `i(isource)`.** Cause: neither is a vector in the .control plot. Fix: a `let` difference vector, and a 0 V source in series with the current source as ammeter.
+
+## Whole circuit and benches
+
+- **Ibias not settled in the whole-circuit bench.** The first top bench read its levels 4 us after the ramp and found Ibias at 0.54 mA. The bias sink's 1.8 us gate filter charges from the 9.5 uA reference, so Ibias needed about 12 us to come within 1%. The bench then read its levels at 14 to 15 us, and the bias sink later got a timed bypass of its filter resistor, which settles Ibias within 0.4% by 8 us.
+- **ngspice comparisons in `let`.** `<` and `>` in a `.control` line are taken as redirections, which voided the first top and cal runs. The benches use `lt` and `gt`.
+- **The co-simulated SAR takes one analysis a session.** A second analysis after the transient reloads the Icarus model with no ports, and the warning it prints voids the run. The DC points at 0 and 70 C therefore run as a second ngspice session of the same deck with the same seed, the code held by a kit mux in the bench (`benches/cal_points.py`). The delivered TFCS copy reads the same in both sessions, which shows that the two sessions drew the same mismatch.
+- **Held-code sweep stopped on event alternations.** The comparator latch and the logic's bridges alternate with the analog solution during gmin stepping. The sweep allows 100 alternations (`maxopalter`).
+- **Imod rise 1.35 mA with the output stage in the cal bench.** Once the rise was taken at OUT, the data-low current grew from 0.85 to 1.41 mA between 0 and 70 C, because the off switch conducted. This led to the buffer and cascode changes listed under the data path.
+- **Imod over Ibias set by finger counts.** A first fix set the sink counts (110 and 101) for typical alone. It was replaced by drain matching in both mirrors.
