@@ -19,9 +19,52 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-All figures come from the transistor schematic (no drawn layout yet) in `signoff run signoff/watdrive.toml`, run on 2026-12-21. The typical corner is tt, 1.2 and 3.3 V, 30 C.
+All figures come from the transistor schematics, in the `signoff run signoff/watdrive.toml` of `.ci/run` on a clean clone on 2026-12-21. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Eye opening at 5 Gb/s PRBS7, % of Imod | at least 70 | 97.2 | 96.2 | 97.5 | met on the schematic |
+| Imod 20-80% rise at the junction, ps | 1 to 70 | 29.1 | 29.4 | 35.1 | met on the schematic |
+| Imod 20-80% fall at the junction, ps | 1 to 70 | 53.4 | 56.4 | 51.9 | met on the schematic |
+| Eye opening at 10 Gb/s (stretch), % | at least 40 | 87.2 | 81.9 | 88.5 | met on the schematic |
+| Imod rise from 0 to 70 C after calibration, mA | 1.7 to 2.3 | 2.00 | 1.79 | 2.05 | met; 1.90 to 2.10 in 20 samples |
+| TFCS after calibration against IREF, % | -3 to 3 | 0.01 | -0.01 | -0.32 | met; -1.35 to 0.75 in 20 samples |
+| Calibration time (stretch), us | at most 2 | 1.95 | 2.05 | 1.85 | missed at slow_cold |
+| Ibias ripple from 30 mV at 1 MHz on VDD, % | at most 2 | 0.19 | 0.23 | 0.37 | met |
+| Imod after a 1 us ramp over the law at code 32 | 0.8 to 1.2 | 0.95 | 0.82 | 1.09 | met; 0.84 to 1.09 in 20 samples |
+| Start-up settling, us | 0.5 to 20 | 1.27 | 1.60 | 1.10 | met |
+| Power from both rails with PRBS7, mW | at most 80 | 40.0 | | | met |
+| Imod at 30 C after calibration, mA | 5.7 to 6.3 | 5.94 | | | met |
+| Imod against the law at the corner temperature, % | -10 to 10 | -1.1 | -7.7 | 3.4 | met |
+| Imod over Ibias | 5.7 to 6.3 | 5.94 | 6.45 | 5.58 | missed at slow_cold and fast_hot |
+| PTAT and TFCS loop phase margin, deg | at least 45 | 53.2, 73.8 | 55.1, 73.6 | 50.7, 75.1 | met |
+| Buffer peaking, dB | 0 to 1 | 0 | 0 | 0 | met, also at the lowest input common mode |
+| RTL bench failures and unknown outputs after reset | 0 | 0, 0 | | | met (Icarus) |
+| Model agreement, model Imod rise, OpenROAD flow | | | | | not built |
+
+Rows of our own:
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| TFCS residual 140 ns after a 16-code step, % | at most 0.1 | 0.044 | 0.082 | 0.016 | met |
+| Largest lv device voltage with one rail up, V | at most 1.32 | 1.12 | 1.04 | 1.13 | met |
+| I_P and I_TF after the ramp over their settled values | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | met, also in 20 samples |
+| Comparator offset, one sigma of 20 samples, mV | at most 3 | 1.46 | | | met |
+| Modulation sink amplifier phase margin, deg | at least 45 | 86.0 | 86.2 | 87.4 | met |
+| I_TF at the bias_ok threshold against the corner supply, % | -0.8 to 0.8 | 0.66 | -0.27 | 1.00 | missed at fast_hot |
+| VDD where bias_ok rises, V | 0.95 to 1.07 | 1.043 | 1.037 | 1.051 | met; 0.98 to 1.20 in 20 samples, missed |
+
+The rows that are missed, and the parts not yet built, are listed in `signoff/pending` with their reasons. The core is not drawn yet, so no figure comes from an extracted layout. In the eye, buffer, ripple and sink_loop benches the operating point converged only by ngspice's transient fallback (`optran`), which signoff notes in its report.
+
+## Changes from the plan
+
+These were made while designing, and each has its entry in `doc/notes.md`. None has had an independent review yet.
+
+- The PTAT loop uses four diodes against 32 (still 8:1), because one npn13G2 against eight gave 4.2% of I_P in mismatch.
+- The modulation sink holds its reference drain at the level of node P with a small amplifier, because node P moves from 0.19 to 0.44 V over the corners and the sink gains about 3% per 100 mV.
+- VCAS sits near 1.6 V rather than 1.45 V, so node C is near 0.45 V and the on switch leaves deep triode at the smallest input swing.
+- The bias sink's 180 kOhm, 10 pF gate filter is bypassed by a switch for the first 4 to 6.6 us after power-up, so Ibias settles within 0.4% 8 us after the ramp.
+- The self-heating of the loop diodes is off, because each runs at 10 uW or less and its thermal node stalled the operating point.
 
 ## Use
 
@@ -34,7 +77,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-CI_TIME
+The last run of `.ci/run` on a clean clone took 10 min 12 s of wall time on 8 cores, of which `make check` took 609 s.
 
 ## Layout of the repository
 
