@@ -4,6 +4,8 @@ watdrive temperature law of the two loops at code 28 and the TFCS current where 
 .include ../circuits/tfcs_loop.spice
 .include ../circuits/bias_chain.spice
 .include ../circuits/mod_sink.spice
+.include ../circuits/cascode_bias.spice
+.include ../circuits/bias_sink.spice
 
 * SUPPLIES
 vsupply vdd_src 0 {vdd}
@@ -29,11 +31,12 @@ xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 vimod imod_ref imod_in 0
 xsink vdd 0 imod_in p mod_sink
 xcasc vddh vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
-vcas vcas 0 1.45
+xcascode vdd vddh 0 vcas cascode_bias
 
-* bias sink input, an hv pmos diode on VDDH
+* bias sink, current read on the way in
 vibias ibias_in ibias_ref 0
-xbpd ibias_in ibias_in vddh vddh sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.4u pd=20.7u
+xbsink vddh 0 ibias_in bout bias_sink
+xrbload vddh bout 0 rppd w=2u l=7.7u $ about 1 kohm in place of the laser for Ibias
 
 * comparator input load, 18 kohm as on INP
 xrcal itf_cal 0 0 rppd w=2u l=139.37u

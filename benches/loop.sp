@@ -4,6 +4,8 @@ watdrive loop gain of both bandgap loops and the TFCS code step
 .include ../circuits/tfcs_loop.spice
 .include ../circuits/bias_chain.spice
 .include ../circuits/mod_sink.spice
+.include ../circuits/cascode_bias.spice
+.include ../circuits/bias_sink.spice
 
 * SUPPLIES
 vdd vdd_src 0 {vdd}
@@ -29,10 +31,10 @@ xbias vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 * modulation sink with its hv cascode, so that Imod is drawn from VDDH and not from VDD
 xsink vdd 0 imod_ref p mod_sink
 xcasc out vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
-vcas vcas_src 0 1.45
-rcas vcas_src vcas 10k
+xcascode vdd vddh 0 vcas cascode_bias
 xrload vddh out 0 rppd w=8u l=6.1u
-xbpd ibias_ref ibias_ref vddh vddh sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.4u pd=20.7u
+xbsink vddh 0 ibias_ref bout bias_sink
+xrbload vddh bout 0 rppd w=2u l=7.7u $ about 1 kohm in place of the laser for Ibias
 vddh vddh 0 {vdd33}
 * comparator input load, 18 kohm as on INP, current read on the way in
 vical itf_cal ical_in 0

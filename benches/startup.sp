@@ -4,6 +4,8 @@ watdrive start-up of both bandgap loops from a 1 us supply ramp
 .include ../circuits/tfcs_loop.spice
 .include ../circuits/bias_chain.spice
 .include ../circuits/mod_sink.spice
+.include ../circuits/cascode_bias.spice
+.include ../circuits/bias_sink.spice
 
 * SUPPLIES
 * The ramps start at full supply for the settled operating point and from 0 V for the transient.
@@ -29,18 +31,17 @@ xtfcs vdd 0 t0 t1 t2 t3 t4 t5 vpp vpt tfcs_loop
 xbias vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 
 * MODULATION SINK
-* hv cascode as in the core, its gate following the supplies up to 1.45 V
+* hv cascode as in the core, its gate from the cascode bias block
 xsink vdd 0 imod_ref p mod_sink
 xcasc out vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
-vcas vcas_src 0 dc 1.45 pwl(0 {ramp_from*1.45} 1u 1.45)
-rcas vcas_src vcas 10k
-xccas vcas 0 cap_cmim w=20u l=20u
+xcascode vdd vddh 0 vcas cascode_bias
 * Imod read in the load's supply lead, 200 ohm in place of the laser
 vimod vddh out_top 0
 xrload out_top out 0 rppd w=8u l=6.1u
 
 * OTHER LOADS
-xbpd ibias_ref ibias_ref vddh vddh sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.4u pd=20.7u
+xbsink vddh 0 ibias_ref bout bias_sink
+xrbload vddh bout 0 rppd w=2u l=7.7u $ about 1 kohm in place of the laser for Ibias
 * comparator input load, 18 kohm as on INP
 xrcal itf_cal 0 0 rppd w=2u l=139.37u
 xcok bias_ok 0 cparasitic c=10f

@@ -31,8 +31,8 @@ All figures come from the transistor schematics, in the `signoff run signoff/wat
 | TFCS after calibration against IREF, % | -3 to 3 | 0.01 | -0.01 | -0.32 | met; -1.35 to 0.75 in 20 samples |
 | Calibration time (stretch), us | at most 2 | 1.95 | 2.05 | 1.85 | missed at slow_cold |
 | Ibias ripple from 30 mV at 1 MHz on VDD, % | at most 2 | 0.19 | 0.23 | 0.37 | met |
-| Imod after a 1 us ramp over the law at code 32 | 0.8 to 1.2 | 0.95 | 0.82 | 1.09 | met; 0.84 to 1.09 in 20 samples |
-| Start-up settling, us | 0.5 to 20 | 1.27 | 1.60 | 1.10 | met |
+| Imod after a 1 us ramp over the law at code 32 | 0.8 to 1.2 | 0.95 | 0.81 | 1.09 | met; 0.84 to 1.08 in 20 samples |
+| Start-up settling, us | 0.5 to 20 | 3.62 | 4.69 | 2.81 | met |
 | Power from both rails with PRBS7, mW | at most 80 | 40.0 | | | met |
 | Imod at 30 C after calibration, mA | 5.7 to 6.3 | 5.94 | | | met |
 | Imod against the law at the corner temperature, % | -10 to 10 | -1.1 | -7.7 | 3.4 | met |
@@ -54,7 +54,7 @@ Rows of our own:
 | I_TF at the bias_ok threshold against the corner supply, % | -0.8 to 0.8 | 0.66 | -0.27 | 1.00 | missed at fast_hot |
 | VDD where bias_ok rises, V | 0.95 to 1.07 | 1.043 | 1.037 | 1.051 | met; 0.98 to 1.20 in 20 samples, missed |
 
-The rows that are missed, and the parts not yet built, are listed in `signoff/pending` with their reasons. The core is not drawn yet, so no figure comes from an extracted layout. In the eye, buffer, ripple and sink_loop benches the operating point converged only by ngspice's transient fallback (`optran`), which signoff notes in its report.
+The start-up rows come from the final `.ci/run`, after the startup, loop and law benches took the real cascode_bias and bias_sink as loads in place of an ideal VCAS source and an hv diode. The rows that are missed, and the parts not yet built, are listed in `signoff/pending` with their reasons. The core is not drawn yet, so no figure comes from an extracted layout. In the eye, buffer, ripple and sink_loop benches the operating point converged only by ngspice's transient fallback (`optran`), which signoff notes in its report.
 
 ## Changes from the plan
 

@@ -130,3 +130,4 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Held-code sweep stopped on event alternations.** The comparator latch and the logic's bridges alternate with the analog solution during gmin stepping. The sweep allows 100 alternations (`maxopalter`).
 - **Imod rise 1.35 mA with the output stage in the cal bench.** Once the rise was taken at OUT, the data-low current grew from 0.85 to 1.41 mA between 0 and 70 C, because the off switch conducted. This led to the buffer and cascode changes listed under the data path.
 - **Imod over Ibias set by finger counts.** A first fix set the sink counts (110 and 101) for typical alone. It was replaced by drain matching in both mirrors.
+- **Start-up measured with an ideal cascode gate.** The startup, loop and law benches first drove the modulation cascode from a 1.45 V source that followed the supply ramp, and loaded IBIAS_REF with an hv diode. With the real cascode_bias and bias_sink as loads, Imod settles in 2.8 to 4.7 us after the ramp instead of 1.1 to 1.6 us, because VCAS charges its 10 pF from the replica current, and startup_law at slow_cold reads 0.81. The benches now use the real blocks.
