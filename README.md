@@ -77,7 +77,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone took 10 min 12 s of wall time on 8 cores, of which `make check` took 609 s.
+The last run of `.ci/run` on a clean clone took 10 min 13 s of wall time on 8 cores, of which `make check` took 610 s.
 
 ## Layout of the repository
 
