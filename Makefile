@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top test check
+.PHONY: all top test check crossings
 
 all: rtl top
 
@@ -19,3 +19,7 @@ test: rtl
 check: test
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# CROSSINGS, OUTSIDE CI
+crossings: rtl
+	bash crossings/run.sh

@@ -7,6 +7,7 @@ watdrive input buffer bench
 .include ../circuits/bias_sink.spice
 .include ../circuits/cascode_bias.spice
 .include vcsel.spice
+.include trim_search.sp
 
 .param cm_drop=0
 
@@ -14,9 +15,9 @@ watdrive input buffer bench
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd33}
 
-* LOOPS AND BIAS CHAIN AT CODE 28
-xptat vdd 0 0 0 vdd vdd vdd 0 vpp ptat_loop
-xtfcs vdd 0 0 0 vdd vdd vdd 0 vpp vpt tfcs_loop
+* LOOPS AND BIAS CHAIN AT THE CALIBRATED CODE
+xptat vdd 0 t0 t1 t2 t3 t4 t5 vpp ptat_loop
+xtfcs vdd 0 t0 t1 t2 t3 t4 t5 vpp vpt tfcs_loop
 xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 
 * COMPARATOR IDLE AS THE LOAD OF THE COMPARED COPY
@@ -46,7 +47,9 @@ xvcsel vddh cathode vcsel
 
 .control
 ac dec 50 10meg 50g
-let gain = db(v(xcore.gatep) - v(xcore.gaten))
+let response = v(xcore.gatep) - v(xcore.gaten)
+wrdata buffer_response.txt response
+let gain = db(response)
 meas ac gain_db find gain at=10meg
 meas ac gain_max max gain
 let peaking_db = gain_max - gain_db

@@ -9,6 +9,7 @@ watdrive eye bench
 .include vcsel.spice
 .include cml_source.spice
 .include prbs7.spice
+.include trim_search.sp
 
 .param bitrate=5e9
 .param start=0.2n
@@ -21,9 +22,9 @@ watdrive eye bench
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd33}
 
-* LOOPS AND BIAS CHAIN AT CODE 28
-xptat vdd 0 0 0 vdd vdd vdd 0 vpp ptat_loop
-xtfcs vdd 0 0 0 vdd vdd vdd 0 vpp vpt tfcs_loop
+* LOOPS AND BIAS CHAIN AT THE CALIBRATED CODE
+xptat vdd 0 t0 t1 t2 t3 t4 t5 vpp ptat_loop
+xtfcs vdd 0 t0 t1 t2 t3 t4 t5 vpp vpt tfcs_loop
 xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 
 * COMPARATOR IDLE AS THE LOAD OF THE COMPARED COPY

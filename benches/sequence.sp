@@ -21,6 +21,7 @@ xsource vdd dp dn data cml_source
 
 * DRIVER
 xdut vdd vddh 0 dp dn out iref_pin clk rst_n done code0 code1 code2 code3 code4 code5 watdrive
+.model cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"] delay=100p
 
 * LV TERMINAL PAIRS OF THE SWITCH AND SINK
 bstress stress 0 v=max(max(max(abs(v(xdut.xcore.xswitch.c)), abs(v(xdut.xcore.xswitch.d))), max(abs(v(xdut.xcore.xswitch.c) - v(xdut.xcore.gatep)), abs(v(xdut.xcore.xswitch.d) - v(xdut.xcore.gaten)))), max(max(abs(v(xdut.xcore.xswitch.c) - v(xdut.xcore.p)), abs(v(xdut.xcore.xswitch.d) - v(xdut.xcore.p))), max(max(abs(v(xdut.xcore.gatep) - v(xdut.xcore.p)), abs(v(xdut.xcore.gaten) - v(xdut.xcore.p))), max(abs(v(xdut.xcore.p)), abs(v(xdut.imod_ref))))))

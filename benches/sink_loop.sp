@@ -8,23 +8,21 @@ watdrive loop gain of the modulation sink drain-matching amplifier
 .include ../circuits/cascode_bias.spice
 .include vcsel.spice
 .include cml_source.spice
-.include sg13g2_stdcell.spice
+.include trim_search.sp
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddh vddh 0 {vdd33}
 
-* LOOPS AND BIAS CHAIN AT CODE 28
-xtie_hi code_hi vdd 0 sg13g2_tiehi
-xtie_lo code_lo vdd 0 sg13g2_tielo
-xptat vdd 0 code_lo code_lo code_hi code_hi code_hi code_lo vpp ptat_loop
-xtfcs vdd 0 code_lo code_lo code_hi code_hi code_hi code_lo vpp vpt tfcs_loop
+* LOOPS AT THE CALIBRATED CODE
+xptat vdd 0 t0 t1 t2 t3 t4 t5 vpp ptat_loop
+xtfcs vdd 0 t0 t1 t2 t3 t4 t5 vpp vpt tfcs_loop
 xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 
 * COMPARATOR IDLE AS THE LOAD OF THE COMPARED COPY
 iref 0 iref_pin 30u
 cref_pin iref_pin 0 0.5p
-xcomparator vdd 0 itf_cal iref_pin code_lo cmp comparator
+xcomparator vdd 0 itf_cal iref_pin 0 cmp comparator
 
 * OUTPUT STAGE, DATA HIGH
 vdata data 0 1

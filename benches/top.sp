@@ -30,6 +30,7 @@ xsource vdd dp dn data cml_source
 
 * DRIVER
 xdut vdd vddh 0 dp dn out iref_pin clk rst_n done code0 code1 code2 code3 code4 code5 watdrive
+.model cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"] delay=100p
 
 * PAD, BOND WIRE AND LASER
 cpad out 0 200f

@@ -12,8 +12,8 @@ ain [clk_buf rst_buf ok_buf cmp_buf] [clk_d rst_d ok_d cmp_d] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
 * CAL_SAR IN ICARUS
+* The deck that instances this block gives the cal_sar model, because it knows where the build is.
 asar [clk_d rst_d ok_d cmp_d] [strobe_d done_d c5_d c4_d c3_d c2_d c1_d c0_d] cal_sar
-.model cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"] delay=100p
 
 * DIGITAL TO ANALOG
 * 1.2 V swing into the kit buffers, which restore the edges to the VDD level

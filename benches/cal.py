@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+PROBE = "@n.xchain.xmtd.nsg13_lv_pmos[ids]"
+IREF = 30e-6
+# The held deck must see the same mismatch draw as the search, so the copy it delivers at the
+# found code must match the one at the end of the search.
+DRAW_AGREEMENT_PCT = 0.2
+
+
+class BenchError(Exception):
+    pass
+
+
+def core_subcircuit(text):
+    """The core subcircuit alone, without the includes of its leaves, which the sign-off netlist holds."""
+    match = re.search(r"(?ms)^\.subckt core\b.*?^\.ends core\b[^\n]*$", text)
+    if not match:
+        raise BenchError("circuits/core.spice has no core subcircuit")
+    return match.group(0)
+
+
+def includes(root, header, netlist, stdcells):
+    lines = [f".include {header}", f".include {netlist}", core_subcircuit((root / "circuits" / "core.spice").read_text())]
+    lines += [f".include {root / 'circuits' / 'cal_logic.spice'}", f".include {stdcells}"]
+    lines += [f".include {root / 'benches' / name}" for name in ("vcsel.spice", "cml_source.spice", "cal_circuit.spice")]
+    return "\n".join(lines)
+
+
+def search_deck(root, header, netlist, stdcells):
+    return f"""watdrive calibration search
+{includes(root, header, netlist, stdcells)}
+.param hold=0 held0=0 held1=0 held2=0 held3=0 held4=0 held5=0
+
+* SUPPLIES, 1 US RAMP, RESET RELEASED DURING THE RAMP
+vdd vdd 0 pwl(0 0 1u {{vdd}})
+vddh vddh 0 pwl(0 0 1u {{vdd33}})
+vrst rst_src 0 pwl(0 0 0.5u 0 0.501u 1)
+brst rst_level 0 v = v(rst_src) * v(vdd)
+xrstbuf rst_n rst_level vdd 0 sg13g2_buf_1
+
+* 10 MHZ CLOCK THROUGH A KIT CELL
+vclk clk_src 0 pulse(0 1 50n 0.3n 0.3n 49.7n 100n)
+bclk clk_level 0 v = v(clk_src) * v(vdd)
+xclkbuf clk clk_level vdd 0 sg13g2_buf_2
+
+* CALIBRATION LOGIC
+xlogic vdd 0 clk rst_n bias_ok cmp clkc done c0 c1 c2 c3 c4 c5 cal_logic
+.model cal_sar d_cosim simulation="ivlng" sim_args=["{root / 'build' / 'rtl' / 'cal_sar.vvp'}"] delay=100p
+
+.control
+save v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) {PROBE}
+tran 1n 3.2u 0 2n
+meas tran done_at when v(done)=0.6 rise=1
+let done_us = (done_at - 0.5e-6) * 1e6
+meas tran bit0 find v(t0) at=3.1e-6
+meas tran bit1 find v(t1) at=3.1e-6
+meas tran bit2 find v(t2) at=3.1e-6
+meas tran bit3 find v(t3) at=3.1e-6
+meas tran bit4 find v(t4) at=3.1e-6
+meas tran bit5 find v(t5) at=3.1e-6
+let code = (bit0 gt 0.6) + 2 * (bit1 gt 0.6) + 4 * (bit2 gt 0.6) + 8 * (bit3 gt 0.6) + 16 * (bit4 gt 0.6) + 32 * (bit5 gt 0.6)
+meas tran itf avg {PROBE} from=3.0e-6 to=3.2e-6
+let itf_ua = abs(itf) * 1e6
+echo "done_us = $&done_us"
+echo "code = $&code"
+echo "itf_ua = $&itf_ua"
+.endc
+.end
+"""
+
+
+def temperatures(corner):
+    return sorted({0, round(corner), 70})
+
+
+def held_deck(root, header, netlist, stdcells, code, corner):
+    held = " ".join(f"held{bit}={code >> bit & 1}" for bit in range(6))
+    points = []
+    for level in (0, 1):
+        points += [f"alter vdata dc = {level}", "op", "let out_current = i(vout_probe)", f"let held_copy = {PROBE}",
+                   f'echo "point $celsius {level} $&out_current $&held_copy"']
+    body = "\n".join(points)
+    return f"""watdrive calibration at the held code
+{includes(root, header, netlist, stdcells)}
+.param hold=1 {held}
+
+* STEADY SUPPLIES, LOGIC OUTPUTS TIED LOW
+vdd vdd 0 {{vdd}}
+vddh vddh 0 {{vdd33}}
+rclkc clkc 0 1k
+""" + "".join(f"rc{bit} c{bit} 0 1k\n" for bit in range(6)) + f"""
+.control
+save i(vout_probe) {PROBE}
+foreach celsius {' '.join(map(str, temperatures(corner)))}
+option temp=$celsius
+{body}
+end
+.endc
+.end
+"""
+
+
+def printed(log, name):
+    """The last value printed as 'name = number'."""
+    values = re.findall(rf"(?m)^{name} = (\S+)\s*$", log)
+    if not values:
+        raise BenchError(f"the search printed no {name}")
+    try:
+        return float(values[-1])
+    except ValueError:
+        raise BenchError(f"the search printed a {name} that is no number: {values[-1]!r}") from None
+
+
+def found_code(log):
+    code = printed(log, "code")
+    if code != int(code) or not 0 <= code <= 63:
+        raise BenchError(f"the search printed code {code:g}, which is no 6-bit code")
+    return int(code)
+
+
+def read_points(log):
+    """{(celsius, data level): (OUT current, delivered TFCS copy)} from the lines that the held deck echoes."""
+    points = {}
+    for line in re.findall(r"(?m)^point .*$", log):
+        words = line.split()
+        try:
+            celsius, level, current, copy = int(words[1]), int(words[2]), float(words[3]), float(words[4])
+        except (IndexError, ValueError):
+            raise BenchError(f"unreadable point line: {line[:80]!r}") from None
+        points[celsius, level] = (current, copy)
+    return points
+
+
+def figures(points, corner, searched_ua):
+    wanted = [(celsius, level) for celsius in temperatures(corner) for level in (0, 1)]
+    if missing := [point for point in wanted if point not in points]:
+        raise BenchError(f"the held deck gave no operating point at {missing[0][0]} C with data {missing[0][1]}")
+    imod = {celsius: points[celsius, 1][0] - points[celsius, 0][0] for celsius in temperatures(corner)}
+    held_ua = abs(points[round(corner), 1][1]) * 1e6
+    if abs(held_ua - searched_ua) > DRAW_AGREEMENT_PCT / 100 * searched_ua:
+        raise BenchError(f"the held deck delivers {held_ua:.3f} uA against {searched_ua:.3f} uA after the search,"
+                         " so the two decks did not draw the same devices")
+    return {
+        "tf_error_pct": 100 * (searched_ua * 1e-6 - IREF) / IREF,
+        "imod_0c_ma": imod[0] * 1e3,
+        "imod_70c_ma": imod[70] * 1e3,
+        "imod_rise_ma": (imod[70] - imod[0]) * 1e3,
+        "itf_held_ua": held_ua,
+    }
+
+
+def simulate(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error|aborted|timestep too small|simulation interrupted", log):
+        raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+    return log
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = float(os.environ["SIGNOFF_TEMP"])
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not stdcells.is_file():
+        raise BenchError(f"{stdcells} is missing")
+
+    log = simulate(folder, "search", search_deck(root, header, netlist, stdcells))
+    code = found_code(log)
+    searched_ua = printed(log, "itf_ua")
+    print(f"done_us = {printed(log, 'done_us'):.6g}")
+    print(f"code = {code}")
+
+    log = simulate(folder, "held", held_deck(root, header, netlist, stdcells, code, corner))
+    for name, value in figures(read_points(log), corner, searched_ua).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, KeyError, ValueError) as error:
+        print(f"cal: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,119 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import cal  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+HEADER, NETLIST, STDCELLS = "/run/header.spice", "/run/cells.spice", "/kit/sg13g2_stdcell.spice"
+
+
+def log_of(imod_at, ibias=1e-3, copy=-30e-6, corner=30):
+    lines = []
+    for celsius in cal.temperatures(corner):
+        lines.append(f"point {celsius} 0 {ibias:.6e} {copy:.6e}")
+        lines.append(f"point {celsius} 1 {ibias + imod_at(celsius):.6e} {copy:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+# CODE FROM THE SEARCH
+def test_code_is_the_last_printed():
+    assert cal.found_code("code = 32\nx = 1\ncode = 24\n") == 24
+
+
+@pytest.mark.parametrize("log", ["", "done_us = 1.9\n", "code = \n", "code = abc\n", "code = 64\n", "code = 2.5\n", "code = -1\n"])
+def test_code_missing_or_garbled_fails(log):
+    with pytest.raises(cal.BenchError):
+        cal.found_code(log)
+
+
+# DECKS
+def test_search_deck_runs_the_logic_on_the_signoff_netlist():
+    deck = cal.search_deck(ROOT, HEADER, NETLIST, STDCELLS)
+    assert f".include {HEADER}" in deck and f".include {NETLIST}" in deck
+    assert "d_cosim" in deck and str(ROOT / "build" / "rtl" / "cal_sar.vvp") in deck
+    assert ".param hold=0" in deck and "tran 1n 3.2u" in deck
+
+
+def test_search_deck_keeps_the_leaves_of_the_netlist():
+    deck = cal.search_deck(ROOT, HEADER, NETLIST, STDCELLS)
+    assert ".subckt core" in deck and "input_buffer.spice" not in deck and "mod_sink.spice" not in deck
+
+
+def test_held_deck_holds_each_bit_in_place():
+    deck = cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 24, 30)
+    assert ".param hold=1 held0=0 held1=0 held2=0 held3=1 held4=1 held5=0" in deck
+    assert "tran" not in deck and "foreach celsius 0 30 70" in deck
+
+
+def test_held_deck_runs_at_steady_supplies_without_the_logic():
+    deck = cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 1, 0)
+    assert "vdd vdd 0 {vdd}" in deck and "vddh vddh 0 {vdd33}" in deck
+    assert "pwl" not in deck and "d_cosim" not in deck and "xlogic" not in deck
+    assert "foreach celsius 0 70" in deck and "held0=1 held1=0" in deck
+
+
+def test_both_decks_draw_the_bench_circuit_before_their_own_devices():
+    for deck in (cal.search_deck(ROOT, HEADER, NETLIST, STDCELLS), cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 5, 30)):
+        shared = deck.index("cal_circuit.spice")
+        own = [index for index in (deck.find("\nx", shared), deck.find("\nr", shared)) if index >= 0]
+        assert own and min(own) > shared
+
+
+@pytest.mark.parametrize("text", ["", ".subckt other a b\n.ends other\n", ".subckt core a b\nx1 a b r\n"])
+def test_core_without_a_whole_subcircuit_fails(text):
+    with pytest.raises(cal.BenchError):
+        cal.core_subcircuit(text)
+
+
+# FIGURES FROM THE OPERATING POINTS
+def test_rise_of_a_known_law():
+    result = cal.figures(cal.read_points(log_of(lambda celsius: 5e-3 + 2e-3 * celsius / 70)), 30, 30.0)
+    assert result["imod_rise_ma"] == pytest.approx(2.0, abs=1e-6)
+    assert result["imod_0c_ma"] == pytest.approx(5.0, abs=1e-6)
+    assert result["imod_70c_ma"] == pytest.approx(7.0, abs=1e-6)
+    assert result["itf_held_ua"] == pytest.approx(30.0)
+    assert result["tf_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tfcs_error_sign_follows_the_searched_current():
+    high = cal.figures(cal.read_points(log_of(lambda celsius: 6e-3, copy=-30.6e-6)), 30, 30.6)
+    low = cal.figures(cal.read_points(log_of(lambda celsius: 6e-3, copy=-29.4e-6)), 30, 29.4)
+    assert high["tf_error_pct"] == pytest.approx(2.0) and low["tf_error_pct"] == pytest.approx(-2.0)
+
+
+def test_falling_law_gives_a_negative_rise():
+    result = cal.figures(cal.read_points(log_of(lambda celsius: 7e-3 - 2e-3 * celsius / 70, corner=0)), 0, 30.0)
+    assert result["imod_rise_ma"] == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_held_copy_is_read_at_the_corner_temperature():
+    log = log_of(lambda celsius: 6e-3, corner=70).replace("point 70 1 7.000000e-03 -3.000000e-05", "point 70 1 7.000000e-03 -3.003000e-05")
+    assert cal.figures(cal.read_points(log), 70, 30.03)["itf_held_ua"] == pytest.approx(30.03)
+    assert cal.figures(cal.read_points(log), 0, 30.0)["itf_held_ua"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("searched", [30.1, 29.9])
+def test_held_deck_with_another_draw_fails(searched):
+    with pytest.raises(cal.BenchError):
+        cal.figures(cal.read_points(log_of(lambda celsius: 6e-3)), 30, searched)
+
+
+def test_swapped_data_levels_flip_the_sign():
+    log = log_of(lambda celsius: 6e-3).replace(" 0 1.0", " X").replace(" 1 7.0", " 0 7.0").replace(" X", " 1 1.0")
+    result = cal.figures(cal.read_points(log), 30, 30.0)
+    assert result["imod_0c_ma"] == pytest.approx(-6.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", ["", log_of(lambda celsius: 6e-3).rsplit("point", 1)[0]])
+def test_missing_point_fails(log):
+    with pytest.raises(cal.BenchError):
+        cal.figures(cal.read_points(log), 30, 30.0)
+
+
+@pytest.mark.parametrize("line", ["point 30 1 7e-3\n", "point 30 1 abc 3e-5\n", "point thirty 1 7e-3 3e-5\n"])
+def test_garbled_point_fails(line):
+    with pytest.raises(cal.BenchError):
+        cal.read_points(line)
