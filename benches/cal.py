@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 PROBE = "@n.xchain.xmtd.nsg13_lv_pmos[ids]"
+# ngspice lowercases the paths in a netlist, so the logic's image is copied into the run folder
+LOGIC_IMAGE = "cal_sar.vvp"
 IREF = 30e-6
 # The held deck must see the same mismatch draw as the search, so the copy it delivers at the
 # found code must match the one at the end of the search.
@@ -50,7 +53,7 @@ xclkbuf clk clk_level vdd 0 sg13g2_buf_2
 
 * CALIBRATION LOGIC
 xlogic vdd 0 clk rst_n bias_ok cmp clkc done c0 c1 c2 c3 c4 c5 cal_logic
-.model cal_sar d_cosim simulation="ivlng" sim_args=["{root / 'build' / 'rtl' / 'cal_sar.vvp'}"] delay=100p
+.model cal_sar d_cosim simulation="ivlng" sim_args=["./{LOGIC_IMAGE}"] delay=100p
 
 .control
 save v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) {PROBE}
@@ -173,6 +176,7 @@ def main():
     if not stdcells.is_file():
         raise BenchError(f"{stdcells} is missing")
 
+    shutil.copyfile(root / "build" / "rtl" / LOGIC_IMAGE, folder / LOGIC_IMAGE)
     log = simulate(folder, "search", search_deck(root, header, netlist, stdcells))
     code = found_code(log)
     searched_ua = printed(log, "itf_ua")

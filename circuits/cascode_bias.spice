@@ -16,9 +16,9 @@ xmpcopy VCAS npg VDDH VDDH sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68
 * REPLICA STACK
 * 1u hv diode at the current density of the output cascode
 xmcas VCAS VCAS nc VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* lv diode standing in for node C. 1u/3u puts VCAS near 1.6 V and node C near 0.45 V, so the
-* on switch leaves deep triode and node P rises by about 0.07 V.
-xmnode nc nc VSS VSS sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* lv diode standing in for node C. 1u/4u puts VCAS near 1.65 V and node C near 0.42 V with the
+* 160u cascode, so the on switch leaves deep triode and the sink stays near saturation at ss and 70 C.
+xmnode nc nc VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PULL-DOWN WITHOUT VDD
 * hv PMOS with its gate on VDD conducts only when VDD is below VCAS - |V_th|

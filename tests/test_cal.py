@@ -33,7 +33,7 @@ def test_code_missing_or_garbled_fails(log):
 def test_search_deck_runs_the_logic_on_the_signoff_netlist():
     deck = cal.search_deck(ROOT, HEADER, NETLIST, STDCELLS)
     assert f".include {HEADER}" in deck and f".include {NETLIST}" in deck
-    assert "d_cosim" in deck and str(ROOT / "build" / "rtl" / "cal_sar.vvp") in deck
+    assert "d_cosim" in deck and 'sim_args=["./cal_sar.vvp"]' in deck
     assert ".param hold=0" in deck and "tran 1n 3.2u" in deck
 
 
