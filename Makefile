@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top test check
+.PHONY: all top test check layout layout-png
 
 all: rtl top
 
@@ -12,10 +14,20 @@ include rtl/rtl.mk
 top: rtl
 	$(SIGNOFF) sim signoff/watdrive.toml top --corner typical
 
+# LAYOUT OF THE CORE
+# The kit's PCells load only inside KLayout, with its technology on KLAYOUT_PATH.
+LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+
+layout-png:
+	$(LAYOUT_ENV) PICTURES=1 $(KLAYOUT) -zz -r layout/core.py
+
 # TESTS AND SIGN-OFF
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

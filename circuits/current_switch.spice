@@ -15,9 +15,4 @@ xmdummy dummy VCAS d VSS sg13_hv_nmos w=250u l=0.45u ng=10 as=51p ad=42.5p ps=54
 * DUMMY LOAD
 * about 200 Ohm, 16 um wide for 7 mA
 xrdummy VDDH dummy VSS rppd w=16u l=12.3u
-
-* WIRING
-xcc c VSS cparasitic c=10f
-xcd d VSS cparasitic c=10f
-xcout OUT VSS cparasitic c=30f
 .ends current_switch

@@ -27,10 +27,4 @@ xr2n VDD OUTN VSS rppd w=4u l=1.85u
 * 2.4 kOhm shunt feedback sets the gain to 14 dB and leaves the response without peaking
 xrfp OUTN xp VSS rppd w=2u l=18u
 xrfn OUTP xn VSS rppd w=2u l=18u
-
-* WIRING
-xcxp xp VSS cparasitic c=10f
-xcxn xn VSS cparasitic c=10f
-xcop OUTP VSS cparasitic c=20f
-xcon OUTN VSS cparasitic c=20f
 .ends input_buffer

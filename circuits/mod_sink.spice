@@ -30,9 +30,4 @@ xmin2 vo psense tail VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xmload1 n1 n1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmload2 vo n1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrz vo gate VSS rppd w=2u l=1.28u $ 200 ohm, the loop bench reads the amplifier current across it
-
-* WIRING
-xcg gate VSS cparasitic c=20f
-xcr IMOD_REF VSS cparasitic c=10f
-xcp P VSS cparasitic c=30f
 .ends mod_sink

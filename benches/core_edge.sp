@@ -1,0 +1,50 @@
+watdrive core edge bench
+.include ../circuits/core.spice
+.include ../circuits/cascode_bias.spice
+.include ../circuits/bias_sink.spice
+.include vcsel.spice
+.include cml_source.spice
+.include prbs7.spice
+
+.param bitrate=5e9
+.param start=0.2n
+.csparam bitrate={bitrate}
+.csparam start={start}
+.tran 1p {start + 157/bitrate}
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddh vddh 0 {vdd33}
+
+* REFERENCES
+* Imod follows 8.7 mA x T/303.15 K - 2.7 mA at the corner temperature, as a calibrated die runs,
+* and Ibias is one sixth of it. Both bench sources have 100 MOhm across them.
+bref pref 0 i = (8.7m * (temper + 273.15) / 303.15 - 2.7m) / 105
+rref pref 0 100meg
+xmrdiode pref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=3.4p ad=1.7p ps=10.68u pd=5.34u
+xmrcopy imod_ref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=3.4p ad=1.7p ps=10.68u pd=5.34u
+bbias ibias_ref 0 i = (8.7m * (temper + 273.15) / 303.15 - 2.7m) / 630
+rbias ibias_ref 0 100meg
+
+* DATA
+xprbs prbs prbs7 rate={bitrate} start={start} edge=50p
+xsource vdd dp dn prbs cml_source
+
+* OUTPUT STAGE
+xcascode vdd vddh 0 vcas cascode_bias
+xcore vdd vddh 0 dp dn vcas imod_ref out core
+xbias vddh 0 ibias_ref out bias_sink
+
+* PAD, BOND WIRE AND LASER
+cpad out 0 200f
+vbond out bond 0
+lbond cathode bond 1n
+xvcsel vddh cathode vcsel
+
+.control
+save i(v.xvcsel.vj)
+run
+wrdata eye_wave.txt i(v.xvcsel.vj)
+echo "$&bitrate $&start" > eye_timing.txt
+.endc
+.end
