@@ -61,8 +61,10 @@ TRACK_GAP = 0.8
 SIDE = (0.045, 0.05)                   # via enclosure in a column, side and end
 PAD, PAD_PITCH = 0.55, 1.6
 M1_STRIP = 0.21
+GATE_SHIFT = 0.3
 EDGE_M1 = 0.55                         # outward widening of an outer Metal1 strip, for 0.7 mA
 EDGE_PADS, EDGE_PAD_PITCH = 3, 0.8
+FULL_STRIP = 0.4                       # an inner strip on Metal2 and Metal3 together
 BAR = 2.2                              # height of a short shared track             # Metal2 landing pads of the Metal1 to Metal3 vias
 
 
@@ -173,9 +175,11 @@ class Row:
                 bottoms.append(-0.43)
         return min(bottoms), max(tops)
 
-    def finish(self, below, above, bars=()):
+    def finish(self, below, above, bars=(), ends=None):
         """below and above: [(net, current in mA)], from the devices outwards. bars: [(net, x0, x1)],
-        short Metal4 tracks above the others, which the row above may share."""
+        short Metal4 tracks above the others, which the row above may share. ends: {net: (x0, x1)}
+        for a track shorter than the row."""
+        ends = ends or {}
         d = self.drawing
         low, high = self.extent()
         gate_top = high
@@ -190,11 +194,11 @@ class Row:
         # TRACKS
         y = self.base + low - TRACK_GAP
         for net, _ in below:
-            self.tracks[(net, "below")] = [(-0.5, right + 0.5, y - heights[net], y)]
+            self.tracks[(net, "below")] = [(*ends.get(net, (-0.5, right + 0.5)), y - heights[net], y)]
             y -= heights[net] + TRACK_GAP
         y = self.base + high + TRACK_GAP
         for net, _ in above:
-            self.tracks[(net, "above")] = [(-0.5, right + 0.5, y, y + heights[net])]
+            self.tracks[(net, "above")] = [(*ends.get(net, (-0.5, right + 0.5)), y, y + heights[net])]
             y += heights[net] + TRACK_GAP
         for key in [(net, "below") for net, _ in below] + [(net, "above") for net, _ in above]:
             for x0, x1, y0, y1 in self.tracks[key]:
@@ -267,7 +271,7 @@ class Row:
         edge = spec.get("edge_m1", False)
         for n, centre in enumerate(centres):
             up = (n + flip) % 2 == 0
-            width = wide if up else strip
+            width = (min(FULL_STRIP, wide) if edge else wide) if up else strip
             left = right = M1_STRIP / 2
             style = "full" if edge and up else "plain"
             if edge and not up:
@@ -285,7 +289,9 @@ class Row:
         if poly1 - poly0 < 0.30:
             middle = (poly0 + poly1) / 2
             poly0, poly1 = middle - 0.15, middle + 0.15
-        taps = centres[1 - flip::2]
+        # A gate column over an outer strip moves outwards, away from the drain column beside it.
+        taps = [centre + (GATE_SHIFT if centre == centres[-1] else -GATE_SHIFT if centre == centres[0] else 0.0)
+                for centre in centres[1 - flip::2]]
         metal0 = min(poly0, taps[0] - strip / 2 - 0.1)
         metal1 = max(poly1, taps[-1] + strip / 2 + 0.1)
         d.box(POLY, poly0, top + 0.18, poly1, top + 0.62)
@@ -388,11 +394,11 @@ def strap(drawing, rows, net, x0, x1, label=None):
 
 def out_track(drawing, row):
     """OUT leaves on a TopMetal1 track over its Metal4 track."""
-    _, _, y0, y1 = row.tracks[("OUT", "above")][0]
-    drawing.stack(3, 4, -0.5, y0, row.right + 0.5, y1)
-    drawing.cuts(TV1, -0.5, y0, row.right + 0.5, y1, size=0.42, space=0.84, enclosure=0.45)
-    drawing.box(TM1, -0.5, y0 - 1.0, row.right + 0.5, y1 + 1.0)
-    drawing.label("OUT", TM1, row.right / 2, (y0 + y1) / 2)
+    x0, x1, y0, y1 = row.tracks[("OUT", "above")][0]
+    drawing.stack(3, 4, x0, y0, x1, y1)
+    drawing.cuts(TV1, x0, y0, x1, y1, size=0.42, space=0.84, enclosure=0.45)
+    drawing.box(TM1, x0, y0 - 1.0, x1, y1 + 1.0)
+    drawing.label("OUT", TM1, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
 def span(row, net, side):
@@ -442,10 +448,13 @@ def current_switch(layout):
         cascodes.mos("nmosHV", cascode_w / pairs, cascode_l, 2, up="OUT" if main else "dummy",
                      down="c" if main else "d", gate="VCAS", flip=True, edge_m1=True,
                      at=n * PAIR_PITCH + CASCODE_OFFSET)
+    devices_end = cascodes.x - ELEMENT_GAP + 0.5
     cascodes.skip(2.0)
     w, l = SWITCH["dummy_load"]
     cascodes.res(w, l, up="dummy", down="VDDH")
-    cascodes.finish(below=[("VDDH", OUTPUT_MA)], above=[("VCAS", 0.1), ("dummy", OUTPUT_MA), ("OUT", OUTPUT_MA)])
+    # OUT takes the nearest track, so that its columns are short and cross no other track.
+    cascodes.finish(below=[("VDDH", OUTPUT_MA)], above=[("OUT", OUTPUT_MA), ("VCAS", 0.1), ("dummy", OUTPUT_MA)],
+                    ends={"OUT": (-0.5, devices_end)})
 
     strap(d, [switches, cascodes], "VSS", -TAP_LEFT + 0.2, -0.8, label=True)
 
