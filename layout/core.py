@@ -350,7 +350,9 @@ class Row:
                 d.cuts(V2, x0, reach, x1, y1, enclosure=SIDE)
             else:
                 # An edge strip hands its current down to Metal2 and Metal3 near the end of the device only.
-                end = min(y1, y0 + EDGE_PADS * EDGE_PAD_PITCH) if style == "edge" else y1
+                end = y1
+                if style == "edge":
+                    end = min(y1, y0 + EDGE_PADS * EDGE_PAD_PITCH) if self.tap_end_only else y0 + 0.3
                 pitch = EDGE_PAD_PITCH if style == "edge" else PAD_PITCH
                 d.box(M1, x0, y0 if self.tap_end_only else low, x1, y1)
                 d.box(M2, x0, low, x1, y0)
@@ -397,7 +399,7 @@ def out_track(drawing, row):
     x0, x1, y0, y1 = row.tracks[("OUT", "above")][0]
     drawing.stack(3, 4, x0, y0, x1, y1)
     drawing.cuts(TV1, x0, y0, x1, y1, size=0.42, space=0.84, enclosure=0.45)
-    drawing.box(TM1, x0, y0 - 1.0, x1, y1 + 1.0)
+    drawing.box(TM1, x0, y0, x1, y1)
     drawing.label("OUT", TM1, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
@@ -417,6 +419,7 @@ SWITCH_OFFSET = 0.92
 CASCODE_OFFSET = 0.6
 BAR_SPAN = (-0.2, 2.9)
 TAP_LEFT = 3.0
+LINE = 0.5
 
 
 def current_switch(layout):
@@ -458,11 +461,12 @@ def current_switch(layout):
 
     strap(d, [switches, cascodes], "VSS", -TAP_LEFT + 0.2, -0.8, label=True)
 
-    # The bars of each net are joined along the row on Metal5, c over the lower half and d over the upper.
+    # The bars of each net are joined along the row on Metal5, c along the lower edge and d along the
+    # upper. The lines carry only the mismatch between pairs, so they are narrow and kept apart.
     for net, half in (("c", 0), ("d", 1)):
         segments = switches.tracks[(net, "above")]
-        y0 = segments[0][2] + half * (BAR + 0.2) / 2
-        y1 = y0 + (BAR - 0.4) / 2
+        y0 = segments[0][2] + half * (BAR - LINE)
+        y1 = y0 + LINE
         d.box(M5, segments[0][0], y0, segments[-1][1], y1)
         for x0, x1, _, _ in segments:
             d.cuts(V4, x0, y0, x1, y1)
@@ -497,8 +501,10 @@ def input_buffer(layout):
     for side in interleave("ABBA", 2 * ng):
         left = side == "A"
         pairs.mos("nmos", w / ng, l, 1, up="OUTN" if left else "OUTP", down="tail2", gate="xp" if left else "xn")
+    # Each drain track lies below the gate track of its own pair, so that gate and drain columns
+    # run side by side no further than the drain track.
     pairs.finish(below=[("tail1", 4.5), ("tail2", 6.0)],
-                 above=[("INP", 0.1), ("INN", 0.1), ("xp", 0.5), ("xn", 0.5), ("OUTP", 3.0), ("OUTN", 3.0)])
+                 above=[("xp", 0.5), ("xn", 0.5), ("INP", 0.1), ("INN", 0.1), ("OUTP", 3.0), ("OUTN", 3.0)])
 
     loads = Row(d, pairs.top + 2.0, tap="VSS")
     w, l = BUFFER["feedback"]
@@ -522,8 +528,9 @@ def input_buffer(layout):
     # STRAPS
     rows = [mirror, pairs, loads]
     x = 1.0
-    for net, ma in (("VSS", 11.0), ("tail1", 4.5), ("tail2", 6.0), ("nbias", 0.4), ("xp", 4.5), ("xn", 4.5),
-                    ("OUTP", 6.0), ("OUTN", 6.0)):
+    # Quiet straps stand between the two sides of each differential pair.
+    for net, ma in (("VSS", 11.0), ("xp", 4.5), ("tail1", 4.5), ("xn", 4.5), ("tail2", 6.0), ("OUTP", 6.0),
+                    ("nbias", 0.4), ("OUTN", 6.0)):
         width = max(1.0, snap(ma / MA_PER_UM + 0.4))
         strap(d, rows, net, x, x + width, label=net in ("VSS", "OUTP", "OUTN"))
         x += width + 1.0
