@@ -1,6 +1,5 @@
 import math
 import os
-import sys
 
 import pya
 
@@ -54,18 +53,18 @@ NWELL, TGO = (31, 0), (44, 0)
 METALS = [M1, M2, M3, M4, M5]
 VIAS = [V1, V2, V3, V4]
 
-CUT, CUT_SPACE = 0.19, 0.29
+CUT, CUT_SPACE = 0.19, 0.29            # the wider space of large via arrays, used everywhere
 STRIP_GAP = 0.23
 ELEMENT_GAP = 1.0
 TRACK_GAP = 0.8
 SIDE = (0.045, 0.05)                   # via enclosure in a column, side and end
-PAD, PAD_PITCH = 0.55, 1.6
+PAD, PAD_PITCH = 0.55, 1.6             # Metal2 landing pads of the Metal1 to Metal3 vias
 M1_STRIP = 0.21
 GATE_SHIFT = 0.3
 EDGE_M1 = 0.55                         # outward widening of an outer Metal1 strip, for 0.7 mA
 EDGE_PADS, EDGE_PAD_PITCH = 3, 0.8
 FULL_STRIP = 0.4                       # an inner strip on Metal2 and Metal3 together
-BAR = 2.2                              # height of a short shared track             # Metal2 landing pads of the Metal1 to Metal3 vias
+BAR = 2.2                              # height of a short shared track
 
 
 def snap(value):
@@ -131,7 +130,6 @@ class Row:
         self.well = well                # net of the NWell around the row
         self.tap_left = tap_left        # the tie strip starts this far left of the devices
         self.tap_end_only = tap_end_only  # the tie strip is Metal1 but for its left end
-        self.ties = []
         self.top_tie = top_tie          # a second Metal1 tie strip over the gate bars
         self.elements = []
         self.columns = []               # (net, x0, x1, side, y0, y1 of the device end)
@@ -152,10 +150,6 @@ class Row:
             self.x = at
         self.elements.append(("mos", self.x, dict(kind=kind, w=w, l=l, ng=ng, up=up, down=down, gate=gate, **extra)))
         self.x += self.mos_width(kind, l, ng) + ELEMENT_GAP + (1.0 if kind.startswith("p") else 0.0)
-
-    def tie(self, at):
-        """A tie column beside the devices, joined to the tie strip on Metal1."""
-        self.ties.append(at)
 
     def res(self, w, l, up, down, segments=1, at=None):
         if at is not None:
@@ -225,9 +219,6 @@ class Row:
             left = -self.tap_left
             d.pcell("ptap1", left, self.base + gate_top + 0.4, w=snap(right - left), l=1.0)
             d.box(M1, left + 0.08, self.y + 0.5, left + 0.92, self.base + gate_top + 0.9)
-        for x in self.ties:
-            d.pcell("ptap1", x, self.base, w=1.0, l=snap(high - 0.62))
-            d.box(M1, x + 0.08, self.y + 0.5, x + 0.92, self.base + 0.5)
 
         for kind, x, spec in self.elements:
             if kind == "mos":
@@ -555,7 +546,7 @@ def mod_sink(layout):
     # place in the other rows, so that every sink finger sees the same neighbours.
     for n in range(count):
         row = Row(d, y, tap="VSS")
-        middle = "IMOD_REF" if n in (count // 2 - 1, count // 2) else "VSS"
+        middle = "IMOD_REF" if abs(2 * n + 1 - count) < SINK["ref_fingers"] else "VSS"
         first, second = (half, per_row - half) if n < count // 2 else (per_row - half, half)
         row.mos("nmos", w, l, 1, up="VSS", down="VSS", gate="VSS")
         row.mos("nmos", w * first, l, first, up="P", down="VSS", gate="gate")
