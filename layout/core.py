@@ -37,7 +37,9 @@ SINK = {
 }
 
 # CURRENT DENSITY
-# Kit limits at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, vias 0.4 mA each.
+# SG13G2 Process Specification, section 2.15 (11 years at 105 C): Metal1 1 mA/um (0.36 mA below
+# 0.36 um), Metal2 to Metal5 2 mA/um (0.6 mA up to 0.3 um), TopMetal1 15 mA/um, Via1 to Via4 0.4 mA
+# and TopVia1 1.4 mA a cut.
 OUTPUT_MA = 7.2
 MA_PER_UM = 2.0
 
