@@ -8,7 +8,7 @@ BUFFER = {
     "bias_res": (1.0, 6.0),             # w, l
     "bias": (6.0, 0.5, 3),              # w, l, fingers
     "tail1": (90.0, 0.5, 30),
-    "tail2": (150.0, 0.5, 50),
+    "tail2": (180.0, 0.5, 60),
     "pair1": (80.0, 0.13, 8),
     "pair2": (60.0, 0.13, 6),
     "load1": (2.0, 1.0),
@@ -17,7 +17,7 @@ BUFFER = {
 }
 SWITCH = {
     "pair": (100.0, 0.13, 10),
-    "cascode": (250.0, 0.45, 10),
+    "cascode": (160.0, 0.45, 10),
     "dummy_load": (16.0, 12.3),
 }
 SINK = {
@@ -483,7 +483,7 @@ def input_buffer(layout):
     mirror.mos("nmos", w, l, ng, up="nbias", down="VSS", gate="nbias")
     w, l, ng = BUFFER["tail2"]
     mirror.mos("nmos", w, l, ng, up="tail2", down="VSS", gate="nbias")
-    mirror.finish(below=[], above=[("nbias", 0.4), ("tail1", 4.5), ("tail2", 6.0)])
+    mirror.finish(below=[], above=[("nbias", 0.4), ("tail1", 4.5), ("tail2", 7.2)])
 
     pairs = Row(d, mirror.top + 2.0, tap="VSS")
     w, l, ng = BUFFER["pair1"]
@@ -496,7 +496,7 @@ def input_buffer(layout):
         pairs.mos("nmos", w / ng, l, 1, up="OUTN" if left else "OUTP", down="tail2", gate="xp" if left else "xn")
     # Each drain track lies below the gate track of its own pair, so that gate and drain columns
     # run side by side no further than the drain track.
-    pairs.finish(below=[("tail1", 4.5), ("tail2", 6.0)],
+    pairs.finish(below=[("tail1", 4.5), ("tail2", 7.2)],
                  above=[("xp", 0.5), ("xn", 0.5), ("INP", 0.1), ("INN", 0.1), ("OUTP", 3.0), ("OUTN", 3.0)])
 
     loads = Row(d, pairs.top + 2.0, tap="VSS")
@@ -515,15 +515,15 @@ def input_buffer(layout):
     w, l = BUFFER["feedback"]
     loads.res(w, l, up="OUTP", down="xn")
     loads.skip(max(0.0, pairs.right - loads.x))
-    loads.finish(below=[("xp", 4.5), ("xn", 4.5), ("OUTP", 6.0), ("OUTN", 6.0), ("nbias", 0.4)],
+    loads.finish(below=[("xp", 4.5), ("xn", 4.5), ("OUTP", 7.2), ("OUTN", 7.2), ("nbias", 0.4)],
                  above=[("OUTN", 0.5), ("OUTP", 0.5), ("VDD", 11.0)])
 
     # STRAPS
     rows = [mirror, pairs, loads]
     x = 1.0
     # Quiet straps stand between the two sides of each differential pair.
-    for net, ma in (("VSS", 11.0), ("xp", 4.5), ("tail1", 4.5), ("xn", 4.5), ("tail2", 6.0), ("OUTP", 6.0),
-                    ("nbias", 0.4), ("OUTN", 6.0)):
+    for net, ma in (("VSS", 12.2), ("xp", 4.5), ("tail1", 4.5), ("xn", 4.5), ("tail2", 7.2), ("OUTP", 7.2),
+                    ("nbias", 0.4), ("OUTN", 7.2)):
         width = max(1.0, snap(ma / MA_PER_UM + 0.4))
         strap(d, rows, net, x, x + width, label=net in ("VSS", "OUTP", "OUTN"))
         x += width + 1.0
