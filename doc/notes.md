@@ -115,6 +115,37 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Ibias slow to settle.** The 180 kOhm, 10 pF filter charged from the 9.5 uA diode current and left Ibias 12% low 8 us after the ramp (23% at slow_cold). Two 0.5 us sections did not help, because the loaded ladder has its slow pole 2.6 times the section time constant and the hv sink gate adds 1.8 pF. The single filter stays, and a switch across its resistor is held on by a timer charged from a copy of IBIAS_REF until 4 to 6.6 us after the ramp starts. Ibias is within 0.4% 8 us after the ramp at every corner with the code held.
 - **Fall time.** The 350u cascode put most of the 0.75 pF on node C. A 250u cascode brings the fall time from 60 to 53 ps at typical (64 to 56 ps at slow_cold). It lowers node P by about 0.02 V, which the drain-matching amplifier absorbs.
 
+### Input buffer damping factor (open)
+
+- What failed: a two-pole fit to the buffer's response (`benches/damping_fit.py` on the buffer bench) gave a damping factor of 0.91 and a natural frequency of 5.2 GHz at typical with the lowest input common mode, against the specified 0.707 and the own row's 0.6 to 0.85. It reads 0.88 to 0.91 at the three corners.
+- Cause: with 130 Ohm first-stage loads the loop around the second stage has a gain near 0.13 (g_m2 of 22 mS, the 2.4 kOhm feedback and the two load resistors), so the feedback hardly moves the two real poles at xp and at the switch gates.
+- Attempt 1, the feedback resistor alone (a standalone AC deck of the buffer and switch, typical, VDD - 0.25 V): 1.2 kOhm gave 0.87 at 13.3 dB, and 780 Ohm 0.84 at 11.9 dB. The gain falls faster than the damping factor.
+- Attempt 2, first-stage loads, tail currents, pair widths and switch width over 600 seeded random points of the same deck: no point came below 0.82 with more than 11.5 dB of gain and the second tail out of triode.
+- Attempt 3, a true Cherry-Hooper with PMOS sources carrying the first-stage current, 2.6 kOhm loads and 470 Ohm of feedback: 0.77 to 0.82 at every corner and both ends of the input common mode (buffer bench), but the gain fell to 4.5 to 9 dB at ff with the input at VDD, because xp then follows the output common mode and the first pair enters triode. In the eye bench the off switch conducted, Imod at fast_hot fell from 7.40 to 6.90 mA and the fall time rose from 52 to 56 ps, so it was taken back.
+- The row stays in `signoff/pending` with its best figure. A lower damping factor asks for more loop gain around the second stage than 1.2 V of supply leaves at this swing.
+
+### Fall time over 50 ps
+
+- What failed: the eye bench gave fall times of 53 to 56 ps at the three corners and 56.7 ps at ff, 70 C, 1.08 and 3.0 V, against a target of 50 ps before extraction.
+- Cause: after the switch turns off, the hv cascode keeps conducting until node C has risen by its overdrive. That charge grows with the square root of the cascode width, and the switch drain adds to it.
+- Fix: cascodes of 160u instead of 250u, a second buffer tail of 7.2 mA instead of 6 mA, which keeps the gate edges fast at 1.08 V, and VCAS 40 mV higher (replica diode 1u/4u), which gives node C back what the narrower cascode takes. Slow_cold fall is 48.6 ps and the low-supply case 49.2 ps (eye bench at 5 Gb/s).
+- Tried on the way, eye bench at slow_cold, 5 Gb/s: switch and cascode of 80u/200u gave 51.7 ps, 80u/180u 50.6 ps, 64u/160u 48.1 ps, 80u/150u 48.8 ps. At ff, 70 C and 1.08 V, 64u/160u lost 8% of Imod and 80u/180u 4%. A switch of 80u also left node P at 0.15 V at ss and 70 C, so the sink ran in triode and the cal bench's Imod rise at slow_cold fell from 1.79 to 1.67 mA. The switch stays at 100u.
+
+### Imod low at the lowest core supply
+
+- What was seen: at ff, 70 C, 1.08 and 3.0 V the eye bench gave Imod 6.84 mA at the calibrated code, 7.5% under the fast_hot figure at 1.32 V. Operating points with static data showed OUT at 1.07 V, node C at 0.38 V and the sink at 6.99 mA, so the output stage is saturated and the loss is in IMOD_REF, which the trim does not see because it trims I_TF alone.
+
+### Fall time on the first extraction
+
+- What failed: the core edge bench (`signoff/core.toml`) gave a fall of 93.2 ps at typical on the first extracted core, against 50.8 ps on the schematic.
+- Cause: the hand-written ps and pd of the schematics leave out the gate-side edges that the kit model and the extraction count (the cascode source was written as 54 um and extracts as 507 um), and the first layout ran drain and source strips side by side on the same metal with long tracks on nodes C and D. The extracted switch alone gave 83.2 ps, the buffer alone 63.4 ps and the sink alone 48.7 ps, and the OUT wiring (about 116 fF) cost 20 ps.
+- Fix: drain strips on Metal2 and source strips on Metal3 inside each device, each cascode unit drawn over the switch fingers that feed it and joined by short Metal4 bars, OUT on the nearest track, gate columns moved off the drains, and buffer drain tracks below their gates. Typical fall went from 93.2 to 64.7 ps and slow_cold to 68.0 ps. With the 160u cascodes and the 7.2 mA tail above, the extracted core gives 58.4 and 61.0 ps.
+
+### Trim code of the data-path benches
+
+- What failed: the eye, buffer, ripple and sink loop benches held code 28 at every corner, so the eye bench drove 7.9 mA at fast_hot and 4.3 mA at slow_cold, currents that no calibrated die runs.
+- Fix: `benches/trim_search.sp` drives the trim inputs from a parameter and runs a binary search on the delivered TFCS copy against 30 uA in the bench's own session (alterparam and reset keep the sample's mismatch), as the SAR decides its bits. The eye bench now finds code 24 at typical, 8 at slow_cold and 42 at fast_hot.
+
 ## Calibration logic and comparator
 
 - **Comparator decided for INP at -1 LSB.** With I_TF one step below IREF (-1.5 mV at the inputs, -5.6 mV at the latch) the StrongARM still discharged the INP side, so OUTP stayed high. Cause: kickback through the latch input pair's gate-drain capacitance onto the 20 kOhm preamplifier outputs. The side that falls faster pulls its own gate down further, and the transient showed the latch input difference swinging from -5.6 mV to +2.6 mV inside the first 0.5 ns of evaluation. Fix: 100 fF cap_cmim on each preamplifier output and a 1 um latch tail device in place of 4 um, so the pair integrates longer against a smaller kick. Buffering the latch outputs with inverters ahead of the SR latch (tried first, kept for equal loading) did not cure it alone.
@@ -131,3 +162,5 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Imod rise 1.35 mA with the output stage in the cal bench.** Once the rise was taken at OUT, the data-low current grew from 0.85 to 1.41 mA between 0 and 70 C, because the off switch conducted. This led to the buffer and cascode changes listed under the data path.
 - **Imod over Ibias set by finger counts.** A first fix set the sink counts (110 and 101) for typical alone. It was replaced by drain matching in both mirrors.
 - **Start-up measured with an ideal cascode gate.** The startup, loop and law benches first drove the modulation cascode from a 1.45 V source that followed the supply ramp, and loaded IBIAS_REF with an hv diode. With the real cascode_bias and bias_sink as loads, Imod settles in 2.8 to 4.7 us after the ramp instead of 1.1 to 1.6 us, because VCAS charges its 10 pF from the replica current, and startup_law at slow_cold reads 0.81. The benches now use the real blocks.
+- **ngspice lowercases paths.** The calibration search of a copy of the tree under a folder with capital letters found no logic image, because ngspice had lowercased the d_cosim path. The cal bench now copies `cal_sar.vvp` into its run folder and names it relatively.
+- **Calibration bench rewrote the sign-off deck.** The held-code operating points were made by regular expressions on signoff's own deck. The cal bench is now one command bench, `benches/cal.py`, that writes its search and its held-code operating points as two decks on the sign-off header and netlist. Both decks take `benches/cal_circuit.spice` first, so every device that draws mismatch comes before the search's own clock, reset and logic. The held deck must deliver the same TFCS copy at the found code as the end of the search, within 0.2%, or the bench fails.
