@@ -3,11 +3,15 @@ watdrive supply sequence bench
 .include vcsel.spice
 .include cml_source.spice
 
-* SUPPLIES, ONE RAIL RAMPED AND THE OTHER HELD AT 0 V
-* VDDH alone for 10 us, both rails off, then VDD alone for 10 us. Both orders share one
-* transient because the logic co-simulation cannot be restarted within a session.
-vddh vddh 0 pwl(0 0 1u {vdd33} 11u {vdd33} 12u 0)
-vdd vdd 0 pwl(0 0 13u 0 14u {vdd} 24u {vdd})
+* SUPPLIES
+* All cases share one transient because the logic co-simulation cannot be restarted within a session.
+* 0 us     VDDH alone for 10 us
+* 13 us    VDD alone for 10 us
+* 24 us    VDDH ramped in 1 us with VDD up
+* 40 us    VDDH dropout of 4 us with VDD up
+* 58 us    VDD dropout of 4 us with VDDH up
+vddh vddh 0 pwl(0 0 1u {vdd33} 11u {vdd33} 12u 0 24u 0 25u {vdd33} 40u {vdd33} 40.5u 0 44u 0 45u {vdd33})
+vdd vdd 0 pwl(0 0 13u 0 14u {vdd} 58u {vdd} 58.5u 0 62u 0 63u {vdd})
 
 * PINS, RESET HELD, REFERENCE CURRENT ONLY WITH VDD
 vclk clk 0 0
@@ -31,13 +35,36 @@ lbond cathode out 1n
 xvcsel vddh cathode vcsel
 
 .control
-save v(stress) v(xdut.vcas)
+save v(stress) v(xdut.vcas) i(v.xvcsel.vj) @n.xdut.xbias.xmnsc.nsg13_hv_nmos[ids]
 
-tran 10n 24u
+tran 10n 80u
 meas tran vcas_vddh_only_v max v(xdut.vcas) from=0 to=12u
 meas tran stress_vddh_only_v max v(stress) from=0 to=12u
 meas tran stress_vdd_only_v max v(stress) from=12u to=24u
 let lv_stress_v = vecmax(v(stress))
 echo "lv_stress_v = $&lv_stress_v"
+
+* LASER CURRENT WHEN VDDH ARRIVES AFTER VDD
+meas tran laser_arrival_peak max i(v.xvcsel.vj) from=24u to=39u
+meas tran laser_arrival_settled avg i(v.xvcsel.vj) from=38u to=39u
+meas tran laser_return_peak max i(v.xvcsel.vj) from=44u to=57u
+meas tran laser_return_settled avg i(v.xvcsel.vj) from=56u to=57u
+let arrival_ratio = laser_arrival_peak / laser_arrival_settled
+let return_ratio = laser_return_peak / laser_return_settled
+let laser_peak_ratio = (arrival_ratio gt return_ratio) * arrival_ratio + (arrival_ratio le return_ratio) * return_ratio
+let laser_settled_ma = laser_arrival_settled * 1e3
+echo "laser_arrival_ratio = $&arrival_ratio"
+echo "laser_return_ratio = $&return_ratio"
+echo "laser_peak_ratio = $&laser_peak_ratio"
+echo "laser_settled_ma = $&laser_settled_ma"
+
+* IBIAS AFTER A VDD RESTART
+* measured from the start of each VDD ramp to the last exit from a 1% band
+let ibias = @n.xdut.xbias.xmnsc.nsg13_hv_nmos[ids]
+meas tran ibias_final avg ibias from=79u to=80u
+let ibias_band = abs(ibias - ibias_final) - 0.01 * ibias_final
+meas tran ibias_restart_last when ibias_band=0 cross=LAST
+let restart_settle_us = (ibias_restart_last - 62u) * 1e6
+echo "ibias_restart_settle_us = $&restart_settle_us"
 .endc
 .end

@@ -8,7 +8,7 @@ watdrive start-up of both bandgap loops from a 1 us supply ramp
 .include ../circuits/bias_sink.spice
 
 * SUPPLIES
-* The ramps start at full supply for the settled operating point and from 0 V for the transient.
+* The ramps start at full supply for the reference sweep and from 0 V for the transient.
 * A flat pwl is used there because a transient operating point, which ngspice falls back to when
 * gmin and source stepping fail, takes the pwl value at time 0 and not the dc value.
 .param ramp_from=1
@@ -32,7 +32,7 @@ xbias vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 
 * MODULATION SINK
 * hv cascode as in the core, its gate from the cascode bias block
-xsink vdd 0 imod_ref p mod_sink
+xsink vdd 0 imod_ref p vcas mod_sink
 xcasc out vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
 xcascode vdd vddh 0 vcas cascode_bias
 * Imod read in the load's supply lead, 200 ohm in place of the laser
@@ -45,6 +45,17 @@ xrbload vddh bout 0 rppd w=2u l=7.7u $ about 1 kohm in place of the laser for Ib
 * comparator input load, 18 kohm as on INP
 xrcal itf_cal 0 0 rppd w=2u l=139.37u
 xcok bias_ok 0 cparasitic c=10f
+
+* FORCING OF THE REFERENCE
+* In the reference transient bench sinks pull both mirror gate lines down for the first 5 us, so
+* both loops run well above their dead bands whatever their start-up circuits do. The sinks then
+* fade to zero by 10 us and the free loops settle for another 10 us. A transient is used because
+* a DC sweep that lowers the diode currents can land the npn13G2 model on false solutions.
+* The sinks let go of a gate line below 0.1 V so that it is never pulled under ground.
+.param force_on=0
+vfade fade 0 dc 1 pwl(0 1 5u 1 10u 0)
+bforcep vpp 0 i = {4u*force_on}*v(fade)*min(1, max(0, v(vpp)/0.1))
+bforcet vpt 0 i = {8u*force_on}*v(fade)*min(1, max(0, v(vpt)/0.1))
 
 * LOOP CURRENT PROBES
 * one PTAT unit and one TFCS branch copy
@@ -60,18 +71,21 @@ blaw law 0 v = 8.7m*(temper+273.15)/303.15 - 2.7m
 set num_threads=1
 save i(vimod) i(vpd) i(vtd) v(vpp) v(vpt) v(bias_ok) v(law) v(vdd)
 
-* SETTLED OPERATING POINT
-op
-* kept as variables because the transient opens a new plot
-let ip_op = i(vpd)
-let itf_op = i(vtd)
-let law_op = v(law)
+* FORCED REFERENCE
+* kept as variables because the next transient opens a new plot
+alterparam force_on=1
+reset
+tran 10n 20u
+meas tran ip_op find i(vpd) at=20u
+meas tran itf_op find i(vtd) at=20u
+meas tran law_op find v(law) at=20u
 set ip_settled = $&ip_op
 set itf_settled = $&itf_op
 set law_settled = $&law_op
+alterparam force_on=0
 
 * RAMP
-* alterparam and reset keep the mismatch sample
+* alterparam and reset keep the mismatch sample and take the forcing away
 alterparam ramp_from=0
 reset
 tran 10n 41u 0 20n

@@ -5,5 +5,5 @@
 .subckt core VDD VDDH VSS DP DN VCAS IMOD_REF OUT
 xbuffer VDD VSS DP DN gatep gaten input_buffer
 xswitch VDDH VSS gatep gaten VCAS p OUT current_switch
-xsink VDD VSS IMOD_REF p mod_sink
+xsink VDD VSS IMOD_REF p VCAS mod_sink
 .ends core

@@ -1,4 +1,4 @@
-.subckt mod_sink VDD VSS IMOD_REF P
+.subckt mod_sink VDD VSS IMOD_REF P VCAS
 
 * REFERENCE
 * two 10u/2u fingers, 40 um2 for a sigma(Vth) near 0.6 mV
@@ -14,6 +14,18 @@ xmsink P gate VSS VSS sg13_lv_nmos w=2100u l=2u ng=210 as=360.4p ad=357.0p ps=92
 * The amplifier alone would take about 8 us to charge the 30 pF sink gate, so this diode
 * passes IMOD_REF to the gate until the reference drain is within a threshold of it.
 xmstart IMOD_REF IMOD_REF gate VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* HOLD WITHOUT VCAS
+* Without VCAS node P sits at 0 V and the amplifier would rail the gate, so that the sink would
+* ask for about twice Imod once VDDH returns. Until VCAS is within about 0.2 V of its level the
+* reference is held as a diode instead, which overrides the 1.3 uA amplifier output. Two hv
+* thresholds in series set the release, because at one threshold P is still far from its level
+* and the amplifier drives the reference into triode.
+xmvfol VDD VCAS vshift VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hv gate on VCAS
+xmvsink vshift VDD VSS VSS sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1 uA
+xmvflag hold vshift VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second hv threshold, wide to pull hold fully low at ss
+xmhup hold VSS VDD VDD sg13_lv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 0.25 uA
+xmhold IMOD_REF hold gate VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ a few kohm against 1.3 uA
 
 * DRAIN MATCHING AMPLIFIER
 * Node P sits anywhere from 0.19 to 0.44 V over the corners and the sink gains about 3% for

@@ -108,23 +108,25 @@ xrz vo VPT VSS rppd w=2u l=1.28u $ 200 ohm, pole far above crossover
 xcc VPT VDD cap_cmim w=10u l=10u
 
 * START-UP
-* TFCS copy of 5 uA against 3.3 uA taken from the amplifier tail, two thirds of nominal
-xmds d VPT VDD VDD sg13_lv_pmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xmdn d nt VSS VSS sg13_lv_nmos w=1.62u l=2u ng=1 as=0.55p ad=0.55p ps=3.92u pd=3.92u
-xmdip db d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdin db d VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmeip en db VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmein en db VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Release reads the loop's own diode current through a replica npn at va. In the dead band R_A takes
+* the whole branch current and the diodes carry almost nothing (va near 0.4 V in the stalls of the
+* first cut), while a running loop puts 7.6 to 12 uA into each diode. Nothing is injected into va
+* or vb, so the replica sees the loop alone.
+xqsense cr va VSS VSS npn13G2 Nx=1 selft=0 $ same device as the single loop diode
+xmsr cr cr VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u $ wide, holds cr at 0.55 V or more, out of saturation
+xmsc d cr VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u $ half the diode current
+xmdn d nt VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ PTAT sink, 0.34 to 0.75 uA
 
-* PTAT injection, twice as much into va so that the amplifier sees an error of the starting sign
-xmia ia VPP VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
-xmsa va en ia VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmib ib VPP VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmsb vb en ib VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* A second sink acts only while the start-up is on. The start-up lets go at 1.4 to 3 uA of diode
+* current and comes back below half of that, and the decision has no stable state in between.
+xmdh d nt dh VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xmdn
+xmdhs dh start VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+xmstp start d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum inverter
+xmstn start d VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* The amplifier is dead while both nodes sit below its input range, so a PTAT unit also pulls VPT down until release.
-xmpu VPT db pu VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpl pu nt VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The amplifier is dead while both nodes sit below its input range, so a PTAT unit pulls VPT down until release.
+xmpu VPT start pu VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
+xmpl pu nt VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 8 uA
 
 * WIRING
 xcwa va VSS cparasitic c=8f

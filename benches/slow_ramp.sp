@@ -1,0 +1,95 @@
+watdrive start-up of both bandgap loops in a slow DC sweep of VDD, against the same loops forced into their running state
+
+.include ../circuits/ptat_loop.spice
+.include ../circuits/tfcs_loop.spice
+.include ../circuits/bias_chain.spice
+.include ../circuits/mod_sink.spice
+.include ../circuits/cascode_bias.spice
+.include ../circuits/bias_sink.spice
+
+* SUPPLIES
+vsupply vdd_src 0 {vdd}
+rdd vdd_src vdd 0.5
+vddh vddh 0 {vdd33}
+.csparam vdd_corner={vdd}
+
+* RESET CODE 32
+rc5 vdd t5 1k
+rc4 t4 0 1k
+rc3 t3 0 1k
+rc2 t2 0 1k
+rc1 t1 0 1k
+rc0 t0 0 1k
+
+* LOOPS AND BIAS CHAIN
+xptat vdd 0 t0 t1 t2 t3 t4 t5 vpp ptat_loop
+xtfcs vdd 0 t0 t1 t2 t3 t4 t5 vpp vpt tfcs_loop
+xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
+
+* LOADS
+xsink vdd 0 imod_ref p vcas mod_sink
+xcasc vddh vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
+xcascode vdd vddh 0 vcas cascode_bias
+xbsink vddh 0 ibias_ref bout bias_sink
+xrbload vddh bout 0 rppd w=2u l=7.7u $ about 1 kohm in place of the laser for Ibias
+* comparator input load, 18 kohm as on INP
+xrcal itf_cal 0 0 rppd w=2u l=139.37u
+xcok bias_ok 0 cparasitic c=10f
+
+* FORCING OF THE REFERENCE
+* In the reference transient bench sinks pull both mirror gate lines down for the first 5 us, so
+* both loops run well above their dead bands whatever their start-up circuits do. The sinks then
+* fade to zero by 10 us and the free loops settle for another 10 us. A transient is used because
+* a DC sweep that lowers the diode currents can land the npn13G2 model on false solutions.
+* The sinks let go of a gate line below 0.1 V so that it is never pulled under ground.
+.param force_on=0
+vfade fade 0 dc 1 pwl(0 1 5u 1 10u 0)
+bforcep vpp 0 i = {4u*force_on}*v(fade)*min(1, max(0, v(vpp)/0.1))
+bforcet vpt 0 i = {8u*force_on}*v(fade)*min(1, max(0, v(vpt)/0.1))
+
+* LOOP CURRENT PROBES
+* one PTAT unit and one TFCS branch copy
+xpp pd vpp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.4u pd=20.7u
+vpd pd 0 0
+xpt td vpt vdd vdd sg13_lv_pmos w=45u l=2u ng=3 as=10.2p ad=10.2p ps=61.4u pd=61.4u
+vtd td 0 0
+
+.control
+set num_threads=1
+save i(vpd) i(vtd) v(vdd) v(bias_ok)
+
+* SLOW RISE
+* Each point starts from the one below, as in a slow supply ramp.
+dc vsupply 0.3 $&vdd_corner 0.002
+let last = length(v(vdd)) - 1
+let ip_sweep = i(vpd)[last]
+let itf_sweep = i(vtd)[last]
+let ok_sweep = v(bias_ok)[last]
+set ip_sweep_value = $&ip_sweep
+set itf_sweep_value = $&itf_sweep
+set ok_sweep_value = $&ok_sweep
+
+* FORCED REFERENCE
+alterparam force_on=1
+reset
+tran 10n 20u
+meas tran ip_forced find i(vpd) at=20u
+meas tran itf_forced find i(vtd) at=20u
+set ip_forced_value = $&ip_forced
+set itf_forced_value = $&itf_forced
+
+let sweep_ip_ratio = $ip_sweep_value / $ip_forced_value
+let sweep_itf_ratio = $itf_sweep_value / $itf_forced_value
+let ip_forced_ua = 1e6 * $ip_forced_value
+let itf_forced_ua = 1e6 * $itf_forced_value
+let ip_sweep_ua = 1e6 * $ip_sweep_value
+let itf_sweep_ua = 1e6 * $itf_sweep_value
+echo "sweep_ip_ratio = $&sweep_ip_ratio"
+echo "sweep_itf_ratio = $&sweep_itf_ratio"
+echo "ip_forced_ua = $&ip_forced_ua"
+echo "itf_forced_ua = $&itf_forced_ua"
+echo "ip_sweep_ua = $&ip_sweep_ua"
+echo "itf_sweep_ua = $&itf_sweep_ua"
+echo "bias_ok_sweep = $ok_sweep_value"
+.endc
+.end
