@@ -8,7 +8,7 @@ watdrive start-up of both bandgap loops from a 1 us supply ramp
 .include ../circuits/bias_sink.spice
 
 * SUPPLIES
-* The ramps start at full supply for the reference sweep and from 0 V for the transient.
+* The ramps start at full supply for the reference transient and from 0 V for the ramp.
 * A flat pwl is used there because a transient operating point, which ngspice falls back to when
 * gmin and source stepping fail, takes the pwl value at time 0 and not the dc value.
 .param ramp_from=1

@@ -17,10 +17,10 @@ xmstart IMOD_REF IMOD_REF gate VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p
 
 * HOLD WITHOUT VCAS
 * Without VCAS node P sits at 0 V and the amplifier would rail the gate, so that the sink would
-* ask for about twice Imod once VDDH returns. Until VCAS is within about 0.2 V of its level the
-* reference is held as a diode instead, which overrides the 1.3 uA amplifier output. Two hv
-* thresholds in series set the release, because at one threshold P is still far from its level
-* and the amplifier drives the reference into triode.
+* ask for 1.4 to 2 times Imod once VDDH returns. Until VCAS passes two hv thresholds (1.15 to
+* 1.55 V over the corners, against 1.57 to 1.65 V in operation) the reference is held as a diode
+* instead, which overrides the 1.3 uA amplifier output. A single threshold lets go while P is
+* still far below its level, and the amplifier then drives the reference into triode.
 xmvfol VDD VCAS vshift VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ hv gate on VCAS
 xmvsink vshift VDD VSS VSS sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 1 uA
 xmvflag hold vshift VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second hv threshold, wide to pull hold fully low at ss
