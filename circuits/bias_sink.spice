@@ -38,16 +38,6 @@ xmtp3 bypass timer_p VDDH VDDH sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p p
 xmtn3 bypass timer_p VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbypass nd bypass ng VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* TIMER RESET
-* When IBIAS_REF stops with VDDH still up (a VDD restart), a copy of it lets ref_on fall and the
-* timer is emptied, so the bypass acts again on the next start. The diode side cannot serve as the
-* sense, because the filter capacitor holds nd up for many microseconds.
-xmrefon ref_on IBIAS_REF VDDH VDDH sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to xmpref, about 9.5 uA
-xmrefpd ref_on VDDH VSS VSS sg13_hv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-down
-xmoffp ref_off ref_on VDDH VDDH sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum inverter
-xmoffn ref_off ref_on VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmtreset timer ref_off VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties 1.5 pF in a few ns
-
 * WIRING
 xcout OUT VSS cparasitic c=10f
 .ends bias_sink
