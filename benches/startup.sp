@@ -92,7 +92,6 @@ tran 10n 41u 0 20n
 meas tran imod_40 find i(vimod) at=40u
 meas tran ip_41 find i(vpd) at=41u
 meas tran itf_41 find i(vtd) at=41u
-meas tran bias_ok_rise when v(bias_ok)=0.6 rise=1
 let law_ratio = imod_40 / $law_settled
 let ip_ratio = ip_41 / $ip_settled
 let itf_ratio = itf_41 / $itf_settled
@@ -100,12 +99,10 @@ let imod_ma = imod_40 * 1e3
 let band = abs(i(vimod) - imod_40) - 0.02 * imod_40
 meas tran settle_time when band=0 cross=LAST
 let settle_us = settle_time * 1e6
-let bias_ok_at_us = bias_ok_rise * 1e6
 echo "law_ratio = $&law_ratio"
 echo "settle_us = $&settle_us"
 echo "ip_ratio = $&ip_ratio"
 echo "itf_ratio = $&itf_ratio"
 echo "imod_ma = $&imod_ma"
-echo "bias_ok_us = $&bias_ok_at_us"
 .endc
 .end
