@@ -59,7 +59,7 @@ echo "laser_peak_ratio = $&laser_peak_ratio"
 echo "laser_settled_ma = $&laser_settled_ma"
 
 * IBIAS AFTER A VDD RESTART
-* measured from the start of each VDD ramp to the last exit from a 1% band
+* from the start of the VDD ramp at 62 us to the last exit from a 1% band
 let ibias = @n.xdut.xbias.xmnsc.nsg13_hv_nmos[ids]
 meas tran ibias_final avg ibias from=79u to=80u
 let ibias_band = abs(ibias - ibias_final) - 0.01 * ibias_final
