@@ -79,11 +79,15 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Fix: four diodes against 32, placed in common centroid. The sigma of I_P fell to 3.6% (8.94 to 10.35 uA). Phase margin is 53, 51 and 55 degrees and the step residual 0.044, 0.016 and 0.082% at typical, fast_hot and slow_cold.
 - Tried and dropped: larger input pairs. 16/4, 12/3, 16/2 and 24/2 um took the PTAT phase margin to 38, 47, 46 and 40 degrees and the step residual to 1.2, 0.17, 0.25 and 0.55% at typical, because the pair gates load va and vb. Eight diodes against 64 gave 2.8% but lowered I_P by 3.5% and left 0.117% of step residual at slow_cold.
 
-### TFCS held at its release threshold in a slow ramp (open)
+### TFCS held at its release threshold in a slow ramp
 
 - What failed: in a DC sweep of VDD from 0.3 V, 1 of 20 typical samples and 4 of 20 slow_cold samples ended with I_TF at 10 to 15 uA. In one typical sample the settled operating point of the startup deck also landed there (itf_ratio 1.93).
 - Cause: the release detector is continuous. Where the Banba loop is still in its dead band, a partly released pull-down on VPT balances the loop at the threshold, with the detector node at mid-rail (0.62 V) and the injection off.
 - Tried and dropped: the release detector's sink at 2.16 um (release near two thirds) removed the stall from the typical samples and from 2 of the 4 slow_cold ones, and every startup mismatch row passed. But the held-code sweep of the cal bench then failed at fast_hot and gave two operating points 0.8% apart at typical, so it was taken back. At 2.5 um the start-up stayed on at fast_hot (I_TF 7% high). Hysteresis alone would keep an unstable DC solution, so the release must move above the dead band or the pull-down must act until the loop drives itself.
+- Shown by the new slow_ramp bench on the first cut: typical sample 1 ended at a TFCS ratio of 0.520 (I_TF 15.0 against 28.8 uA), and slow_cold samples 1, 7, 9, 11 and 14 at 0.38 to 0.44. In slow_cold sample 1 the nodes sat at va 0.404 V, d 0.538 V, db 0.512 V and en 1.04 V. The PTAT-derived threshold (0.4 to 0.5 of nominal) lies inside the dead band, which moves against PTAT over temperature.
+- Fix: the start-up now releases on the loop's own diode current, read by a replica npn13G2 at va, with no injection into the loop nodes. One inverter output drives both the VPT pull-down and a second threshold sink that acts only while the start-up is on, which gives the hysteresis. Release comes at 2.05, 1.38 and 3.0 uA of diode current (typical, slow_cold, fast_hot) against 9.5, 7.6 and 12.1 uA in a running loop, and the start-up comes back below half of that. Every slow sweep sample now ends at 1.000, and I_TF at the corner supply moves by 0.03% or less.
+- Tried and dropped: a DC reference in which bench sinks on VPP and VPT were swept down to zero. It put I_P at 4.3 to 4.5 uA against 8.1 uA in slow_cold samples 1 and 3, because DC continuation lands the npn13G2 model on a false solution (a lone diode swept down from 40 uA reads 0.6268 V at 0.11 uA, where op and transient both give 0.6010 V). The slow_ramp reference is therefore a 20 us transient of the same circuit in the same session, started by 4 and 8 uA sinks that fade out by 10 us.
+- Tried and dropped: a 1 ms supply ramp. It showed the typical stall as well, but it stopped with "timestep too small" at the PTAT diode near VDD = 0.4 V, where the PTAT start-up nodes toggle.
 
 ### BIAS_OK threshold in mismatch (open)
 
@@ -114,6 +118,17 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Bias sink count trimmed for one corner.** The hv PMOS copy ran at about 1 V of drain against 2 V on its input, and the hv NMOS diode at its own V_GS against OUT. Each device is now a long lower device under a short upper one on the same gate, the sink has 105 fingers, and Imod over Ibias from an ideal reference reads 5.93 to 6.02 from 0 to 70 C at every corner.
 - **Ibias slow to settle.** The 180 kOhm, 10 pF filter charged from the 9.5 uA diode current and left Ibias 12% low 8 us after the ramp (23% at slow_cold). Two 0.5 us sections did not help, because the loaded ladder has its slow pole 2.6 times the section time constant and the hv sink gate adds 1.8 pF. The single filter stays, and a switch across its resistor is held on by a timer charged from a copy of IBIAS_REF until 4 to 6.6 us after the ramp starts. Ibias is within 0.4% 8 us after the ramp at every corner with the code held.
 - **Fall time.** The 350u cascode put most of the 0.75 pF on node C. A 250u cascode brings the fall time from 60 to 53 ps at typical (64 to 56 ps at slow_cold). It lowers node P by about 0.02 V, which the drain-matching amplifier absorbs.
+
+### Laser surge when VDDH arrives after VDD
+
+- What failed: with VDD up and VDDH ramped afterwards, or after a 4 us VDDH dropout, the peak junction current reached 1.81, 2.00 and 1.42 times its settled value (typical, slow_cold, fast_hot; sequence bench).
+- Cause: without VCAS node P sits at 0 V, the drain-matching amplifier rails the sink gate, and the 1.3 uA amplifier tail needs microseconds to bring the 30 pF gate back once VDDH returns.
+- Fix: until VCAS passes two hv thresholds in series (1.15 to 1.55 V over the corners, against 1.57 to 1.65 V in operation) a switch holds the reference as a diode, which overrides the amplifier output. The peak is now 1.000, 1.000 and 1.099 times settled. A single threshold near 1.05 V still gave 1.31, because the amplifier drove IMOD_REF towards a P of 0.1 V while VCAS was still rising.
+
+### Bias-sink timer after a VDD-only restart (open)
+
+- What failed: after a VDD dropout with VDDH up, the filter bypass of the bias sink does not act again and Ibias takes 12.7, 14.2 and 11.1 us to settle instead of about 8 us.
+- Tried and dropped: a timer reset sensing the diode side did nothing, because the 10 pF filter held nd at 0.9 to 1.6 V for microseconds. A reset from a copy of IBIAS_REF with an inverter brought the settling to 3.8, 4.6 and 3.2 us, but the cal bench's held-code operating points then failed at fast_hot and 0 C, and a PMOS discharge failed the same way. The timer is left without a reset.
 
 ### Input buffer damping factor (open)
 
