@@ -30,6 +30,11 @@ SINK = {
     "amp_input": (4.0, 1.0, 1),
     "amp_load": (2.0, 2.0, 1),
     "start": (1.0, 2.0, 1),
+    "hold_follower": (1.0, 0.45, 1),    # hv
+    "hold_follower_sink": (0.5, 40.0, 1),
+    "hold_flag": (4.0, 0.45, 1),        # hv
+    "hold_pullup": (0.5, 40.0, 1),
+    "hold": (2.0, 0.13, 1),
     "sense_res": (0.5, 192.0, 8),       # w, l, segments
     "bias_res": (0.5, 230.0, 8),
     "zero_res": (2.0, 1.28),
@@ -315,7 +320,7 @@ class Row:
                 side = "below"
             x0, y0, x1, y1 = box
             d.cuts(V1, x0, y0, x1, y1, enclosure=0.055)
-            self.columns.append((net, x0, x1, side, y0, y1, "plain"))
+            self.columns.append((net, x0, x1, side, y0, y1, "end"))
 
     def _columns(self):
         # Inside a device the strips going up are carried on Metal2 and those going down on Metal3,
@@ -324,7 +329,7 @@ class Row:
         d = self.drawing
         for net, x0, x1, side, y0, y1, style in self.columns:
             (t0, t1), on_tap = self.track(net, side, x0, x1)
-            strip = y1 - y0 > 0.5                # a device strip, not a resistor end
+            strip = style != "end"
             if side == "above":
                 m3 = y1 if strip and style != "full" else y0
                 d.box(M2, x0, y0, x1, t1)
@@ -536,6 +541,9 @@ def input_buffer(layout):
 
 
 # MODULATION SINK
+HOLD_X = 26.0                          # the hold devices start right of the amplifier straps
+
+
 def mod_sink(layout):
     d = Drawing(layout, "mod_sink")
     w, l = SINK["unit"]
@@ -570,8 +578,29 @@ def mod_sink(layout):
     nrow.mos("nmos", w, l, ng, up="vo", down="VSS", gate="n1")
     w, l, ng = SINK["start"]
     nrow.mos("nmos", w, l, ng, up="IMOD_REF", down="gate", gate="IMOD_REF")
+
+    # HOLD WITHOUT VCAS
+    # The two hv devices stand side by side, because the thick oxide marker spans every hv device of a row.
+    nrow.skip(max(0.0, HOLD_X - nrow.x))
+    w, l, ng = SINK["hold"]
+    nrow.mos("nmos", w, l, ng, up="IMOD_REF", down="gate", gate="hold")
+    nrow.skip(1.0)
+    hv_start = nrow.x
+    w, l, ng = SINK["hold_flag"]
+    nrow.mos("nmosHV", w, l, ng, up="hold", down="VSS", gate="vshift")
+    w, l, ng = SINK["hold_follower"]
+    nrow.mos("nmosHV", w, l, ng, up="VDD", down="vshift", gate="VCAS")
+    nrow.skip(1.0)
+    follower_sink = nrow.x
+    w, l, ng = SINK["hold_follower_sink"]
+    nrow.mos("nmos", w, l, ng, up="vshift", down="VSS", gate="VDD")
+    hold_end = nrow.x
     nrow.skip(max(0.0, spare - nrow.x))
-    nrow.finish(below=[("gate", 0.1)], above=[("n1", 0.1), ("vo", 0.1), ("IMOD_REF", 0.1)])
+    nrow.finish(below=[("gate", 0.1), ("vshift", 0.1)],
+                above=[("n1", 0.1), ("vo", 0.1), ("IMOD_REF", 0.1), ("hold", 0.1), ("vshift", 0.1), ("VCAS", 0.1),
+                       ("VDD", 0.1)],
+                ends={"hold": (HOLD_X - 0.5, hv_start + 2.0), "vshift": (hv_start - 0.5, follower_sink + 2.5),
+                      "VCAS": (hv_start, follower_sink), "VDD": (hv_start, hold_end)})
 
     prow = Row(d, nrow.top + 2.5, tap="VDD", well="VDD")
     w, l, ng = SINK["amp_bias"]
@@ -581,9 +610,13 @@ def mod_sink(layout):
     w, l, ng = SINK["amp_input"]
     prow.mos("pmos", w, l, ng, up="n1", down="tail", gate="IMOD_REF")
     prow.mos("pmos", w, l, ng, up="vo", down="tail", gate="psense")
+    w, l, ng = SINK["hold_pullup"]
+    prow.mos("pmos", w, l, ng, up="hold", down="VDD", gate="VSS", at=HOLD_X)
     prow.skip(max(0.0, spare - prow.x))
     prow.finish(below=[("tail", 0.1)],
-                above=[("nbias", 0.1), ("tail", 0.1), ("n1", 0.1), ("vo", 0.1), ("IMOD_REF", 0.1), ("psense", 0.1)])
+                above=[("nbias", 0.1), ("tail", 0.1), ("n1", 0.1), ("vo", 0.1), ("IMOD_REF", 0.1), ("psense", 0.1),
+                       ("hold", 0.1), ("VSS", 0.1)],
+                ends={"hold": (HOLD_X - 0.5, hv_start + 2.0)})
 
     rrow = Row(d, prow.top + 2.5, tap="VSS")
     w, l, segments = SINK["sense_res"]
@@ -605,6 +638,9 @@ def mod_sink(layout):
     for net in ("gate", "IMOD_REF", "n1", "vo", "nbias", "tail", "psense"):
         strap(d, rows, net, x, x + 1.0, label=net == "IMOD_REF")
         x += 2.0
+    strap(d, [nrow, prow], "hold", hv_start - 0.5, hv_start + 0.5)
+    strap(d, [nrow], "vshift", follower_sink - 0.5, follower_sink + 0.5)
+    strap(d, [nrow, prow], "VDD", hold_end - 3.0, hold_end - 2.0)
 
     # CAPACITOR
     # The bottom plate is VSS on Metal5 beside the strap, and the top plate reaches a psense island.
@@ -622,6 +658,8 @@ def mod_sink(layout):
 
     y0, y1 = span(prow, "VDD", "tap")
     d.label("VDD", M4, prow.right / 2, (y0 + y1) / 2)
+    y0, y1 = span(nrow, "VCAS", "above")
+    d.label("VCAS", M4, (hv_start + follower_sink) / 2, (y0 + y1) / 2)
     return d
 
 
