@@ -3,7 +3,7 @@ Design review
 
 The plan was broken by hand calculation against the requirements before any circuit was drawn.
 Each line gives the failing case, its severity, the fix, and the run or test that covers it.
-A second reading of the plan added the cases R1 to R4 at the end of the table.
+A second reading of the plan added the cases R1 to R4. A review of the first cut, with the circuit as it landed and its sign-off run, added the cases 12 to 18 at the end of the table.
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +89,38 @@ A second reading of the plan added the cases R1 to R4 at the end of the table.
      - Medium
      - The eye bench holds cascode_bias with its 10 pF of decoupling, and prints the data-dependent movement of VCAS.
      - Rows eye_5g, rise_time and fall_time, and vcas_pp_mv printed by the eye bench.
+   * - 12
+     - In a slow supply ramp the TFCS start-up pull-down follows one inverter and the injection two, so a partly released pull-down balances the Banba loop inside its dead band (I_TF 10 to 15 uA). bias_ok never rises, the code stays at 32 and Imod is about 30% high.
+     - High
+     - The start-up releases on the loop's own diode current, read by a replica npn13G2, with no injection into the loop nodes. One inverter drives the pull-down and a hysteresis sink together.
+     - Own rows slow_sweep_ip and slow_sweep_itf (slow_ramp bench: a DC sweep of VDD up from 0.3 V against the same loops started by a transient), at every corner, in 20 samples at typical and 20 at slow_cold. On the first cut they failed for typical sample 1 and slow_cold samples 1, 7, 9, 11 and 14.
+   * - 13
+     - The coarse supply guard is one npn13G2 against one, so bias_ok rises above 1.08 V in about one die in seven and such a die never calibrates at the lowest supply.
+     - High
+     - BIAS13
+     - Own rows bias_ok_level and supply_trim_error at every corner, bias_ok_level_mismatch in 20 samples at typical and bias_ok_level_mismatch_cold in 20 samples at slow_cold (law bench).
+   * - 14
+     - With VDD up and VDDH absent the drain-matching amplifier rails the sink gate, and when VDDH arrives the sink asks for 2 to 4 times Imod for microseconds. The same follows any VDDH dropout.
+     - High
+     - Until VCAS passes two hv thresholds in series the reference is held as a diode, which overrides the amplifier output.
+     - Own row laser_surge (sequence bench: VDDH after VDD and a 4 us VDDH dropout, peak junction current over settled, 0.9 to 1.2), at every corner.
+   * - 15
+     - The copies of the difference in the bias chain run at unequal drain voltages, so Imod over Ibias reads 6.45 at slow_cold and 5.58 at fast_hot and the law error is -7.7% at slow_cold.
+     - High
+     - BIAS15
+     - Rows bias_ratio and main_law at every corner (top bench).
+   * - 16
+     - At 3.0 V, 70 C and the largest Imod the 250 um cascode with VCAS near 1.6 V may leave saturation at the bottom of each one, and CI's fast_hot corner runs at 3.6 V.
+     - Medium
+     - Checked at ff, 70 C, 1.08 and 3.0 V: OUT sits at 1.07 V and node C at 0.38 V with data high, so the cascode stays saturated. The cascodes are now 160 um for the fall time, with VCAS about 40 mV higher.
+     - Own rows eye_5g_low_supply, rise_time_low_supply and fall_time_low_supply (eye bench at fast_hot with VDD 1.08 V and VDDH 3.0 V), and the crossings.
+   * - 17
+     - The eye bench holds code 28 at every corner and so drives 7.9 mA at fast_hot and 4.3 mA at slow_cold, currents no calibrated die runs.
+     - Medium
+     - Every bench whose figure depends on the size of Imod (eye, buffer, ripple, sink loop) first finds its code by a binary search on the delivered TFCS copy in its own session. The cal bench is one command bench that writes its search and its held-code operating points as two decks on the sign-off netlist.
+     - Rows eye_5g, rise_time, fall_time and eye_10g, which now run at codes 24, 8 and 42.
+   * - 18
+     - The buffer shows 0 dB of peaking and 3.6 GHz, so its shunt feedback does not set the specified damping factor of 0.707.
+     - Medium
+     - Not fixed. A two-pole fit gives 0.88 to 0.91. Three redesigns are recorded in the design notes, and the one that met the row let the off switch conduct at 70 C.
+     - Own row buffer_damping (buffer bench, 0.6 to 0.85 at every corner at the lowest input common mode), listed in signoff/pending.
