@@ -65,7 +65,9 @@ echo "itf_supply_pct = $&itf_supply_pct"
 echo "itf_corner_ua = $&itf_corner"
 
 * TEMPERATURE LAW AT THE CORNER SUPPLY
-dc temp 0 70 10
+* The sweep runs down from 70 C, because an operating point found from nothing at 0 C can fail
+* in a mismatch sample, while one at 70 C converges and carries the colder points.
+dc temp 70 0 -10
 let ip_ua = i(vpd) * 1e6
 let imod_ma = i(vimod) * 105e3
 meas dc ip_30c find ip_ua at=30
