@@ -8,7 +8,7 @@ xrft VPT gt VSS rppd w=1u l=7.51u $ 2 kohm, about 8 ns with the copy gates
 xcft gt VDD cap_cmim w=12u l=12u
 
 * CASCODE BIASES
-* Both PMOS cascode gates sit a diode drop below VDD, which leaves the copies about 0.3 V of V_SD.
+* Both PMOS cascode gates sit a diode drop below VDD, which leaves the copies 0.3 to 0.5 V of V_SD.
 * Their current comes from a resistor and not from the loops, so that a code step does not move
 * them. It also rises with VDD, which takes out part of the branches' own supply dependence.
 xrcb VDD ncb VSS rppd w=0.5u l=192u $ 100 kohm, about 7 uA
@@ -17,7 +17,7 @@ xmcbd vcb vcb VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xmcbn vcb ncb VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The difference mirror has its own gate bias, because its large cascodes kicked vcb and left a
 * slow tail on the compared copy after a code step.
-xmcdd vcd vcd VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcdd vcd vcd VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmcdn vcd ncb VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * vcn sits an NMOS diode above ground, which leaves the NMOS mirrors about 0.25 V of V_DS
 xmcnp vcn gt VDD VDD sg13_lv_pmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
@@ -26,7 +26,7 @@ xmcnd vcn vcn VSS VSS sg13_lv_nmos w=0.8u l=4u ng=1 as=0.27p ad=0.27p ps=2.28u p
 * PTAT COPY FOR THE MODULATION PATH
 * 10 um fingers as in the unit, because the model's current per um moves with finger width
 * half the unit's length to keep the PTAT gate line light, ratio set from simulation
-xmpm np gp VDD VDD sg13_lv_pmos w=85.3u l=1u ng=8 as=18.13p ad=14.50p ps=110.02u pd=88.02u
+xmpm np gp VDD VDD sg13_lv_pmos w=91.6u l=1u ng=9 as=17.30p ad=17.30p ps=105.18u pd=105.18u
 * NMOS mirror of the PTAT copy, with cascodes so that its diode and copy drains sit at one level
 * 40u/4u in moderate inversion, which stays saturated at 0.25 V of V_DS
 xmnp npd np VSS VSS sg13_lv_nmos w=40u l=4u ng=4 as=10.20p ad=6.80p ps=62.04u pd=41.36u
@@ -36,9 +36,9 @@ xmnsc sub vcn nsd VSS sg13_lv_nmos w=80u l=2u ng=8 as=17.00p ad=13.60p ps=103.40
 
 * TFCS COPIES
 * delivered and compared copies, 90 um2 each, placed in common centroid
-xmtd td gt VDD VDD sg13_lv_pmos w=33.75u l=2u ng=3 as=7.65p ad=7.65p ps=46.36u pd=46.36u
-xmtc tc gt VDD VDD sg13_lv_pmos w=45u l=2u ng=4 as=11.48p ad=7.65p ps=69.54u pd=46.36u
-xmcd sub vcb td VDD sg13_lv_pmos w=30u l=0.5u ng=3 as=6.80p ad=6.80p ps=41.36u pd=41.36u
+xmtd td gt VDD VDD sg13_lv_pmos w=45u l=2u ng=3 as=10.20p ad=10.20p ps=61.36u pd=61.36u
+xmtc tc gt VDD VDD sg13_lv_pmos w=45u l=2u ng=3 as=10.20p ad=10.20p ps=61.36u pd=61.36u
+xmcd sub vcb td VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.20p ad=6.80p ps=62.04u pd=41.36u
 xmcc ITF_CAL vcb tc VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.20p ad=6.80p ps=62.04u pd=41.36u
 
 * SUBTRACTION
