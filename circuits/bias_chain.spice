@@ -81,45 +81,29 @@ xmkpw kp VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u 
 * SUPPLY LEVEL DETECTOR
 * reference from a TFCS copy into rppd, a ratio of resistors times a bandgap voltage
 xmvr vref gt VDD VDD sg13_lv_pmos w=15u l=2u ng=1 as=5.10p ad=5.10p ps=30.68u pd=30.68u
-xrvr vref VSS VSS rppd w=1u l=136.42u $ 35 kohm, 0.35 V
-* divider ratio 0.346 puts the threshold near 1.05 V
-xrv1 VDD vdiv VSS rppd w=1u l=603.85u $ 157 kohm
-xrv2 vdiv VSS VSS rppd w=1u l=319.23u $ 83 kohm
+xrvr vref VSS VSS rppd w=0.5u l=68.21u $ 35 kohm, 0.35 V
+* divider ratio 0.344 puts the threshold near 1.04 V
+xrv1 VDD vdiv VSS rppd w=0.5u l=307.80u $ 157 kohm
+xrv2 vdiv VSS VSS rppd w=0.5u l=161.27u $ 83 kohm
 
 * pmos pair for the 0.35 V input level, tail half a PTAT unit
-* 32 um2 pair and mirror, so that the offset stays small against the reference spread
 xmvt vtail gp VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
-xmv1 kv vref vtail VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-xmv2 nv vdiv vtail VDD sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-xmvd nv nv VSS VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmvm kv nv VSS VSS sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmv1 kv vref vtail VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmv2 nv vdiv vtail VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvd nv nv VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvm kv nv VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * COARSE SUPPLY GUARD
-* Below the loops' headroom the reference above falls faster than VDD, so the fine detector reads
-* high there. This guard needs no loop current. It compares a fixed fraction of VDD with V_BE of
-* eight diodes in common centroid, so it follows the loops' headroom (about 1.0 V at 0 C, 0.95 V
-* at 30 C, 0.86 V at 70 C) and an area error of one diode moves it little.
-xrga VDD na VSS rppd w=1u l=153.85u $ 40 kohm
-* self-heating off, a few uW a diode
-xqg1 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg2 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg3 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg4 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg5 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg6 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg7 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg8 na na VSS VSS npn13G2 Nx=1 selft=0
-xrg1 VDD ng VSS rppd w=1u l=223.85u $ 58.2 kohm
-xrg2 ng VSS VSS rppd w=1u l=545.38u $ 141.8 kohm
-
-* comparator biased from a resistor, so it runs before the loops do
-xrgt VDD gb VSS rppd w=0.5u l=192u $ 100 kohm
-xmgb gb gb VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgt gtail gb VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmg1 gm ng gtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmg2 kg na gtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmgd gm gm VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmgm kg gm VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Near 0.85 V the loops run part way and the reference above falls faster than VDD, so the fine
+* detector reads high there. This guard needs no loop current and holds BIAS_OK low below about 0.95 V.
+* (VDD - V_BE)/50k against (VDD - V_kc)/92k, a ratio of resistors times V_BE
+xrga VDD na VSS rppd w=0.5u l=97.56u $ 50 kohm
+* self-heating off, about 10 uW a diode
+xqga na na VSS VSS npn13G2 Nx=1 selft=0
+xqgb kc na VSS VSS npn13G2 Nx=1 selft=0
+xrgb VDD kc VSS rppd w=0.5u l=179.74u $ 92 kohm
+xmgp kg kc VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgn kg kc VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BIAS_OK LOGIC
 xmap1 ok_n kt VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
