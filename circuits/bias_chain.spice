@@ -94,16 +94,32 @@ xmvd nv nv VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmvm kv nv VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * COARSE SUPPLY GUARD
-* Near 0.85 V the loops run part way and the reference above falls faster than VDD, so the fine
-* detector reads high there. This guard needs no loop current and holds BIAS_OK low below about 0.95 V.
-* (VDD - V_BE)/50k against (VDD - V_kc)/92k, a ratio of resistors times V_BE
-xrga VDD na VSS rppd w=0.5u l=97.56u $ 50 kohm
-* self-heating off, about 10 uW a diode
-xqga na na VSS VSS npn13G2 Nx=1 selft=0
-xqgb kc na VSS VSS npn13G2 Nx=1 selft=0
-xrgb VDD kc VSS rppd w=0.5u l=179.74u $ 92 kohm
-xmgp kg kc VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgn kg kc VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Below the loops' headroom the reference above falls faster than VDD, so the fine detector reads
+* high there. This guard needs no loop current. It compares a fixed fraction of VDD with V_BE of
+* eight diodes in common centroid, so it follows the loops' headroom and an area error of one diode
+* moves it little. 20 kohm feeds the diodes, because 30 and 40 kohm left the eye or buffer
+* operating point unconverged at fast_hot.
+xrga VDD na VSS rppd w=1u l=76.92u $ 20 kohm
+* self-heating off, a few uW a diode
+xqg1 na na VSS VSS npn13G2 Nx=1 selft=0
+xqg2 na na VSS VSS npn13G2 Nx=1 selft=0
+xqg3 na na VSS VSS npn13G2 Nx=1 selft=0
+xqg4 na na VSS VSS npn13G2 Nx=1 selft=0
+xqg5 na na VSS VSS npn13G2 Nx=1 selft=0
+xqg6 na na VSS VSS npn13G2 Nx=1 selft=0
+xqg7 na na VSS VSS npn13G2 Nx=1 selft=0
+xqg8 na na VSS VSS npn13G2 Nx=1 selft=0
+xrg1 VDD ng VSS rppd w=1u l=223.85u $ 58.2 kohm
+xrg2 ng VSS VSS rppd w=1u l=545.38u $ 141.8 kohm
+
+* comparator biased from a resistor, so it runs before the loops do
+xrgt VDD gb VSS rppd w=0.5u l=192u $ 100 kohm
+xmgb gb gb VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmgt gtail gb VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmg1 gm ng gtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmg2 kg na gtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmgd gm gm VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmgm kg gm VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * BIAS_OK LOGIC
 xmap1 ok_n kt VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
