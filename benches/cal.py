@@ -10,6 +10,8 @@ PROBE = "@n.xchain.xmtd.nsg13_lv_pmos[ids]"
 # ngspice lowercases the paths in a netlist, so the logic's image is copied into the run folder
 LOGIC_IMAGE = "cal_sar.vvp"
 IREF = 30e-6
+# the delivered TFCS copy is three quarters of a loop branch
+DELIVERED_SHARE = 0.75
 # The held deck must see the same mismatch draw as the search, so the copy it delivers at the
 # found code must match the one at the end of the search.
 DRAW_AGREEMENT_PCT = 0.2
@@ -149,7 +151,7 @@ def figures(points, corner, searched_ua):
         raise BenchError(f"the held deck delivers {held_ua:.3f} uA against {searched_ua:.3f} uA after the search,"
                          " so the two decks did not draw the same devices")
     return {
-        "tf_error_pct": 100 * (searched_ua * 1e-6 - IREF) / IREF,
+        "tf_error_pct": 100 * (searched_ua * 1e-6 / DELIVERED_SHARE - IREF) / IREF,
         "imod_0c_ma": imod[0] * 1e3,
         "imod_70c_ma": imod[70] * 1e3,
         "imod_rise_ma": (imod[70] - imod[0]) * 1e3,

@@ -15,8 +15,8 @@ rt4 t4_src t4 1k
 rt5 t5_src t5 1k
 
 * TRIM SEARCH
-* Each step keeps the bit when the delivered TFCS copy is still above the reference, as the
-* SAR does, and the search leaves the code in $code. The bench then runs at that code.
+* Each step keeps the bit when the delivered TFCS copy, three quarters of a branch, is still
+* above that share of the reference, as the SAR does, and the search leaves the code in $code. The bench then runs at that code.
 .control
 set code = 0
 foreach weight 32 16 8 4 2 1
@@ -25,7 +25,7 @@ foreach weight 32 16 8 4 2 1
   reset
   op
   let delivered = abs(@n.xchain.xmtd.nsg13_lv_pmos[ids])
-  if delivered gt 30e-6
+  if delivered gt 0.75 * 30e-6
     set code = $&trial
   end
 end

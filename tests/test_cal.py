@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 HEADER, NETLIST, STDCELLS = "/run/header.spice", "/run/cells.spice", "/kit/sg13g2_stdcell.spice"
 
 
-def log_of(imod_at, ibias=1e-3, copy=-30e-6, corner=30):
+def log_of(imod_at, ibias=1e-3, copy=-22.5e-6, corner=30):
     lines = []
     for celsius in cal.temperatures(corner):
         lines.append(f"point {celsius} 0 {ibias:.6e} {copy:.6e}")
@@ -70,32 +70,32 @@ def test_core_without_a_whole_subcircuit_fails(text):
 
 # FIGURES FROM THE OPERATING POINTS
 def test_rise_of_a_known_law():
-    result = cal.figures(cal.read_points(log_of(lambda celsius: 5e-3 + 2e-3 * celsius / 70)), 30, 30.0)
+    result = cal.figures(cal.read_points(log_of(lambda celsius: 5e-3 + 2e-3 * celsius / 70)), 30, 22.5)
     assert result["imod_rise_ma"] == pytest.approx(2.0, abs=1e-6)
     assert result["imod_0c_ma"] == pytest.approx(5.0, abs=1e-6)
     assert result["imod_70c_ma"] == pytest.approx(7.0, abs=1e-6)
-    assert result["itf_held_ua"] == pytest.approx(30.0)
+    assert result["itf_held_ua"] == pytest.approx(22.5)
     assert result["tf_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_tfcs_error_sign_follows_the_searched_current():
-    high = cal.figures(cal.read_points(log_of(lambda celsius: 6e-3, copy=-30.6e-6)), 30, 30.6)
-    low = cal.figures(cal.read_points(log_of(lambda celsius: 6e-3, copy=-29.4e-6)), 30, 29.4)
+    high = cal.figures(cal.read_points(log_of(lambda celsius: 6e-3, copy=-22.95e-6)), 30, 22.95)
+    low = cal.figures(cal.read_points(log_of(lambda celsius: 6e-3, copy=-22.05e-6)), 30, 22.05)
     assert high["tf_error_pct"] == pytest.approx(2.0) and low["tf_error_pct"] == pytest.approx(-2.0)
 
 
 def test_falling_law_gives_a_negative_rise():
-    result = cal.figures(cal.read_points(log_of(lambda celsius: 7e-3 - 2e-3 * celsius / 70, corner=0)), 0, 30.0)
+    result = cal.figures(cal.read_points(log_of(lambda celsius: 7e-3 - 2e-3 * celsius / 70, corner=0)), 0, 22.5)
     assert result["imod_rise_ma"] == pytest.approx(-2.0, abs=1e-6)
 
 
 def test_held_copy_is_read_at_the_corner_temperature():
-    log = log_of(lambda celsius: 6e-3, corner=70).replace("point 70 1 7.000000e-03 -3.000000e-05", "point 70 1 7.000000e-03 -3.003000e-05")
-    assert cal.figures(cal.read_points(log), 70, 30.03)["itf_held_ua"] == pytest.approx(30.03)
-    assert cal.figures(cal.read_points(log), 0, 30.0)["itf_held_ua"] == pytest.approx(30.0)
+    log = log_of(lambda celsius: 6e-3, corner=70).replace("point 70 1 7.000000e-03 -2.250000e-05", "point 70 1 7.000000e-03 -2.252000e-05")
+    assert cal.figures(cal.read_points(log), 70, 22.52)["itf_held_ua"] == pytest.approx(22.52)
+    assert cal.figures(cal.read_points(log), 0, 22.5)["itf_held_ua"] == pytest.approx(22.5)
 
 
-@pytest.mark.parametrize("searched", [30.1, 29.9])
+@pytest.mark.parametrize("searched", [22.6, 22.4])
 def test_held_deck_with_another_draw_fails(searched):
     with pytest.raises(cal.BenchError):
         cal.figures(cal.read_points(log_of(lambda celsius: 6e-3)), 30, searched)
@@ -103,14 +103,14 @@ def test_held_deck_with_another_draw_fails(searched):
 
 def test_swapped_data_levels_flip_the_sign():
     log = log_of(lambda celsius: 6e-3).replace(" 0 1.0", " X").replace(" 1 7.0", " 0 7.0").replace(" X", " 1 1.0")
-    result = cal.figures(cal.read_points(log), 30, 30.0)
+    result = cal.figures(cal.read_points(log), 30, 22.5)
     assert result["imod_0c_ma"] == pytest.approx(-6.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("log", ["", log_of(lambda celsius: 6e-3).rsplit("point", 1)[0]])
 def test_missing_point_fails(log):
     with pytest.raises(cal.BenchError):
-        cal.figures(cal.read_points(log), 30, 30.0)
+        cal.figures(cal.read_points(log), 30, 22.5)
 
 
 @pytest.mark.parametrize("line", ["point 30 1 7e-3\n", "point 30 1 abc 3e-5\n", "point thirty 1 7e-3 3e-5\n"])
