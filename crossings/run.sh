@@ -23,7 +23,7 @@ run_one() {
   IFS='|' read -r corner at label <<< "${CROSSINGS[$index]}"
   local extra=""
   [ "$bench" = eye ] && extra="--at bitrate=5e9"
-  local command="$SIGNOFF sim crossings/crossings.toml $bench --corner $corner $at $extra --samples 0 -j 1"
+  local command="$SIGNOFF sim crossings/crossings.toml $bench --corner $corner $at $extra --samples 0 --schematic -j 1"
   echo "$command" > "$OUT/$bench.$index.cmd"
   $command --out "$OUT/$bench.$index" > "$OUT/$bench.$index.log" 2>&1
 }

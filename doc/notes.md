@@ -91,14 +91,24 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 ### BIAS_OK threshold in mismatch (open)
 
-- What failed: the slow ramp of the law bench gave BIAS_OK at 0.98 to 1.09 V over 20 typical samples and at 1.03 to 1.17 V at slow_cold, where two samples with a running TFCS loop never raised it up to 1.32 V.
-- Cause, in part: the supply detector and the guard are set 40 to 60 mV under the lowest supply, about one sigma of the spread seen here. The two samples that never raised it are not explained yet.
+- What failed: the slow ramp of the law bench gave BIAS_OK at 0.98 to 1.20 V over 20 typical samples and at 1.03 to 1.17 V at slow_cold, where two samples with a running TFCS loop never raised it up to 1.32 V.
+- Cause: the coarse guard was one npn13G2 against one, about 50 mV of spread, and the fine detector sits 40 to 60 mV under the lowest supply.
+- Fix, in part: the guard is now a comparator of a fixed fraction of VDD against the V_BE of eight npn13G2 in common centroid, fed through 20 kOhm. It spreads by about 2.5 mV (0.944 to 0.954 V at typical, 1.004 to 1.014 V at slow_cold, against 0.84 to 1.09 V and 0.90 to 1.17 V before).
+- Still open: the fine detector follows I_TF at code 28 sample by sample (one sigma about 2.5%, 26 mV), so 4 of 19 typical samples and 2 of 14 slow_cold samples still rise above 1.07 V. It cannot move lower, because the TFCS loop loses regulation below about 1.045 V at ss and 0 C, where the amplifier's output device leaves saturation.
+- Tried and dropped: a 30 or 40 kOhm guard feed left the eye bench's operating point unconverged at fast_hot. Cascoded TFCS branches took the supply error at fast_hot to +0.16% but stalled the loop at slow_cold in the slow sweep and left 0.3 to 2% of step residual. Branches and copies at L = 4u gave +0.6% and 0.9% of residual. Narrower amplifier pairs moved the slow_cold limit to about 0.98 V but stalled the loop and left 0.26 to 0.38% of residual.
 
-### Imod low at slow_cold after calibration
+### Imod over Ibias and the law moved with the corners
 
-- What failed: the whole-circuit bench gave Imod 4.67 mA at slow_cold (code 9) against 5.14 mA from the law.
-- Cause: the law bench at code 9 gives 105 I_DIFF = 4.73 mA at 0 C, so the bias chain delivers 7.9% too little and the output stage loses a further 1.3%. Against typical at 0 C (5.06 mA at code 24) the 6.5% gap splits into the PTAT copy at 1.2% low (about 2% of I_DIFF) and the NMOS mirror of the subtraction, whose copy drain (sub) sits at 0.50 V against 0.63 V on its diode at 1.08 V, ss and 0 C (1.7% low, about 4% of I_DIFF).
-- Not fixed. A 20/8 um mirror gained only 1% and moved the BIAS_OK threshold, because the detector copies the same diode.
+- What failed: the whole-circuit bench gave Imod over Ibias of 6.45 at slow_cold and 5.58 at fast_hot, and a law error of -7.7% at slow_cold. At code 9 the bias chain delivered 7.9% too little at 0 C.
+- Cause: the copies of the difference ran at drains from 0.24 to 0.80 V, and in weak inversion DIBL gave 1 to 2% for every 10 mV.
+- Fix: equal cascodes from one bias on the diode and on every copy of the difference, and lv cascodes from a ground-referenced bias on both NMOS mirrors. An hv device in the nb leg cannot stay saturated at fast_hot, because it needs its gate above VDD - V_th,hv, so lv cascodes replaced it. The chain ratio at IMOD_REF is now 6.05, 6.09 and 6.03, and the top bench gives 6.01, 6.07 and 5.89 with law errors of 0.5, -0.4 and 1.4%.
+- The difference cascodes first shared the gate bias of the TFCS copies and left a slow tail after a code step (tf_step_residual 0.26 to 0.31%). They have their own bias, fed from a 100 kOhm resistor so that a code step does not move it, which also took the supply error at fast_hot from 1.0 to 0.7%.
+
+### Imod rise 10% steep once the chain was accurate
+
+- What failed: with the copies at equal drain voltages the cal bench gave an Imod rise of 2.19 mA at typical and up to 2.31 mA in mismatch, against 2.3.
+- Cause: the first chain lost about 2% of its gain from 0 to 70 C, which had hidden a law about 10% steeper than planned.
+- Fix: the PTAT copy goes to 85.3u and the delivered TFCS copy to three quarters of a loop branch (three 11.25u fingers beside the compared copy's four), so M I_P and M I_TF both fall while Imod at 30 C stays at 6 mA. The trim benches read the delivered copy over 0.75 against IREF. The rise is 2.01, 1.81 and 2.06 mA at the three corners. A PTAT copy at L = 2u gave 2.06 mA but 0.25% of step residual.
 
 ## Data path and VCSEL bench model
 
@@ -179,3 +189,5 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Start-up measured with an ideal cascode gate.** The startup, loop and law benches first drove the modulation cascode from a 1.45 V source that followed the supply ramp, and loaded IBIAS_REF with an hv diode. With the real cascode_bias and bias_sink as loads, Imod settles in 2.8 to 4.7 us after the ramp instead of 1.1 to 1.6 us, because VCAS charges its 10 pF from the replica current, and startup_law at slow_cold reads 0.81. The benches now use the real blocks.
 - **ngspice lowercases paths.** The calibration search of a copy of the tree under a folder with capital letters found no logic image, because ngspice had lowercased the d_cosim path. The cal bench now copies `cal_sar.vvp` into its run folder and names it relatively.
 - **Calibration bench rewrote the sign-off deck.** The held-code operating points were made by regular expressions on signoff's own deck. The cal bench is now one command bench, `benches/cal.py`, that writes its search and its held-code operating points as two decks on the sign-off header and netlist. Both decks take `benches/cal_circuit.spice` first, so every device that draws mismatch comes before the search's own clock, reset and logic. The held deck must deliver the same TFCS copy at the found code as the end of the search, within 0.2%, or the bench fails.
+- **Law bench at 0 C.** The temperature sweep found its 0 C operating point from nothing and failed in a typical mismatch sample, and at slow_cold it gave I_P(30 C) of 4.99 uA and a negative Imod rise through a false solution of the npn13G2 model. The sweep now runs from 70 C down to 0 C, so each point starts from a running loop.
+- **Operating points on the edge of convergence.** The operating points of the eye, buffer and ripple benches went from converging to failing with small changes in the bias chain (the guard's feed resistor, for one), always through the transient fallback. Any change to the bias chain needs those benches rerun at every corner.
