@@ -23,6 +23,8 @@ run_one() {
   IFS='|' read -r corner at label <<< "${CROSSINGS[$index]}"
   local extra=""
   [ "$bench" = eye ] && extra="--at bitrate=5e9"
+  # The comparator bench has no VDDH, and signoff refuses a parameter that a deck never uses.
+  [ "$bench" = compare ] && at=$(echo "$at" | sed 's/--at vdd33=[^ ]*//')
   local command="$SIGNOFF sim crossings/crossings.toml $bench --corner $corner $at $extra --samples 0 --schematic -j 1"
   echo "$command" > "$OUT/$bench.$index.cmd"
   $command --out "$OUT/$bench.$index" > "$OUT/$bench.$index.log" 2>&1
@@ -33,12 +35,14 @@ if [ "${1:-}" = one ]; then
   exit 0
 fi
 
-mkdir -p "$OUT"
-for bench in "${BENCHES[@]}"; do
-  for index in "${!CROSSINGS[@]}"; do
-    echo "$bench $index"
-  done
-done | xargs -P "$JOBS" -n 2 "$0" one
+if [ "${1:-}" != report ]; then
+  mkdir -p "$OUT"
+  for bench in "${BENCHES[@]}"; do
+    for index in "${!CROSSINGS[@]}"; do
+      echo "$bench $index"
+    done
+  done | xargs -P "$JOBS" -n 2 "$0" one
+fi
 
 # REPORT
 {

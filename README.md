@@ -58,22 +58,29 @@ The start-up rows come from the final `.ci/run`, after the startup, loop and law
 
 ## Changes from the plan
 
-These were made while designing, and each has its entry in `doc/notes.md`. None has had an independent review yet.
+These were made while designing, and each has its entry in `doc/notes.md`. The changes up to the first cut were reviewed with it (`doc/design_review.rst`, cases 12 to 18). Those made after that review, marked below, have had no independent review yet.
 
 - The PTAT loop uses four diodes against 32 (still 8:1), because one npn13G2 against eight gave 4.2% of I_P in mismatch.
 - The modulation sink holds its reference drain at the level of node P with a small amplifier, because node P moves from 0.19 to 0.44 V over the corners and the sink gains about 3% per 100 mV.
-- VCAS sits near 1.6 V rather than 1.45 V, so node C is near 0.45 V and the on switch leaves deep triode at the smallest input swing.
+- VCAS sits near 1.65 V rather than 1.45 V, so node C is near 0.42 V and the on switch leaves deep triode at the smallest input swing.
 - The bias sink's 180 kOhm, 10 pF gate filter is bypassed by a switch for the first 4 to 6.6 us after power-up, so Ibias settles within 0.4% 8 us after the ramp.
 - The self-heating of the loop diodes is off, because each runs at 10 uW or less and its thermal node stalled the operating point.
+- After the review: the TFCS start-up releases on the loop's own diode current through a replica npn13G2 with hysteresis, in place of PTAT injection.
+- After the review: the modulation sink holds its reference as a diode until VCAS passes two hv thresholds, so the laser sees no surge when VDDH arrives after VDD.
+- After the review: every copy of the difference in the bias chain is cascoded to one drain voltage, and the delivered TFCS copy is three quarters of a loop branch, which sets the rise from 0 to 70 C near 2 mA. The coarse supply guard compares a fraction of VDD with eight npn13G2 in common centroid.
+- After the review: the output cascodes are 160 um instead of 250 um and the second buffer tail carries 7.2 mA, for a fall time under 50 ps on the schematic.
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with the XSPICE d_cosim code model and ivlng, Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with the XSPICE d_cosim code model and ivlng, Icarus Verilog, KLayout, Magic and netgen, Python 3 with numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 | Command | Does |
 |---|---|
 | `make` | builds the calibration logic and runs the whole-circuit bench at the typical corner |
-| `make check` | runs the tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the core (`layout/core.py` in KLayout) into `build/layout/` |
+| `make layout-png` | redraws the pictures of the core in `doc/` |
+| `make check` | runs the tests, draws the core, and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make crossings` | runs each block's shortest bench once at the crossings of the supply, temperature and process ranges (outside CI) and writes `doc/crossings.md` |
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -86,6 +93,8 @@ The last run of `.ci/run` on a clean clone took 10 min 13 s of wall time on 8 co
 | `circuits/` | one block a file, hand-written SPICE with the reason for each size beside the device |
 | `rtl/` | `cal_sar.sv`, the calibration logic, and its make fragment |
 | `benches/` | ngspice benches, the VCSEL bench model, the PRBS7 and CML source models, measurement scripts |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `tests/` | pytest for the measurement scripts and the VCSEL model, and the Icarus bench of the logic |
-| `doc/` | design review table and design notes |
+| `layout/` | `core.py`, the klayout.db script that draws the input buffer, current switch and modulation sink |
+| `signoff/` | the configurations (`watdrive.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits copy and the pending list |
+| `crossings/` | the configuration and script of the crossing runs |
+| `tests/` | pytest for the measurement scripts and the VCSEL model, the Icarus bench of the logic, and the planted faults |
+| `doc/` | design review table, design notes, crossing runs and pictures of the drawn core |
