@@ -97,8 +97,8 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
    * - 13
      - The coarse supply guard is one npn13G2 against one, so bias_ok rises above 1.08 V in about one die in seven and such a die never calibrates at the lowest supply.
      - High
-     - BIAS13
-     - Own rows bias_ok_level and supply_trim_error at every corner, bias_ok_level_mismatch in 20 samples at typical and bias_ok_level_mismatch_cold in 20 samples at slow_cold (law bench).
+     - Partly fixed. The guard compares a fraction of VDD with eight npn13G2 in common centroid and spreads by about 2.5 mV. The fine detector still follows I_TF at code 28 (26 mV one sigma), and it cannot sit lower because the TFCS loop loses regulation below about 1.045 V at ss and 0 C. bias_ok rises between 0.98 and 1.09 V in 20 typical samples and between 1.03 and 1.09 V at slow_cold.
+     - Own rows bias_ok_level and supply_trim_error at every corner, bias_ok_level_mismatch in 20 samples at typical and bias_ok_level_mismatch_cold in 20 samples at slow_cold (law bench). Both mismatch rows are still missed and listed in signoff/pending.
    * - 14
      - With VDD up and VDDH absent the drain-matching amplifier rails the sink gate, and when VDDH arrives the sink asks for 2 to 4 times Imod for microseconds. The same follows any VDDH dropout.
      - High
@@ -107,8 +107,8 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
    * - 15
      - The copies of the difference in the bias chain run at unequal drain voltages, so Imod over Ibias reads 6.45 at slow_cold and 5.58 at fast_hot and the law error is -7.7% at slow_cold.
      - High
-     - BIAS15
-     - Rows bias_ratio and main_law at every corner (top bench).
+     - Every copy of the difference and both NMOS mirrors are cascoded to one drain voltage, with lv cascodes in the bias leg. With the chain accurate the law came out about 10% steep, so the PTAT copy is smaller and the delivered TFCS copy is three quarters of a branch.
+     - Rows bias_ratio and main_law at every corner (top bench), and imod_rise and imod_rise_mismatch (cal bench) for the law.
    * - 16
      - At 3.0 V, 70 C and the largest Imod the 250 um cascode with VCAS near 1.6 V may leave saturation at the bottom of each one, and CI's fast_hot corner runs at 3.6 V.
      - Medium
