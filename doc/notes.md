@@ -191,3 +191,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Calibration bench rewrote the sign-off deck.** The held-code operating points were made by regular expressions on signoff's own deck. The cal bench is now one command bench, `benches/cal.py`, that writes its search and its held-code operating points as two decks on the sign-off header and netlist. Both decks take `benches/cal_circuit.spice` first, so every device that draws mismatch comes before the search's own clock, reset and logic. The held deck must deliver the same TFCS copy at the found code as the end of the search, within 0.2%, or the bench fails.
 - **Law bench at 0 C.** The temperature sweep found its 0 C operating point from nothing and failed in a typical mismatch sample, and at slow_cold it gave I_P(30 C) of 4.99 uA and a negative Imod rise through a false solution of the npn13G2 model. The sweep now runs from 70 C down to 0 C, so each point starts from a running loop.
 - **Operating points on the edge of convergence.** The operating points of the eye, buffer and ripple benches went from converging to failing with small changes in the bias chain (the guard's feed resistor, for one), always through the transient fallback. Any change to the bias chain needs those benches rerun at every corner.
+
+## Crossings
+
+- **Misses at the crossings (open).** The first recorded crossing runs (`make crossings`, schematics, `doc/crossings.md`) gave Ibias ripple of 2.74% at ss with bcs passives and 70 C, a supply trim error of -1.47% at ss with bcs passives and 0 C, and no bias_ok in the law bench's supply sweep at ff with wcs passives, 0 C and 1.32 V. The buffer, eye, sink loop and ripple benches found no operating point at ff with wcs passives, and the buffer and ripple benches none at ss, 0 C, 1.32 and 3.6 V, each through the transient fallback. The causes are not found yet, and each case is listed in `signoff/pending`.
