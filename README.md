@@ -19,42 +19,46 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-All figures come from the transistor schematics, in the `signoff run signoff/watdrive.toml` of `.ci/run` on a clean clone on 2026-12-21. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical.
+The figures come from the one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (`signoff run` on both configurations). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Eye opening at 5 Gb/s PRBS7, % of Imod | at least 70 | 97.2 | 96.2 | 97.5 | met on the schematic |
-| Imod 20-80% rise at the junction, ps | 1 to 70 | 29.1 | 29.4 | 35.1 | met on the schematic |
-| Imod 20-80% fall at the junction, ps | 1 to 70 | 53.4 | 56.4 | 51.9 | met on the schematic |
-| Eye opening at 10 Gb/s (stretch), % | at least 40 | 87.2 | 81.9 | 88.5 | met on the schematic |
-| Imod rise from 0 to 70 C after calibration, mA | 1.7 to 2.3 | 2.00 | 1.79 | 2.05 | met; 1.90 to 2.10 in 20 samples |
-| TFCS after calibration against IREF, % | -3 to 3 | 0.01 | -0.01 | -0.32 | met; -1.35 to 0.75 in 20 samples |
-| Calibration time (stretch), us | at most 2 | 1.95 | 2.05 | 1.85 | missed at slow_cold |
-| Ibias ripple from 30 mV at 1 MHz on VDD, % | at most 2 | 0.19 | 0.23 | 0.37 | met |
-| Imod after a 1 us ramp over the law at code 32 | 0.8 to 1.2 | 0.95 | 0.81 | 1.09 | met; 0.84 to 1.08 in 20 samples |
-| Start-up settling, us | 0.5 to 20 | 3.62 | 4.69 | 2.81 | met |
-| Power from both rails with PRBS7, mW | at most 80 | 40.0 | | | met |
-| Imod at 30 C after calibration, mA | 5.7 to 6.3 | 5.94 | | | met |
-| Imod against the law at the corner temperature, % | -10 to 10 | -1.1 | -7.7 | 3.4 | met |
-| Imod over Ibias | 5.7 to 6.3 | 5.94 | 6.45 | 5.58 | missed at slow_cold and fast_hot |
-| PTAT and TFCS loop phase margin, deg | at least 45 | 53.2, 73.8 | 55.1, 73.6 | 50.7, 75.1 | met |
-| Buffer peaking, dB | 0 to 1 | 0 | 0 | 0 | met, also at the lowest input common mode |
-| RTL bench failures and unknown outputs after reset | 0 | 0, 0 | | | met (Icarus) |
-| Model agreement, model Imod rise, OpenROAD flow | | | | | not built |
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF FAIL on `signoff/watdrive.toml`, so it was not green. The failures were tf_step_residual at fast_hot (0.1007% against 0.1), and time-outs of the law bench at slow_cold (3 minutes), of the sink loop bench at typical (5 minutes) and of four slow_cold samples of the slow_ramp bench (15 minutes), with eight cores loaded by a crossing run beside it. The time limits are raised since (10, 10 and 30 minutes), which has not been run yet. tf_step_residual at fast_hot reads 0.09997% with the difference mirror's bias doubled back, which is no cure, and it is not mended.
+
+| Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist |
+|---|---|---|---|---|---|---|
+| Eye opening at 5 Gb/s, % | at least 70 | 96.1 | 95.1 | 96.5 | | extracted core |
+| Imod 20-80% rise, ps | 1 to 70 | 31.1 | 35.7 | 34.6 | | extracted core |
+| Imod 20-80% fall, ps | 1 to 70 | 58.4 | 61.0 | 58.3 | | extracted core |
+| Eye at 10 Gb/s (stretch), % | at least 40 | 67.9 | 71.2 | 78.0 | | extracted core |
+| Imod rise 0 to 70 C after calibration, mA | 1.7 to 2.3 | 2.01 | 1.81 | 2.06 | 1.88 to 2.11 | extracted core |
+| TFCS after calibration against IREF, % | -3 to 3 | 0.03 | 0.04 | -0.55 | -1.11 to 0.60 | extracted core |
+| Calibration time (stretch), us | at most 2 | 1.95 | 2.05 | 1.85 | | schematic, missed at slow_cold |
+| Ibias ripple, % | at most 2 | 0.05 | 0.07 | 0.30 | | extracted core |
+| Imod 40 us after a 1 us ramp over the law | 0.8 to 1.2 | 0.99 | 0.89 | 1.11 | 0.89 to 1.11 | extracted sink |
+| Start-up settling, us | 0.5 to 20 | 2.35 | 3.20 | 2.07 | | extracted sink |
+| Power, mW | at most 80 | 40.9 | | | | extracted core |
+| Imod at 30 C, mA | 5.7 to 6.3 | 6.03 | | | | extracted core |
+| Imod against the law, % | -10 to 10 | 0.53 | -0.45 | 1.39 | | extracted core |
+| Imod over Ibias | 5.7 to 6.3 | 6.01 | 6.07 | 5.89 | | extracted core |
+| PTAT and TFCS loop phase margin, deg | at least 45 | 50.8, 73.8 | 53.0, 73.7 | 47.9, 74.7 | | extracted sink |
+| Buffer peaking, dB | 0 to 1 | 0 | 0 | 0 | | extracted core |
+| RTL bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus |
+| Model agreement, model Imod rise, OpenROAD flow | | | | | | not built |
 
 Rows of our own:
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| TFCS residual 140 ns after a 16-code step, % | at most 0.1 | 0.044 | 0.082 | 0.016 | met |
-| Largest lv device voltage with one rail up, V | at most 1.32 | 1.12 | 1.04 | 1.13 | met |
-| I_P and I_TF after the ramp over their settled values | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | met, also in 20 samples |
-| Comparator offset, one sigma of 20 samples, mV | at most 3 | 1.46 | | | met |
-| Modulation sink amplifier phase margin, deg | at least 45 | 86.0 | 86.2 | 87.4 | met |
-| I_TF at the bias_ok threshold against the corner supply, % | -0.8 to 0.8 | 0.66 | -0.27 | 1.00 | missed at fast_hot |
-| VDD where bias_ok rises, V | 0.95 to 1.07 | 1.043 | 1.037 | 1.051 | met; 0.98 to 1.20 in 20 samples, missed |
+| Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
+|---|---|---|---|---|---|---|
+| TFCS residual 140 ns after a 16-code step, % | at most 0.1 | 0.014 | 0.064 | 0.101 | | missed at fast_hot |
+| Largest lv device voltage with one rail up, V | at most 1.32 | 1.09 | 1.04 | 1.09 | | met |
+| Peak laser current when VDDH arrives after VDD, over settled | 0.9 to 1.2 | 1.05 | 1.00 | 1.07 | | met |
+| Eye, rise and fall at ff, 70 C, 1.08 and 3.0 V | as the rows above | | | 95.5%, 45.4 ps, 64.6 ps | | met, extracted core |
+| Buffer damping factor, lowest input common mode | 0.6 to 0.85 | 0.96 | 0.95 | 0.95 | | missed, extracted core |
+| I_P and I_TF after a 1 us ramp, over a forced start | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | 1.00 | met |
+| I_P and I_TF after a slow DC sweep of VDD, over a forced start | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | 1.00 at typical; 4 slow_cold samples timed out | met where run |
+| VDD where bias_ok rises, V | 0.95 to 1.07 | 1.04 | | 1.05 | 0.985 to 1.09 | missed in mismatch; slow_cold timed out |
+| Comparator offset, one sigma, mV | at most 3 | 1.46 | | | | met |
 
-The start-up rows come from the final `.ci/run`, after the startup, loop and law benches took the real cascode_bias and bias_sink as loads in place of an ideal VCAS source and an hv diode. The rows that are missed, and the parts not yet built, are listed in `signoff/pending` with their reasons. The core is not drawn yet, so no figure comes from an extracted layout. In the eye, buffer, ripple and sink_loop benches the operating point converged only by ngspice's transient fallback (`optran`), which signoff notes in its report.
+The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, 20-80% edges into the VCSEL model from a kit-device reference mirror) read 31.1, 35.8 and 34.2 ps rise and 58.4, 61.0 and 58.5 ps fall. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md`. In the eye, buffer, ripple and sink loop benches the operating point converged only by ngspice's transient fallback, which signoff notes in its report.
 
 ## Changes from the plan
 
@@ -84,7 +88,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone took 10 min 13 s of wall time on 8 cores, of which `make check` took 610 s.
+The last run of `.ci/run` on a clean clone took about 63 minutes of wall time on 8 cores, with a crossing run sharing the cores for its first 12 minutes. It ended in failure, as said under Results.
 
 ## Layout of the repository
 
