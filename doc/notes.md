@@ -110,6 +110,12 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause: the first chain lost about 2% of its gain from 0 to 70 C, which had hidden a law about 10% steeper than planned.
 - Fix: the PTAT copy goes to 85.3u and the delivered TFCS copy to three quarters of a loop branch (three 11.25u fingers beside the compared copy's four), so M I_P and M I_TF both fall while Imod at 30 C stays at 6 mA. The trim benches read the delivered copy over 0.75 against IREF. The rise is 2.01, 1.81 and 2.06 mA at the three corners. A PTAT copy at L = 2u gave 2.06 mA but 0.25% of step residual.
 
+### TFCS step residual at fast_hot back at its limit (open)
+
+- What failed: the clean-clone run gave tf_step_residual 0.1007% at fast_hot against 0.1, where the bias chain's own runs had given 0.015%. The loop bench on the schematics gives the same 0.1007%, so the extracted core is not the cause.
+- Cause, in part: the last change of the bias chain, the smaller PTAT copy and the three-quarter delivered TFCS copy, lightened VPP and VPT, and the PTAT loop's margin at fast_hot fell from 49.8 to 47.9 degrees. Doubling the difference mirror's bias back gave 0.09997%, which is no cure.
+- Not mended yet.
+
 ## Data path and VCSEL bench model
 
 - **VCSEL model stalled at zero bias.** The first model held the junction voltage as a function of the carrier density. With VDDH ramping and no current, the junction source became stiff enough to stall the time step ("timestep too small" at the junction). We moved to the current form: recombination and carrier storage are a diode whose transit time is the carrier lifetime (2.5 ns), and the carrier density is read from the junction voltage.
