@@ -1,7 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT ?= klayout
-PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all top test check layout layout-png crossings
@@ -19,6 +18,7 @@ top: rtl
 LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "layout: no ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
 	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
 
 layout-png:
