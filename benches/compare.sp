@@ -20,10 +20,10 @@ iiref 0 inn dc {iref}
 cpin inn 0 0.5p
 
 * ITF_CAL
-* four trim steps either side for 2 us, beyond any offset, then a ramp from -2% to +2% and back, 0.02% a strobe
+* four trim steps either side for 2 us, beyond any offset, then a ramp from -2% to +2% and back, 0.04% a strobe
 iitf 0 itf pwl(0 {iref*(1-step)} 300n {iref*(1-step)} 300.1n {iref*(1+step)} 500n {iref*(1+step)} 500.1n {iref*(1-step)}
 + 700n {iref*(1-step)} 700.1n {iref*(1+step)} 900n {iref*(1+step)} 900.1n {iref*(1-step)}
-+ 2u {iref*0.98} 22u {iref*1.02} 42u {iref*0.98})
++ 2u {iref*0.98} 12u {iref*1.02} 22u {iref*0.98})
 vitf itf inp 0
 * drain of the mirror device that sources ITF_CAL (90 um2, off here)
 xmsrc inp vdd vdd vdd sg13_lv_pmos w=9u l=10u ng=1 as=3.1p ad=3.1p ps=18.7u pd=18.7u
@@ -46,7 +46,7 @@ adecision [decision_d] [decision] sample_out
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-tran 1n 42u
+tran 1n 22u
 meas tran supply find v(vdd) at=100n
 meas tran pin_v find v(inn) at=1.9u
 meas tran supply_current avg i(vdd) from=1u to=2u
@@ -63,7 +63,7 @@ if resolve_dn > resolve_up
   let resolve_ns = resolve_dn
 end
 meas tran t_trip_up when v(decision)=0.5 rise=1 from=2.2u
-meas tran t_trip_dn when v(decision)=0.5 fall=1 from=22u
+meas tran t_trip_dn when v(decision)=0.5 fall=1 from=12u
 let t_before_up = t_trip_up - 60n
 let t_before_dn = t_trip_dn - 60n
 meas tran t_clk_trip_up when v(clkc)=$&half rise=1 from=$&t_before_up
@@ -75,7 +75,7 @@ if (t_out_trip_dn - t_clk_trip_dn)*1e9 > resolve_trip_ns
   let resolve_trip_ns = (t_out_trip_dn - t_clk_trip_dn)*1e9
 end
 meas tran t_first_up when v(outp)=$&half rise=1 from=2.2u
-meas tran t_first_dn when v(outp)=$&half fall=1 from=22u
+meas tran t_first_dn when v(outp)=$&half fall=1 from=12u
 let outp_lead_ns = (t_clk_trip_up - t_first_up)*1e9
 if (t_clk_trip_dn - t_first_dn)*1e9 > outp_lead_ns
   let outp_lead_ns = (t_clk_trip_dn - t_first_dn)*1e9

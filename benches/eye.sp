@@ -16,7 +16,9 @@ watdrive eye bench
 .csparam bitrate={bitrate}
 .csparam start={start}
 .csparam stop={start + 157/bitrate}
-.tran 1p {start + 157/bitrate}
+* 2 ps steps, a fifteenth of the fastest 20-80% edge; 1 ps gave the same opening and edges
+* within 0.1 ps at typical in twice the time
+.tran 2p {start + 157/bitrate}
 
 * SUPPLIES
 vdd vdd 0 {vdd}

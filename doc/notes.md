@@ -110,11 +110,24 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause: the first chain lost about 2% of its gain from 0 to 70 C, which had hidden a law about 10% steeper than planned.
 - Fix: the PTAT copy goes to 85.3u and the delivered TFCS copy to three quarters of a loop branch (three 11.25u fingers beside the compared copy's four), so M I_P and M I_TF both fall while Imod at 30 C stays at 6 mA. The trim benches read the delivered copy over 0.75 against IREF. The rise is 2.01, 1.81 and 2.06 mA at the three corners. A PTAT copy at L = 2u gave 2.06 mA but 0.25% of step residual.
 
-### TFCS step residual at fast_hot back at its limit (open)
+### TFCS step residual at fast_hot back at its limit
 
 - What failed: the clean-clone run gave tf_step_residual 0.1007% at fast_hot against 0.1, where the bias chain's own runs had given 0.015%. The loop bench on the schematics gives the same 0.1007%, so the extracted core is not the cause.
-- Cause, in part: the last change of the bias chain, the smaller PTAT copy and the three-quarter delivered TFCS copy, lightened VPP and VPT, and the PTAT loop's margin at fast_hot fell from 49.8 to 47.9 degrees. Doubling the difference mirror's bias back gave 0.09997%, which is no cure.
-- Not mended yet.
+- Cause: the last change of the bias chain, the smaller PTAT copy and the three-quarter delivered TFCS copy, took gate area off VPP and VPT, and the PTAT loop crossed higher with less margin (47.9 degrees at fast_hot against 49.8). The code step then rings for longer in the PTAT loop, and the TFCS current follows it. Doubling the difference mirror's bias back gave 0.09997%, which is no cure.
+- Fix: the PTAT loop's compensation capacitor goes from 14 um to 16 um square, which puts back more than the gate area removed. Loop bench on the schematics (`signoff sim signoff/watdrive.toml loop --schematic`): PTAT margin 52.2, 54.3 and 49.3 degrees and residual 0.025, 0.079 and 0.039% at typical, slow_cold and fast_hot. The residual rings through zero as the capacitor changes: 15 um gave 0.007, 0.073 and 0.069%, 17 um 0.040, 0.080 and 0.013%; 16 um keeps the most margin at fast_hot, where the row had failed.
+
+### Slow supply sweeps stalled the sign-off run
+
+- What failed: the clean-clone run timed out in the law bench at slow_cold and in four slow_cold samples of the slow_ramp bench (over 15 minutes each), while the same decks at other corners and seeds took under a minute.
+- Cause: between about 0.45 and 0.72 V (slow_cold) the PTAT start-up relaxes. The loop cannot hold itself at that supply, so the start-up pulls VPP down, the sense copy releases it, the loop current collapses and the start-up pulls again, about every 0.6 us at 0.5 V (a 100 us ramp transient of the slow_ramp deck shows kb toggling, then stops with "timestep too small" at the PTAT diode). No point of a DC sweep is stable there, so each one fell through dynamic gmin, true gmin and source stepping, which can take minutes and which restart from the junction guesses, so the history that the sweep is meant to carry is lost anyway. Operating points found afresh at 0.45 to 0.7 V land on a balanced state (kb 0.22 to 0.36 V, I_P 0.1 to 0.4 uA) that the 0.5 V transient does not hold; at 0.75 V the loop runs.
+- Tried and dropped: 1 TOhm from every node to ground (rshunt), gmin of 1e-10, a 5 mV step, a larger DC iteration limit, one source step, and a 100 us or 1 ms ramp transient (with gmin and abstol raised). Each helped some seeds and stalled others.
+- Fix: the slow_ramp and law sweeps start at 0.8 V, above the band, where neither loop regulates at slow_cold. A run of the six decks at the three corners now takes 82 s on six cores. With the first-cut TFCS loop put back into the present slow_cold decks (the rest of the circuit as now), the sweep from 0.8 V still ends in the stall for samples 7, 11 and 14 (I_TF 11.1, 13.9 and 15.6 uA against about 27 uA) and not for sample 2, so the rows still catch the fault they were made for; samples 1 and 9 had not finished after 2.5 minutes and were stopped.
+- Open: the relaxation of the PTAT start-up below 0.72 V itself. It stops once VDD passes the band, and it draws well under 1 uA, but a start-up that cannot settle at a low supply is a finding for the next review, listed in `signoff/pending` under ptat-startup-relaxation.
+
+### Bench run time
+
+- What failed: the clean-clone run took about 63 minutes on 8 cores against the 30 asked for.
+- Fixes: the eye bench steps at 2 ps in place of 1 ps (96.06%, 31.2 ps and 58.4 ps at typical against 96.1%, 31.1 ps and 58.4 ps, extracted core, `signoff sim ... eye --corner typical` from a copy of the tree); the comparator bench ramps its input over 10 us each way in place of 20 us, 0.04% of IREF a strobe, which halves its 20 samples; and the two slow sweeps above.
 
 ## Data path and VCSEL bench model
 
