@@ -28,8 +28,13 @@ layout-png:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed when both are done.
 check: test layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	status=0; pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/check-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check-$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # CROSSINGS, OUTSIDE CI

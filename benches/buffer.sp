@@ -1,4 +1,8 @@
 watdrive input buffer bench
+* 1 TOhm from every node to ground (1 pA at 1 V). Without it the nodes between the extracted
+* segments of the sink's long rppd resistors go singular in Newton steps, and the operating points
+* of the trim search fell through gmin and source stepping to the transient fallback.
+.option rshunt=1e12
 .include ../circuits/ptat_loop.spice
 .include ../circuits/tfcs_loop.spice
 .include ../circuits/bias_chain.spice

@@ -10,7 +10,8 @@ watdrive core edge bench
 .param start=0.2n
 .csparam bitrate={bitrate}
 .csparam start={start}
-.tran 1p {start + 157/bitrate}
+* 2 ps steps as in the eye bench; 1 ps gave 31.10 and 58.43 ps at typical, 2 ps 31.18 and 58.41 ps
+.tran 2p {start + 157/bitrate}
 
 * SUPPLIES
 vdd vdd 0 {vdd}

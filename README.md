@@ -19,16 +19,16 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-The figures come from the one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (`signoff run` on both configurations). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
+The figures come from the one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (`signoff run` on both configurations, `make check` 2110 s, 35 minutes on 8 cores, with the layout built and extracted). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF FAIL on `signoff/watdrive.toml`, so it was not green. The failures were tf_step_residual at fast_hot (0.1007% against 0.1), and time-outs of the law bench at slow_cold (3 minutes), of the sink loop bench at typical (5 minutes) and of four slow_cold samples of the slow_ramp bench (15 minutes), with eight cores loaded by a crossing run beside it. The time limits are raised since (10, 10 and 30 minutes), which has not been run yet. tf_step_residual at fast_hot reads 0.09997% with the difference mirror's bias doubled back, which is no cure, and it is not mended.
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. It took 35 minutes against the 30 asked for.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist |
 |---|---|---|---|---|---|---|
-| Eye opening at 5 Gb/s, % | at least 70 | 96.1 | 95.1 | 96.5 | | extracted core |
-| Imod 20-80% rise, ps | 1 to 70 | 31.1 | 35.7 | 34.6 | | extracted core |
+| Eye opening at 5 Gb/s, % | at least 70 | 96.1 | 95.0 | 96.5 | | extracted core |
+| Imod 20-80% rise, ps | 1 to 70 | 31.2 | 35.8 | 34.7 | | extracted core |
 | Imod 20-80% fall, ps | 1 to 70 | 58.4 | 61.0 | 58.3 | | extracted core |
-| Eye at 10 Gb/s (stretch), % | at least 40 | 67.9 | 71.2 | 78.0 | | extracted core |
+| Eye at 10 Gb/s (stretch), % | at least 40 | 67.9 | 71.0 | 77.8 | | extracted core |
 | Imod rise 0 to 70 C after calibration, mA | 1.7 to 2.3 | 2.01 | 1.81 | 2.06 | 1.88 to 2.11 | extracted core |
 | TFCS after calibration against IREF, % | -3 to 3 | 0.03 | 0.04 | -0.55 | -1.11 to 0.60 | extracted core |
 | Calibration time (stretch), us | at most 2 | 1.95 | 2.05 | 1.85 | | schematic, missed at slow_cold |
@@ -39,7 +39,7 @@ That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF FAIL on `signoff/
 | Imod at 30 C, mA | 5.7 to 6.3 | 6.03 | | | | extracted core |
 | Imod against the law, % | -10 to 10 | 0.53 | -0.45 | 1.39 | | extracted core |
 | Imod over Ibias | 5.7 to 6.3 | 6.01 | 6.07 | 5.89 | | extracted core |
-| PTAT and TFCS loop phase margin, deg | at least 45 | 50.8, 73.8 | 53.0, 73.7 | 47.9, 74.7 | | extracted sink |
+| PTAT and TFCS loop phase margin, deg | at least 45 | 52.2, 73.9 | 54.3, 73.8 | 49.3, 74.8 | | extracted sink |
 | Buffer peaking, dB | 0 to 1 | 0 | 0 | 0 | | extracted core |
 | RTL bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus |
 | Model agreement, model Imod rise, OpenROAD flow | | | | | | not built |
@@ -48,15 +48,17 @@ Rows of our own:
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
-| TFCS residual 140 ns after a 16-code step, % | at most 0.1 | 0.014 | 0.064 | 0.101 | | missed at fast_hot |
+| TFCS residual 140 ns after a 16-code step, % | at most 0.1 | 0.025 | 0.079 | 0.039 | | met |
 | Largest lv device voltage with one rail up, V | at most 1.32 | 1.09 | 1.04 | 1.09 | | met |
 | Peak laser current when VDDH arrives after VDD, over settled | 0.9 to 1.2 | 1.05 | 1.00 | 1.07 | | met |
 | Eye, rise and fall at ff, 70 C, 1.08 and 3.0 V | as the rows above | | | 95.5%, 45.4 ps, 64.6 ps | | met, extracted core |
 | Buffer damping factor, lowest input common mode | 0.6 to 0.85 | 0.96 | 0.95 | 0.95 | | missed, extracted core |
+| Sink amplifier phase margin, deg | at least 45 | 83.6 | 84.8 | 85.5 | | met |
 | I_P and I_TF after a 1 us ramp, over a forced start | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| I_P and I_TF after a slow DC sweep of VDD, over a forced start | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | 1.00 at typical; 4 slow_cold samples timed out | met where run |
-| VDD where bias_ok rises, V | 0.95 to 1.07 | 1.04 | | 1.05 | 0.985 to 1.09 | missed in mismatch; slow_cold timed out |
-| Comparator offset, one sigma, mV | at most 3 | 1.46 | | | | met |
+| I_P and I_TF after a slow DC sweep of VDD from 0.8 V, over a forced start | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | 1.00 at typical and at slow_cold | met |
+| TFCS change from the bias_ok level to the corner supply, % | -0.8 to 0.8 | 0.32 | -0.38 | 0.67 | | met |
+| VDD where bias_ok rises, V | 0.95 to 1.07 | 1.043 | 1.037 | 1.050 | 0.985 to 1.095 at typical; 1.027 to 1.089 in 18 slow_cold samples, never in 2 | missed in mismatch |
+| Comparator offset, one sigma, mV | at most 3 | 1.48 | | | | met |
 
 The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, 20-80% edges into the VCSEL model from a kit-device reference mirror) read 31.1, 35.8 and 34.2 ps rise and 58.4, 61.0 and 58.5 ps fall. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md`. In the eye, buffer, ripple and sink loop benches the operating point converged only by ngspice's transient fallback, which signoff notes in its report.
 

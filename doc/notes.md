@@ -126,8 +126,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 ### Bench run time
 
-- What failed: the clean-clone run took about 63 minutes on 8 cores against the 30 asked for.
-- Fixes: the eye bench steps at 2 ps in place of 1 ps (96.06%, 31.2 ps and 58.4 ps at typical against 96.1%, 31.1 ps and 58.4 ps, extracted core, `signoff sim ... eye --corner typical` from a copy of the tree); the comparator bench ramps its input over 10 us each way in place of 20 us, 0.04% of IREF a strobe, which halves its 20 samples; and the two slow sweeps above.
+- What failed: the clean-clone run took about 63 minutes on 8 cores against the 30 asked for, and the next one, with the slow sweeps mended, 35 minutes (2114 s): 4.4 minutes for `signoff/core.toml` and 30 minutes for `signoff/watdrive.toml`, whose runs kept the eight cores busy throughout (about 14,000 core-seconds, the calibration bench's 23 runs a third of it).
+- Fixes: the eye and core_edge benches step at 2 ps in place of 1 ps (eye 96.06%, 31.2 ps and 58.4 ps at typical against 96.1%, 31.1 ps and 58.4 ps; core_edge 31.18 and 58.41 ps against 31.10 and 58.43 ps; extracted core, single runs of `signoff sim` at typical from a copy of the tree), which halves those runs; the comparator bench ramps its input over 10 us each way in place of 20 us, 0.04% of IREF a strobe, which halves its 20 samples; the two slow sweeps above; 1 TOhm from every node to ground in the buffer bench, where the trim search's operating points fell to the transient fallback seven times a run (105 and 128 s against 288 and 220 s at typical, 65 to 95 s at the other corners, same figures); and `make check` runs the two configurations side by side.
+- Tried and dropped: the same shunt in the sink loop bench (165 s against 275 s at typical, but no operating point at all at fast_hot); the whole-circuit bench at a 2 ns largest step (539 s against 627 s and the same figures, because the clock edges set the step), and the 1 TOhm shunt in every bench through the configuration, which made the eye and ripple benches slower at typical (ripple 405 s with three transient fallbacks against 122 s).
 
 ## Data path and VCSEL bench model
 
