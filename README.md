@@ -19,9 +19,9 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-The figures come from the one run of `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (`signoff run` on both configurations, `make check` 2110 s, 35 minutes on 8 cores, with the layout built and extracted). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
+The figures come from the last run of `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (`signoff run` on both configurations, side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. It took 35 minutes against the 30 asked for.
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. `make check` took 1881 s (31.4 minutes on 8 cores, with the layout built and extracted) against the 30 minutes asked for; `signoff/watdrive.toml` alone took 1840 s with the eight cores busy throughout (see "Bench run time" in `doc/notes.md`).
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Rows of our own:
 | VDD where bias_ok rises, V | 0.95 to 1.07 | 1.043 | 1.037 | 1.050 | 0.985 to 1.095 at typical; 1.027 to 1.089 in 18 slow_cold samples, never in 2 | missed in mismatch |
 | Comparator offset, one sigma, mV | at most 3 | 1.48 | | | | met |
 
-The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, 20-80% edges into the VCSEL model from a kit-device reference mirror) read 31.1, 35.8 and 34.2 ps rise and 58.4, 61.0 and 58.5 ps fall. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md`. In the eye, buffer, ripple and sink loop benches the operating point converged only by ngspice's transient fallback, which signoff notes in its report.
+The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, 20-80% edges into the VCSEL model from a kit-device reference mirror) read 31.2, 35.8 and 34.3 ps rise and 58.4, 61.0 and 58.5 ps fall. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (made before the PTAT compensation capacitor went to 16 um and the slow sweeps to a 0.8 V start). In the eye, buffer, ripple and sink loop benches some operating points of the trim search converge only by ngspice's transient fallback, which signoff notes in its report.
 
 ## Changes from the plan
 
@@ -90,7 +90,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone took about 63 minutes of wall time on 8 cores, with a crossing run sharing the cores for its first 12 minutes. It ended in failure, as said under Results.
+The last run of `.ci/run` on a clean clone took 1884 s (31.4 minutes) of wall time on 8 cores, over the 30 minutes asked for, and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0).
 
 ## Layout of the repository
 
