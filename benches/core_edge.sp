@@ -20,10 +20,10 @@ vddh vddh 0 {vdd33}
 * REFERENCES
 * Imod follows 8.7 mA x T/303.15 K - 2.7 mA at the corner temperature, as a calibrated die runs,
 * and Ibias is one sixth of it. Both bench sources have 100 MOhm across them.
-bref pref 0 i = (8.7m * (temper + 273.15) / 303.15 - 2.7m) / 105
+bref pref 0 i = (8.7m * (temper + 273.15) / 303.15 - 2.7m) / 52.5
 rref pref 0 100meg
-xmrdiode pref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=3.4p ad=1.7p ps=10.68u pd=5.34u
-xmrcopy imod_ref pref vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=3.4p ad=1.7p ps=10.68u pd=5.34u
+xmrdiode pref pref vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=6.8p ad=3.4p ps=21.36u pd=10.68u
+xmrcopy imod_ref pref vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=6.8p ad=3.4p ps=21.36u pd=10.68u
 bbias ibias_ref 0 i = (8.7m * (temper + 273.15) / 303.15 - 2.7m) / 630
 rbias ibias_ref 0 100meg
 

@@ -70,7 +70,7 @@ echo "itf_corner_ua = $&itf_corner"
 * in a mismatch sample, while one at 70 C converges and carries the colder points.
 dc temp 70 0 -10
 let ip_ua = i(vpd) * 1e6
-let imod_ma = i(vimod) * 105e3
+let imod_ma = i(vimod) * 52.5e3
 meas dc ip_30c find ip_ua at=30
 meas dc imod_0c find imod_ma at=0
 meas dc imod_30c find imod_ma at=30

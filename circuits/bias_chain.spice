@@ -49,8 +49,9 @@ xmcc ITF_CAL vcb tc VDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.20p ad=6.80p ps=62.
 * diode's current density, so the diode and both copies run at the same V_SD.
 xmdd dd sub VDD VDD sg13_lv_pmos w=60u l=2u ng=6 as=13.60p ad=10.20p ps=82.72u pd=62.04u
 xmddc sub vcd dd VDD sg13_lv_pmos w=76u l=0.5u ng=8 as=16.15p ad=12.92p ps=98.40u pd=78.72u
-xmdo do sub VDD VDD sg13_lv_pmos w=60u l=2u ng=6 as=13.60p ad=10.20p ps=82.72u pd=62.04u
-xmdoc IMOD_REF vcd do VDD sg13_lv_pmos w=76u l=0.5u ng=8 as=16.15p ad=12.92p ps=98.40u pd=78.72u
+* The modulation copy is twice the diode, as the sink's reference takes two of its 20 um fingers.
+xmdo do sub VDD VDD sg13_lv_pmos w=120u l=2u ng=12 as=23.80p ad=20.40p ps=144.76u pd=124.08u
+xmdoc IMOD_REF vcd do VDD sg13_lv_pmos w=152u l=0.5u ng=16 as=29.07p ad=25.84p ps=177.12u pd=157.44u
 
 * BIAS PATH
 * one sixth of the difference, from one finger of the same copy and cascode

@@ -4,10 +4,11 @@
 * 0.32 mA from VDD across 1.6 kOhm, mirrored 15:1 and 30:1 into the tails (4.5 and 7.2 mA)
 xrbias VDD nbias VSS rppd w=1u l=6u
 * L = 0.5u on the mirror for output resistance at 0.2 V of tail drain
-xmbias nbias nbias VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3 as=1.36p ad=1.36p ps=3.36u pd=3.36u
-xmtail1 tail1 nbias VSS VSS sg13_lv_nmos w=90u l=0.5u ng=30 as=16.32p ad=15.3p ps=16.88u pd=10.2u
+* one 6 um finger as the unit of both tails, so that the mirror ratios are finger counts
+xmbias nbias nbias VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmtail1 tail1 nbias VSS VSS sg13_lv_nmos w=90u l=0.5u ng=15 as=16.32p ad=14.28p ps=16.88u pd=10.2u
 * 7.2 mA keeps the switch gates fast at VDD = 1.08 V and 70 C
-xmtail2 tail2 nbias VSS VSS sg13_lv_nmos w=180u l=0.5u ng=60 as=31.82p ad=30.6p ps=28.4u pd=20.4u
+xmtail2 tail2 nbias VSS VSS sg13_lv_nmos w=180u l=0.5u ng=30 as=32.64p ad=30.6p ps=28.4u pd=20.4u
 
 * TRANSCONDUCTANCE STAGE
 * 80u pair leaves 0.3 V across the tail at the lowest input common mode

@@ -1,14 +1,15 @@
 .subckt mod_sink VDD VSS IMOD_REF P VCAS
 
 * REFERENCE
-* two 10u/2u fingers, 40 um2 for a sigma(Vth) near 0.6 mV
+* two 20u/2u fingers, 80 um2 for a sigma(Vth) near 0.4 mV; 20 um fingers halve the extracted
+* device count of the sink against 10 um ones, and IMOD_REF is twice the difference to match
 * The drain takes IMOD_REF and the gate is driven by the amplifier below, so that the
 * reference runs at the drain voltage of the sink.
-xmref IMOD_REF gate VSS VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=21.36u pd=0.68u
+xmref IMOD_REF gate VSS VSS sg13_lv_nmos w=40u l=2u ng=2 as=13.6p ad=6.8p ps=41.36u pd=0.68u
 
 * SINK
-* 105 copies of the reference as 210 fingers of one device
-xmsink P gate VSS VSS sg13_lv_nmos w=2100u l=2u ng=210 as=360.4p ad=357.0p ps=92.48u pd=71.40u
+* 52.5 copies of the reference as 105 fingers of one device
+xmsink P gate VSS VSS sg13_lv_nmos w=2100u l=2u ng=105 as=360.4p ad=360.4p ps=56.04u pd=56.04u
 
 * START-UP
 * The amplifier alone would take about 8 us to charge the 30 pF sink gate, so this diode

@@ -6,9 +6,9 @@ import pya
 # DEVICE SIZES, as in circuits/*.spice (um)
 BUFFER = {
     "bias_res": (1.0, 6.0),             # w, l
-    "bias": (6.0, 0.5, 3),              # w, l, fingers
-    "tail1": (90.0, 0.5, 30),
-    "tail2": (180.0, 0.5, 60),
+    "bias": (6.0, 0.5, 1),              # w, l, fingers
+    "tail1": (90.0, 0.5, 15),
+    "tail2": (180.0, 0.5, 30),
     "pair1": (80.0, 0.13, 8),
     "pair2": (60.0, 0.13, 6),
     "load1": (2.0, 1.0),
@@ -21,10 +21,10 @@ SWITCH = {
     "dummy_load": (16.0, 12.3),
 }
 SINK = {
-    "unit": (10.0, 2.0),                # one finger of the mirror
-    "sink_fingers": 210,
+    "unit": (20.0, 2.0),                # one finger of the mirror
+    "sink_fingers": 105,
     "ref_fingers": 2,
-    "rows": 6,
+    "rows": 5,
     "amp_bias": (4.0, 2.0, 4),
     "amp_tail": (1.0, 2.0, 1),
     "amp_input": (4.0, 1.0, 1),
@@ -549,19 +549,22 @@ def mod_sink(layout):
     w, l = SINK["unit"]
     count = SINK["rows"]
     per_row = SINK["sink_fingers"] // count
-    half = per_row // 2
+    group = per_row // 3
+    if count % 2 == 0 or per_row * count != SINK["sink_fingers"] or group * 3 != per_row or SINK["ref_fingers"] != 2:
+        raise ValueError("mod_sink: the array needs an odd row count, rows of three equal groups and two reference fingers")
     rows = []
     y = 0.0
-    # The two reference fingers sit at the middle of the middle rows, and a dummy finger takes the same
-    # place in the other rows, so that every sink finger sees the same neighbours.
+    # The two reference fingers sit a third and two thirds along the middle row, so that their centroid is
+    # the array's, and a dummy finger takes the same places in the other rows, so that every sink finger
+    # sees the same neighbours.
     for n in range(count):
         row = Row(d, y, tap="VSS")
-        middle = "IMOD_REF" if abs(2 * n + 1 - count) < SINK["ref_fingers"] else "VSS"
-        first, second = (half, per_row - half) if n < count // 2 else (per_row - half, half)
+        middle = "IMOD_REF" if 2 * n + 1 == count else "VSS"
         row.mos("nmos", w, l, 1, up="VSS", down="VSS", gate="VSS")
-        row.mos("nmos", w * first, l, first, up="P", down="VSS", gate="gate")
-        row.mos("nmos", w, l, 1, up=middle, down="VSS", gate="gate" if middle == "IMOD_REF" else "VSS")
-        row.mos("nmos", w * second, l, second, up="P", down="VSS", gate="gate")
+        for part in range(3):
+            row.mos("nmos", w * group, l, group, up="P", down="VSS", gate="gate")
+            if part < 2:
+                row.mos("nmos", w, l, 1, up=middle, down="VSS", gate="gate" if middle == "IMOD_REF" else "VSS")
         row.mos("nmos", w, l, 1, up="VSS", down="VSS", gate="VSS")
         above = [("gate", 0.1), ("VSS", 0.1)] + ([("IMOD_REF", 0.1)] if middle == "IMOD_REF" else []) + [("P", 1.3)]
         row.finish(below=[], above=above)
@@ -571,7 +574,7 @@ def mod_sink(layout):
 
     # AMPLIFIER
     # Rows are left wide so that a few more small devices fit beside the amplifier.
-    spare = array[0].right
+    array_right = array[0].right
     nrow = Row(d, y, tap="VSS")
     w, l, ng = SINK["amp_load"]
     nrow.mos("nmos", w, l, ng, up="n1", down="VSS", gate="n1")
@@ -595,6 +598,7 @@ def mod_sink(layout):
     w, l, ng = SINK["hold_follower_sink"]
     nrow.mos("nmos", w, l, ng, up="vshift", down="VSS", gate="VDD")
     hold_end = nrow.x
+    spare = max(array_right, hold_end + 2.0)
     nrow.skip(max(0.0, spare - nrow.x))
     nrow.finish(below=[("gate", 0.1), ("vshift", 0.1)],
                 above=[("n1", 0.1), ("vo", 0.1), ("IMOD_REF", 0.1), ("hold", 0.1), ("vshift", 0.1), ("VCAS", 0.1),
@@ -633,7 +637,7 @@ def mod_sink(layout):
     width = OUTPUT_MA / MA_PER_UM + 0.4
     strap(d, rows, "VSS", 1.0, 1.0 + width, label=True)
     strap(d, rows, "P", 6.0, 6.0 + width / 2, label=True)
-    strap(d, rows, "P", spare - 2.0 - width / 2, spare - 2.0)
+    strap(d, rows, "P", array_right - 2.0 - width / 2, array_right - 2.0)
     x = 10.0
     for net in ("gate", "IMOD_REF", "n1", "vo", "nbias", "tail", "psense"):
         strap(d, rows, net, x, x + 1.0, label=net == "IMOD_REF")
