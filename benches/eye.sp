@@ -1,4 +1,8 @@
 watdrive eye bench
+* 1 TOhm from every node to ground (1 pA at 1 V), as in the buffer bench. Without it the nodes between
+* the extracted segments of the sink's long rppd resistors go singular in Newton steps, and at fast_hot
+* an operating point of the trim search failed even through the transient fallback.
+.option rshunt=1e12
 .include ../circuits/ptat_loop.spice
 .include ../circuits/tfcs_loop.spice
 .include ../circuits/bias_chain.spice
