@@ -118,7 +118,7 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - The eye bench holds code 28 at every corner and so drives 7.9 mA at fast_hot and 4.3 mA at slow_cold, currents no calibrated die runs.
      - Medium
      - Every bench whose figure depends on the size of Imod (eye, buffer, ripple, sink loop) first finds its code by a binary search on the delivered TFCS copy in its own session. The cal bench is one command bench that writes its search and its held-code operating points as two decks on the sign-off netlist.
-     - Rows eye_5g, rise_time, fall_time and eye_10g, which now run at codes 24, 8 and 42.
+     - Rows eye_5g, rise_time, fall_time and eye_10g, which now run at codes 28, 12 and 46 (clean-clone run of 2026-12-22).
    * - 18
      - The buffer shows 0 dB of peaking and 3.6 GHz, so its shunt feedback does not set the specified damping factor of 0.707.
      - Medium

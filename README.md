@@ -21,23 +21,23 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 The figures come from the last run of `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (`signoff run` on both configurations, side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. `make check` took 1881 s (31.4 minutes on 8 cores, with the layout built and extracted) against the 30 minutes asked for; `signoff/watdrive.toml` alone took 1840 s with the eight cores busy throughout (see "Bench run time" in `doc/notes.md`).
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. `make check` took 1123 s (18.7 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1094 s of it (see "Bench run time" in `doc/notes.md`). The clone had no `../shared/lock` beside it, so signoff's lock check read N/A there.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist |
 |---|---|---|---|---|---|---|
-| Eye opening at 5 Gb/s, % | at least 70 | 96.1 | 95.0 | 96.5 | | extracted core |
-| Imod 20-80% rise, ps | 1 to 70 | 31.2 | 35.8 | 34.7 | | extracted core |
-| Imod 20-80% fall, ps | 1 to 70 | 58.4 | 61.0 | 58.3 | | extracted core |
-| Eye at 10 Gb/s (stretch), % | at least 40 | 67.9 | 71.0 | 77.8 | | extracted core |
-| Imod rise 0 to 70 C after calibration, mA | 1.7 to 2.3 | 2.01 | 1.81 | 2.06 | 1.88 to 2.11 | extracted core |
+| Eye opening at 5 Gb/s, % | at least 70 | 96.0 | 95.0 | 96.5 | | extracted core |
+| Imod 20-80% rise, ps | 1 to 70 | 31.1 | 35.6 | 34.7 | | extracted core |
+| Imod 20-80% fall, ps | 1 to 70 | 58.6 | 61.2 | 58.4 | | extracted core |
+| Eye at 10 Gb/s (stretch), % | at least 40 | 68.5 | 71.2 | 78.0 | | extracted core |
+| Imod rise 0 to 70 C after calibration, mA | 1.7 to 2.3 | 2.02 | 1.83 | 2.06 | 1.88 to 2.10 | extracted core |
 | TFCS after calibration against IREF, % | -3 to 3 | 0.03 | 0.04 | -0.55 | -1.11 to 0.60 | extracted core |
-| Calibration time (stretch), us | at most 2 | 1.95 | 2.05 | 1.85 | | schematic, missed at slow_cold |
-| Ibias ripple, % | at most 2 | 0.05 | 0.07 | 0.30 | | extracted core |
-| Imod 40 us after a 1 us ramp over the law | 0.8 to 1.2 | 0.99 | 0.89 | 1.11 | 0.89 to 1.11 | extracted sink |
-| Start-up settling, us | 0.5 to 20 | 2.35 | 3.20 | 2.07 | | extracted sink |
-| Power, mW | at most 80 | 40.9 | | | | extracted core |
+| Calibration time (stretch), us | at most 2 | 1.95 | 2.05 | 1.85 | | extracted core, missed at slow_cold |
+| Ibias ripple, % | at most 2 | 0.05 | 0.07 | 0.31 | | extracted core |
+| Imod 40 us after a 1 us ramp over the law | 0.8 to 1.2 | 0.99 | 0.89 | 1.11 | 0.90 to 1.10 | extracted sink |
+| Start-up settling, us | 0.5 to 20 | 2.33 | 3.20 | 1.92 | | extracted sink |
+| Power, mW | at most 80 | 41.0 | | | | extracted core |
 | Imod at 30 C, mA | 5.7 to 6.3 | 6.03 | | | | extracted core |
-| Imod against the law, % | -10 to 10 | 0.53 | -0.45 | 1.39 | | extracted core |
+| Imod against the law, % | -10 to 10 | 0.56 | -0.42 | 1.42 | | extracted core |
 | Imod over Ibias | 5.7 to 6.3 | 6.01 | 6.07 | 5.89 | | extracted core |
 | PTAT and TFCS loop phase margin, deg | at least 45 | 52.2, 73.9 | 54.3, 73.8 | 49.3, 74.8 | | extracted sink |
 | Buffer peaking, dB | 0 to 1 | 0 | 0 | 0 | | extracted core |
@@ -49,18 +49,18 @@ Rows of our own:
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
 |---|---|---|---|---|---|---|
 | TFCS residual 140 ns after a 16-code step, % | at most 0.1 | 0.025 | 0.079 | 0.039 | | met |
-| Largest lv device voltage with one rail up, V | at most 1.32 | 1.09 | 1.04 | 1.09 | | met |
-| Peak laser current when VDDH arrives after VDD, over settled | 0.9 to 1.2 | 1.05 | 1.00 | 1.07 | | met |
-| Eye, rise and fall at ff, 70 C, 1.08 and 3.0 V | as the rows above | | | 95.5%, 45.4 ps, 64.6 ps | | met, extracted core |
+| Largest lv device voltage with one rail up, V | at most 1.32 | 1.09 | 1.05 | 1.09 | | met |
+| Peak laser current when VDDH arrives after VDD, over settled | 0.9 to 1.2 | 1.03 | 1.00 | 1.06 | | met |
+| Eye, rise and fall at ff, 70 C, 1.08 and 3.0 V | as the rows above | | | 95.5%, 45.3 ps, 64.6 ps | | met, extracted core |
 | Buffer damping factor, lowest input common mode | 0.6 to 0.85 | 0.96 | 0.95 | 0.95 | | missed, extracted core |
-| Sink amplifier phase margin, deg | at least 45 | 83.6 | 84.8 | 85.5 | | met |
+| Sink amplifier phase margin, deg | at least 45 | 86.1 | 86.8 | 87.5 | | met |
 | I_P and I_TF after a 1 us ramp, over a forced start | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | 1.00 | met |
 | I_P and I_TF after a slow DC sweep of VDD from 0.8 V, over a forced start | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | 1.00 at typical and at slow_cold | met |
 | TFCS change from the bias_ok level to the corner supply, % | -0.8 to 0.8 | 0.32 | -0.38 | 0.67 | | met |
 | VDD where bias_ok rises, V | 0.95 to 1.07 | 1.043 | 1.037 | 1.050 | 0.985 to 1.095 at typical; 1.027 to 1.089 in 18 slow_cold samples, never in 2 | missed in mismatch |
 | Comparator offset, one sigma, mV | at most 3 | 1.48 | | | | met |
 
-The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, 20-80% edges into the VCSEL model from a kit-device reference mirror) read 31.2, 35.8 and 34.3 ps rise and 58.4, 61.0 and 58.5 ps fall. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (made before the PTAT compensation capacitor went to 16 um and the slow sweeps to a 0.8 V start). In the eye, buffer, ripple and sink loop benches some operating points of the trim search converge only by ngspice's transient fallback, which signoff notes in its report.
+The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, 20-80% edges into the VCSEL model from a kit-device reference mirror) read 31.1, 35.7 and 34.3 ps rise and 58.6, 61.2 and 58.6 ps fall. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (made before the PTAT compensation capacitor went to 16 um, the slow sweeps to a 0.8 V start and the sink mirror to 20 um fingers). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
 
 ## Changes from the plan
 
@@ -75,6 +75,7 @@ These were made while designing, and each has its entry in `doc/notes.md`. The c
 - After the review: the modulation sink holds its reference as a diode until VCAS passes two hv thresholds, so the laser sees no surge when VDDH arrives after VDD.
 - After the review: every copy of the difference in the bias chain is cascoded to one drain voltage, and the delivered TFCS copy is three quarters of a loop branch, which sets the rise from 0 to 70 C near 2 mA. The coarse supply guard compares a fraction of VDD with eight npn13G2 in common centroid.
 - After the review: the output cascodes are 160 um instead of 250 um and the second buffer tail carries 7.2 mA, for a fall time under 50 ps on the schematic.
+- After the review: the sink mirror is drawn in 20 um fingers (105 and a reference of two) with IMOD_REF twice the difference current, and the buffer's tails in 6 um fingers, which halves the extracted devices of the sink and with them the run time of every bench that holds it.
 
 ## Use
 
@@ -90,7 +91,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone took 1884 s (31.4 minutes) of wall time on 8 cores, over the 30 minutes asked for, and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0).
+The last run of `.ci/run` on a clean clone took 1126 s (18.8 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0).
 
 ## Layout of the repository
 
