@@ -566,14 +566,14 @@ def mod_sink(layout):
             if part < 2:
                 row.mos("nmos", w, l, 1, up=middle, down="VSS", gate="gate" if middle == "IMOD_REF" else "VSS")
         row.mos("nmos", w, l, 1, up="VSS", down="VSS", gate="VSS")
-        above = [("gate", 0.1), ("VSS", 0.1)] + ([("IMOD_REF", 0.1)] if middle == "IMOD_REF" else []) + [("P", 1.3)]
+        above = [("gate", 0.1), ("VSS", 0.1)] + ([("IMOD_REF", 0.1)] if middle == "IMOD_REF" else []) + [("P", OUTPUT_MA / count)]
         row.finish(below=[], above=above)
         rows.append(row)
         y = row.top + 1.5
     array = rows[:]
 
     # AMPLIFIER
-    # Rows are left wide so that a few more small devices fit beside the amplifier.
+    # The amplifier rows are as wide as the array, or as the hold devices where those reach further.
     array_right = array[0].right
     nrow = Row(d, y, tap="VSS")
     w, l, ng = SINK["amp_load"]

@@ -217,3 +217,4 @@ Each entry is a failure met while designing, with its cause and the fix that was
 ## Crossings
 
 - **Misses at the crossings (open).** The first recorded crossing runs (`make crossings`, schematics, `doc/crossings.md`) gave Ibias ripple of 2.74% at ss with bcs passives and 70 C, a supply trim error of -1.47% at ss with bcs passives and 0 C, and no bias_ok in the law bench's supply sweep at ff with wcs passives, 0 C and 1.32 V. The buffer, eye, sink loop and ripple benches found no operating point at ff with wcs passives, and the buffer and ripple benches none at ss, 0 C, 1.32 and 3.6 V, each through the transient fallback. The causes are not found yet, and each case is listed in `signoff/pending`.
+- **Second crossing run.** With the PTAT compensation at 16 um, the slow sweeps from 0.8 V, the shunts in the eye and sink loop benches and the sink in 20 um fingers, `make crossings` (2026-12-22, schematics) gave Ibias ripple of 2.65% at ss, bcs, 70 C and the supply trim error of -1.47% at ss, bcs, 0 C as before, no bias_ok at ff, wcs, 0 C, 1.32 V as before, and a new miss: a TFCS step residual of 0.125% at ff, wcs, 70 C (0.079% in the first run), where the PTAT loop's margin is 50.2 degrees. The 16 um capacitor moved the phase of the ringing that the 140 ns sample reads, as the capacitor sweep above showed at the corners. The buffer bench now solves at every crossing; the eye and sink loop benches still find no operating point at ff, wcs, 0 C, and the ripple bench none at ss, 0 C, 1.32 and 3.6 V. Each case is listed in `signoff/pending`.
