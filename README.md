@@ -19,9 +19,9 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-The figures come from the last run of `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (`signoff run` on both configurations, side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
+The figures come from the last run of `.ci/run` on a clean clone of commit 3d38eff with an empty HOME on 2026-12-22 (`signoff run` on both configurations, side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. `make check` took 1123 s (18.7 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1094 s of it (see "Bench run time" in `doc/notes.md`). The clone had no `../shared/lock` beside it, so signoff's lock check read N/A there.
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. `make check` took 1266 s (21.1 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1236 s of it (see "Bench run time" in `doc/notes.md`).
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist |
 |---|---|---|---|---|---|---|
@@ -29,11 +29,11 @@ That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/
 | Imod 20-80% rise, ps | 1 to 70 | 31.1 | 35.6 | 34.7 | | extracted core |
 | Imod 20-80% fall, ps | 1 to 70 | 58.6 | 61.2 | 58.4 | | extracted core |
 | Eye at 10 Gb/s (stretch), % | at least 40 | 68.5 | 71.2 | 78.0 | | extracted core |
-| Imod rise 0 to 70 C after calibration, mA | 1.7 to 2.3 | 2.02 | 1.83 | 2.06 | 1.88 to 2.10 | extracted core |
+| Imod rise 0 to 70 C after calibration, mA | 1.7 to 2.3 | 2.02 | 1.83 | 2.06 | 1.88 to 2.12 | extracted core |
 | TFCS after calibration against IREF, % | -3 to 3 | 0.03 | 0.04 | -0.55 | -1.11 to 0.60 | extracted core |
 | Calibration time (stretch), us | at most 2 | 1.95 | 2.05 | 1.85 | | extracted core, missed at slow_cold |
 | Ibias ripple, % | at most 2 | 0.05 | 0.07 | 0.31 | | extracted core |
-| Imod 40 us after a 1 us ramp over the law | 0.8 to 1.2 | 0.99 | 0.89 | 1.11 | 0.90 to 1.10 | extracted sink |
+| Imod 40 us after a 1 us ramp over the law | 0.8 to 1.2 | 0.99 | 0.89 | 1.11 | 0.89 to 1.11 | extracted sink |
 | Start-up settling, us | 0.5 to 20 | 2.33 | 3.20 | 1.92 | | extracted sink |
 | Power, mW | at most 80 | 41.0 | | | | extracted core |
 | Imod at 30 C, mA | 5.7 to 6.3 | 6.03 | | | | extracted core |
@@ -91,7 +91,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone took 1126 s (18.8 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0).
+The last run of `.ci/run` on a clean clone took 1269 s (21.2 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). The run before it, of commit fe9d437 with the same circuits but for the width of the sink's P tracks, took 1126 s.
 
 ## Layout of the repository
 
