@@ -60,7 +60,7 @@ Rows of our own:
 | VDD where bias_ok rises, V | 0.95 to 1.07 | 1.043 | 1.037 | 1.050 | 0.985 to 1.095 at typical; 1.027 to 1.089 in 18 slow_cold samples, never in 2 | missed in mismatch |
 | Comparator offset, one sigma, mV | at most 3 | 1.48 | | | | met |
 
-The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, 20-80% edges into the VCSEL model from a kit-device reference mirror) read 31.1, 35.7 and 34.3 ps rise and 58.6, 61.2 and 58.6 ps fall. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (`make crossings` on the schematics, outside CI; its misses are listed under crossings in `signoff/pending`). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
+The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, extracted core, 20-80% edges into the VCSEL model from a kit-device reference mirror, same run) read 31.1, 35.7 and 34.3 ps rise and 58.6, 61.2 and 58.6 ps fall. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (`make crossings` on the schematics, outside CI; its misses are listed under crossings in `signoff/pending`). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
 
 ## Changes from the plan
 
