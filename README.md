@@ -19,9 +19,9 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-The figures come from the last run of `.ci/run` on a clean clone of commit 3d38eff with an empty HOME on 2026-12-22 (`signoff run` on both configurations, side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
+The figures come from the last run of `.ci/run` on a clean clone of commit 4d2c141 with an empty HOME and a copy of the shared specification beside it on 2026-12-22 (`signoff run` on both configurations, side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. `make check` took 1266 s (21.1 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1236 s of it (see "Bench run time" in `doc/notes.md`).
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. `make check` took 1418 s (23.6 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1382 s of it (see "Bench run time" in `doc/notes.md`).
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone took 1269 s (21.2 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). The run before it, of commit fe9d437 with the same circuits but for the width of the sink's P tracks, took 1126 s.
+The last run of `.ci/run` on a clean clone took 1421 s (23.7 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). The two before it took 1269 s (commit 3d38eff, the same circuits, the same figures) and 1126 s (commit fe9d437, the sink's P tracks 1.0 um wide), so the wall time moves by about 10% from run to run on this machine.
 
 ## Layout of the repository
 
