@@ -83,7 +83,7 @@ def temperatures(corner):
     return sorted({0, round(corner), 70})
 
 
-def held_deck(root, header, netlist, stdcells, code, corner):
+def held_deck(root, header, netlist, stdcells, code, corner, celsius_points=None):
     held = " ".join(f"held{bit}={code >> bit & 1}" for bit in range(6))
     points = []
     for level in (0, 1):
@@ -101,7 +101,7 @@ rclkc clkc 0 1k
 """ + "".join(f"rc{bit} c{bit} 0 1k\n" for bit in range(6)) + f"""
 .control
 save i(vout_probe) {PROBE}
-foreach celsius {' '.join(map(str, temperatures(corner)))}
+foreach celsius {' '.join(map(str, celsius_points or temperatures(corner)))}
 option temp=$celsius
 {body}
 end

@@ -206,6 +206,36 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **DONE appeared to rise 24 ns into the supply ramp.** Cause: `{vdd/2}` is not evaluated inside a .control block, so the measure crossed a wrong level. Fix: the benches take the threshold from a measured v(vdd) and pass it as `$&half`.
 - **ngspice 45 measures failed on `find v(a,b)` and `i(isource)`.** Cause: neither is a vector in the .control plot. Fix: a `let` difference vector, and a 0 V source in series with the current source as ammeter.
 
+## Real-number model
+
+The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P = (V_T ln N + V_OS) / R_P(code, T); the TFCS loop, I_TF = V_BE(T) / R_A + V_T ln8 / R_B, with R_A and R_B fixed multiples of R_P and V_BE moved by V_T ln of the resistance away from the middle code; the bias chain, Imod = M (G_P I_P - G_TF I_TF) and Ibias = Imod / ratio; the comparator, the compared copy and IREF on their loads, decided on the strobe's rising edge; and the input buffer as a second-order step response that steers the switch. `rtl/cal_sar.sv` runs the calibration. The model bench (`benches/model.py`) takes every parameter from one deck of the blocks at its corner (loops, bias chain, comparator, cascode bias, extracted core and bias sink, OUT held at VDDH - 1.9 V) at codes 0, 32 and 63 and at 0, 30 and 70 C, and from an AC run of the buffer fitted by `benches/damping_fit.py`. It trims the transistors by the SAR's rule on the comparator's preamplifier at the operating point, and compares the model's Imod at 0, 30 and 70 C with the held-code deck of the cal bench (VCSEL model, extracted core) at that code. The clocked search with the logic on transistors stays the cal bench's.
+
+- Figures (single runs of `signoff sim signoff/watdrive.toml model` at each corner from this tree, extracted core, schematic loops): Imod error 0.17, 1.59 and 0.27% and the model's rise 2.034, 1.970 and 2.087 mA at typical, slow_cold and fast_hot. Model and transistors found the same code at each corner (28, 12 and 47). The planted diode-count fault (16 diodes in place of 32) gave a model rise of 1.405 mA at typical, with the model still within 0.06% of the faulty transistors.
+
+### Model parameters from a DC temperature sweep
+
+- What failed: the first block deck swept temperature with `dc temp`, and every device current read through `@n...[ids]` came out the same at 0, 35 and 70 C.
+- Cause: ngspice does not update the saved operating-point parameters of the kit's OSDI devices at each point of a DC sweep.
+- Fix: one `op` a temperature and code, with `option temp`, echoed as a line a point. The deck takes 20 s at typical.
+
+### Search variable lost after the AC run
+
+- What failed: the transistor trim search after the buffer's AC run stopped with "&trial: no such variable".
+- Cause: `let` put the vector into the AC plot, and each `op` then made a new current plot without it. In the eye bench the search's first `let` runs before any analysis, in the constant plot, whose vectors every plot sees.
+- Fix: `setplot const` before the search.
+
+### PTAT current off by 0.6% at the ends
+
+- What failed: with I_P = V_T ln N / R_P alone, fitted over nine points, the model's I_P was 0.6% high at 0 C and 0.7% low at 70 C, the model's rise 1.83 mA against 1.98 mA from the same block deck at code 32 (typical).
+- Cause: the loop's amplifier offset and the Early effect of the branches add a nearly fixed voltage to V_T ln N, and the PTAT copy, half the unit's length, gains 1% from 0 to 70 C.
+- Fix: a fixed offset V_OS beside V_T ln N and a linear temperature coefficient of the PTAT copy's gain, both fitted by least squares. The model's Imod is then within 0.8% of the block deck at every code and temperature.
+
+### Records deck without the kit's start-up file
+
+- What failed: the first `make cal-records` stopped in its transistor law with "Unable to find definition of model".
+- Cause: the kit's PSP models load from the `.spiceinit` that signoff writes into each run's spice folder, and the records run in a folder of their own.
+- Fix: `model/records.py` copies that file from the model bench's typical run, and fails when it is missing.
+
 ## Whole circuit and benches
 
 - **Ibias not settled in the whole-circuit bench.** The first top bench read its levels 4 us after the ramp and found Ibias at 0.54 mA. The bias sink's 1.8 us gate filter charges from the 9.5 uA reference, so Ibias needed about 12 us to come within 1%. The bench then read its levels at 14 to 15 us, and the bias sink later got a timed bypass of its filter resistor, which settles Ibias within 0.4% by 8 us.
