@@ -169,14 +169,19 @@ def simulate(folder, name, deck):
     return log
 
 
+def stdcell_netlist():
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not stdcells.is_file():
+        raise BenchError(f"{stdcells} is missing")
+    return stdcells
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = float(os.environ["SIGNOFF_TEMP"])
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    if not stdcells.is_file():
-        raise BenchError(f"{stdcells} is missing")
+    stdcells = stdcell_netlist()
 
     shutil.copyfile(root / "build" / "rtl" / LOGIC_IMAGE, folder / LOGIC_IMAGE)
     log = simulate(folder, "search", search_deck(root, header, netlist, stdcells))

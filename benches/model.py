@@ -225,11 +225,11 @@ def transistor_code(log):
     return int(codes[0])
 
 
-def transistor_law(log):
+def transistor_law(log, celsius_points):
     """{celsius: (Imod, Ibias)} from the held deck, Imod as OUT with data high less data low."""
     points = cal.read_points(log)
     law = {}
-    for celsius in CELSIUS:
+    for celsius in celsius_points:
         if (celsius, 0) not in points or (celsius, 1) not in points:
             raise BenchError(f"the held deck gave no operating point at {celsius} C")
         low, high = points[celsius, 0][0], points[celsius, 1][0]
@@ -300,9 +300,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = float(os.environ["SIGNOFF_TEMP"])
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    if not stdcells.is_file():
-        raise BenchError(f"{stdcells} is missing")
+    stdcells = cal.stdcell_netlist()
 
     log = cal.simulate(folder, "blocks", blocks_deck(root, header, netlist, corner))
     parameters = fit_parameters(read_points(log))
@@ -310,7 +308,7 @@ def main():
     code = transistor_code(log)
 
     log = cal.simulate(folder, "held", cal.held_deck(root, header, netlist, stdcells, code, corner, CELSIUS))
-    transistors = transistor_law(log)
+    transistors = transistor_law(log, CELSIUS)
 
     model, model_code = model_law(run_model(root, folder, parameters, corner))
     (folder / "model_law.txt").write_text(law_table(model, transistors))

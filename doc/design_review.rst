@@ -48,7 +48,7 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - The truncating SAR ends 0 to +1 step high, and small compared and delivered copies differ by about 2% at three sigma. The budget recomputes to 3.35 to 3.8% against 3%.
      - High
      - The ITF_CAL load is half a step larger than the IREF load, the two copies are at least 90 um2 a device at the same drain voltage, and the error is taken on the modulation-path copy.
-     - Rows tfcs_trim and tfcs_trim_mismatch.
+     - Rows tfcs_trim and tfcs_trim_mismatch, and the model's calibration records (doc/records.md).
    * - 8
      - The latch kicks about 3 fC into each input. The ITF_CAL node dips about 50 mV and the IREF pin about 6 mV, a systematic error far beyond the offset budget.
      - High
@@ -68,7 +68,7 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - A trim range of 0.85 to 1.15 centred in resistance leaves only 3.5% beyond the bcs resistor corner, less than the OTA offset at three sigma.
      - Medium
      - The trim runs 0.85 + 0.34 c/63 with a 0.54% step, about 7% to spare at both ends.
-     - Row tfcs_trim at the corners. The fast_hot mismatch sweep has not been run yet.
+     - Row tfcs_trim at the corners, and the model's calibration records (`make cal-records`, doc/records.md), which calibrate 1000 draws of resistor spread from bcs to wcs and of loop and comparator offsets at 0, 30 and 70 C with cal_sar. No transistor mismatch sweep has been run at fast_hot.
    * - R1
      - The cal bench held no modulation sink, so imod_rise read 105 times IMOD_REF and could not see a mismatch between the sink and its diode (12 mV gives 16%) or compression of the sink.
      - High
@@ -122,5 +122,5 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
    * - 18
      - The buffer shows 0 dB of peaking and 3.6 GHz, so its shunt feedback does not set the specified damping factor of 0.707.
      - Medium
-     - Not fixed. A two-pole fit gives 0.88 to 0.91. Three redesigns are recorded in the design notes, and the one that met the row let the off switch conduct at 70 C.
+     - Not fixed. A two-pole fit gives 0.953 to 0.956 on the extracted core (clean-clone run of 4d2c141). Three redesigns are recorded in the design notes, and the one that met the row let the off switch conduct at 70 C. The model takes the fitted damping factor and natural frequency from its own block run at each corner.
      - Own row buffer_damping (buffer bench, 0.6 to 0.85 at every corner at the lowest input common mode), listed in signoff/pending.

@@ -2,20 +2,13 @@
 `timescale 1ns/1ps
 `include "model_parameters.svh"
 
-module cal_records;
+module cal_records import watdrive_draws::*;;
 
     localparam real PERIOD = 100.0;           // 10 MHz calibration clock
     localparam real IREF = 30e-6;
     localparam real DELIVERED_SHARE = 0.75;   // delivered TFCS copy over a loop branch
     localparam int  DRAWS = 1000;
     localparam int  SEED = 7001;
-    // rppd sheet resistance from bcs to wcs, 234 to 286 Ohm against 260
-    localparam real SPREAD_LOW = 0.9;
-    localparam real SPREAD_HIGH = 1.1;
-    // one sigma, as in the RTL bench
-    localparam real PTAT_OFFSET_SIGMA = 1.42e-3;
-    localparam real TFCS_OFFSET_SIGMA = 1.0e-3;
-    localparam real COMPARATOR_OFFSET_SIGMA = 1.48e-3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -46,10 +39,7 @@ module cal_records;
         seed = SEED;
         $display("# draw calibration_celsius spread ptat_offset_mv tfcs_offset_mv comparator_offset_mv code tf_error_pct imod_rise_ma");
         for (int draw = 0; draw < DRAWS; draw++) begin
-            spread = SPREAD_LOW + (SPREAD_HIGH - SPREAD_LOW) * $dist_uniform(seed, 0, 100000) / 100000.0;
-            ptat_offset = PTAT_OFFSET_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0;
-            tfcs_offset = TFCS_OFFSET_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0;
-            comparator_offset = COMPARATOR_OFFSET_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0;
+            draw_conditions(seed, spread, ptat_offset, tfcs_offset, comparator_offset);
 
             foreach (calibration_celsius[index]) begin
                 // CALIBRATION

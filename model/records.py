@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -12,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
+import model  # noqa: E402
 
 CALIBRATION_CELSIUS = (0, 30, 70)
 LAW_CELSIUS = tuple(range(0, 71, 5))
@@ -95,14 +95,13 @@ def transistor_law(run, code):
     if not startup.is_file():
         raise RecordError(f"{startup} is missing")
     shutil.copyfile(startup, folder / ".spiceinit")
-    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    stdcells = cal.stdcell_netlist()
     deck = cal.held_deck(ROOT, run / "header.spice", run / "cells.spice", stdcells, code, 30, LAW_CELSIUS)
-    points = cal.read_points(cal.simulate(folder, "law_typical", deck))
-    law = {}
-    for celsius in LAW_CELSIUS:
-        if (celsius, 0) not in points or (celsius, 1) not in points:
-            raise RecordError(f"the held deck gave no operating point at {celsius} C")
-        law[celsius] = (points[celsius, 1][0] - points[celsius, 0][0]) * 1e3
+    try:
+        measured = model.transistor_law(cal.simulate(folder, "law_typical", deck), LAW_CELSIUS)
+    except model.BenchError as error:
+        raise RecordError(str(error)) from None
+    law = {celsius: imod * 1e3 for celsius, (imod, _) in measured.items()}
     return law
 
 
@@ -146,7 +145,7 @@ These records come from the real-number model (`model/watdrive_model.sv` with `r
 
 ## Imod against temperature at typical
 
-The model calibrated at 30 C (code from the model bench at typical) and the transistors at code {code}, the trim that the model bench finds on the transistors at typical. The transistor column comes from the held-code deck of the cal bench at each temperature, with the extracted core and the schematic loops, simulated by `make cal-records`.
+The model calibrated at 30 C (code from the model bench at typical) and the transistors at code {code}, the trim that the model bench finds on the transistors at typical. The transistor column comes from the cal bench's held-code deck (extracted core, schematic loops, VCSEL model), one operating point a temperature and data level, simulated by `make cal-records`.
 
 {law_table(model, transistors)}
 """

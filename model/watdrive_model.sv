@@ -22,6 +22,27 @@ package watdrive_physics;
 endpackage
 
 
+// DRAWS OF SPREAD AND OFFSET
+package watdrive_draws;
+    // rppd sheet resistance from bcs to wcs, 234 to 286 Ohm against 260
+    localparam real SPREAD_LOW = 0.9;
+    localparam real SPREAD_HIGH = 1.1;
+    // Pair offsets, one sigma, scaled from the comparator's 0.9 mV at 40 um2 a side: PTAT pair
+    // 16 um2, TFCS pair 32 um2. The comparator's own figure is the compare bench's 1.48 mV.
+    localparam real PTAT_OFFSET_SIGMA = 1.42e-3;
+    localparam real TFCS_OFFSET_SIGMA = 1.0e-3;
+    localparam real COMPARATOR_OFFSET_SIGMA = 1.48e-3;
+
+    task automatic draw_conditions(inout int seed, output real spread, output real ptat_offset, output real tfcs_offset,
+                        output real comparator_offset);
+        spread = SPREAD_LOW + (SPREAD_HIGH - SPREAD_LOW) * $dist_uniform(seed, 0, 100000) / 100000.0;
+        ptat_offset = PTAT_OFFSET_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0;
+        tfcs_offset = TFCS_OFFSET_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0;
+        comparator_offset = COMPARATOR_OFFSET_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0;
+    endtask
+endpackage
+
+
 // PTAT LOOP
 // I_P = (V_T ln N + V_OS + offset) / R_P(code, T), V_OS the systematic part of the amplifier's offset
 module ptat_loop_model import watdrive_physics::*; #(

@@ -94,14 +94,17 @@ def test_rise_keeps_its_sign():
 def test_transistor_law_from_held_points():
     log = "\n".join(f"point {celsius} {level} {current} 2e-5" for celsius, base in ((0, 5e-3), (30, 6e-3), (70, 7e-3))
                     for level, current in ((0, 1e-3), (1, 1e-3 + base)))
-    law = model.transistor_law(log)
+    law = model.transistor_law(log, model.CELSIUS)
     assert law[70][0] == pytest.approx(7e-3)
+    assert law[30][0] == pytest.approx(6e-3)
     assert law[0][1] == pytest.approx(1e-3)
     swapped = log.replace("point 30 0", "point 30 X").replace("point 30 1", "point 30 0").replace("point 30 X", "point 30 1")
     with pytest.raises(model.BenchError, match="not positive"):
-        model.transistor_law(swapped)
+        model.transistor_law(swapped, model.CELSIUS)
     with pytest.raises(model.BenchError, match="70 C"):
-        model.transistor_law("\n".join(line for line in log.splitlines() if not line.startswith("point 70 1")))
+        model.transistor_law("\n".join(line for line in log.splitlines() if not line.startswith("point 70 1")), model.CELSIUS)
+    with pytest.raises(Exception):
+        model.transistor_law(log.replace("point 0 1 ", "point 0 1 oops "), model.CELSIUS)
 
 
 def test_model_law_needs_every_step():

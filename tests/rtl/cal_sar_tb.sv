@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 `include "model_parameters.svh"
 
-module cal_sar_tb;
+module cal_sar_tb import watdrive_draws::*;;
 
     localparam real PERIOD = 100.0;           // 10 MHz calibration clock
     localparam real STROBE_DELAY = 150.0;     // bit change to comparator strobe
@@ -10,14 +10,6 @@ module cal_sar_tb;
     localparam real IREF = 30e-6;
     localparam int  DRAWS = 200;
     localparam int  SEED = 20261;
-    // rppd sheet resistance from bcs to wcs, 234 to 286 Ohm against 260
-    localparam real SPREAD_LOW = 0.9;
-    localparam real SPREAD_HIGH = 1.1;
-    // Pair offsets, one sigma, scaled from the comparator's 0.9 mV at 40 um2 a side: PTAT pair
-    // 16 um2, TFCS pair 32 um2. The comparator's own figure is the compare bench's 1.48 mV.
-    localparam real PTAT_OFFSET_SIGMA = 1.42e-3;
-    localparam real TFCS_OFFSET_SIGMA = 1.0e-3;
-    localparam real COMPARATOR_OFFSET_SIGMA = 1.48e-3;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -211,10 +203,7 @@ module cal_sar_tb;
         // seeded draws of resistor spread and offsets
         seed = SEED;
         for (draw = 0; draw < DRAWS; draw++) begin
-            spread = SPREAD_LOW + (SPREAD_HIGH - SPREAD_LOW) * $dist_uniform(seed, 0, 100000) / 100000.0;
-            ptat_offset = PTAT_OFFSET_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0;
-            tfcs_offset = TFCS_OFFSET_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0;
-            comparator_offset = COMPARATOR_OFFSET_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0;
+            draw_conditions(seed, spread, ptat_offset, tfcs_offset, comparator_offset);
             crossing(expected);
             run_search(expected, 0.0, $sformatf("draw %0d", draw));
         end

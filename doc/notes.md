@@ -230,6 +230,12 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - Cause: the loop's amplifier offset and the Early effect of the branches add a nearly fixed voltage to V_T ln N, and the PTAT copy, half the unit's length, gains 1% from 0 to 70 C.
 - Fix: a fixed offset V_OS beside V_T ln N and a linear temperature coefficient of the PTAT copy's gain, both fitted by least squares. The model's Imod is then within 0.8% of the block deck at every code and temperature.
 
+### Held-code points in a DC sweep of temperature (dropped)
+
+- What failed: the model bench takes about 90 s a corner, 61 s of it in six held-code operating points (0, 30 and 70 C, data low and high), each found afresh through the transient fallback because the VCSEL model defeats gmin stepping. A DC sweep of temperature over the held circuit, once with data high and once low, gave the same currents at typical in 16 s, but at fast_hot it landed on other solutions: 2.23 mA of Imod at 0 C where the operating points give 5.22 mA, and 2.68 mA of data-low current at 70 C when swept down from 70 C.
+- Cause: not traced. The operating points reach their solution through the transient fallback, and the sweep's first point at fast_hot plainly reaches another one.
+- Decision: the model bench and the records keep one operating point a temperature and data level, as the cal bench does.
+
 ### Records deck without the kit's start-up file
 
 - What failed: the first `make cal-records` stopped in its transistor law with "Unable to find definition of model".
