@@ -71,6 +71,7 @@ meas tran bit5 find v(t5) at=3.1e-6
 let code = (bit0 gt 0.6) + 2 * (bit1 gt 0.6) + 4 * (bit2 gt 0.6) + 8 * (bit3 gt 0.6) + 16 * (bit4 gt 0.6) + 32 * (bit5 gt 0.6)
 meas tran itf avg {PROBE} from=3.0e-6 to=3.2e-6
 let itf_ua = abs(itf) * 1e6
+wrdata search_code.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done)
 echo "done_us = $&done_us"
 echo "code = $&code"
 echo "itf_ua = $&itf_ua"

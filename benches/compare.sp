@@ -96,5 +96,18 @@ echo "outp_lead_ns = $&outp_lead_ns"
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "trip_pct = $&trip_pct"
+
+* PREAMPLIFIER NOISE
+* ngspice has no periodic noise analysis, so the clocked comparator's noise is estimated by .noise
+* on the preamplifier at its operating point with CLKC low (latch in precharge). The clock source
+* is held high for that, and the output noise is referred to the input by the low-frequency gain.
+alter vclk dc = $&supply
+alter iiref ac = 1
+ac lin 1 1k 1k
+let preamp_gain = abs(v(xdut.pre_p) - v(xdut.pre_n)) / abs(v(inp) - v(inn))
+set gain = $&preamp_gain
+noise v(xdut.pre_p, xdut.pre_n) iiref dec 20 1k 100g
+let noise_uv = onoise_total / $gain * 1e6
+echo "noise_uv = $&noise_uv"
 .endc
 .end

@@ -92,6 +92,7 @@ tran 10n 41u 0 20n
 meas tran imod_40 find i(vimod) at=40u
 meas tran ip_41 find i(vpd) at=41u
 meas tran itf_41 find i(vtd) at=41u
+wrdata startup_currents.txt i(vpd) i(vtd)
 let law_ratio = imod_40 / $law_settled
 let ip_ratio = ip_41 / $ip_settled
 let itf_ratio = itf_41 / $itf_settled

@@ -23,42 +23,43 @@ The figures come from the last run of `.ci/run` on a clean clone of commit 4d2c1
 
 That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. `make check` took 1418 s (23.6 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1382 s of it (see "Bench run time" in `doc/notes.md`).
 
-| Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist |
-|---|---|---|---|---|---|---|
-| Eye opening at 5 Gb/s, % | at least 70 | 96.0 | 95.0 | 96.5 | | extracted core |
-| Imod 20-80% rise, ps | 1 to 70 | 31.1 | 35.6 | 34.7 | | extracted core |
-| Imod 20-80% fall, ps | 1 to 70 | 58.6 | 61.2 | 58.4 | | extracted core |
-| Eye at 10 Gb/s (stretch), % | at least 40 | 68.5 | 71.2 | 78.0 | | extracted core |
-| Imod rise 0 to 70 C after calibration, mA | 1.7 to 2.3 | 2.02 | 1.83 | 2.06 | 1.88 to 2.12 | extracted core |
-| TFCS after calibration against IREF, % | -3 to 3 | 0.03 | 0.04 | -0.55 | -1.11 to 0.60 | extracted core |
-| Calibration time (stretch), us | at most 2 | 1.95 | 2.05 | 1.85 | | extracted core, missed at slow_cold |
-| Ibias ripple, % | at most 2 | 0.05 | 0.07 | 0.31 | | extracted core |
-| Imod 40 us after a 1 us ramp over the law | 0.8 to 1.2 | 0.99 | 0.89 | 1.11 | 0.89 to 1.11 | extracted sink |
-| Start-up settling, us | 0.5 to 20 | 2.33 | 3.20 | 1.92 | | extracted sink |
-| Power, mW | at most 80 | 41.0 | | | | extracted core |
-| Imod at 30 C, mA | 5.7 to 6.3 | 6.03 | | | | extracted core |
-| Imod against the law, % | -10 to 10 | 0.56 | -0.42 | 1.42 | | extracted core |
-| Imod over Ibias | 5.7 to 6.3 | 6.01 | 6.07 | 5.89 | | extracted core |
-| PTAT and TFCS loop phase margin, deg | at least 45 | 52.2, 73.9 | 54.3, 73.8 | 49.3, 74.8 | | extracted sink |
-| Buffer peaking, dB | 0 to 1 | 0 | 0 | 0 | | extracted core |
-| RTL bench failures, unknown outputs after reset | 0 | 0, 0 | | | | Icarus |
-| Model agreement, model Imod rise, OpenROAD flow | | | | | | not built |
+The table below is written by `make datasheet` from the outputs of the last signoff run in `build/signoff`, and the datasheet names that run. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the stretch rows, the rows of our own, the plots and what was not run.
 
-Rows of our own:
+<!-- datasheet table: begin, written by make datasheet -->
+Read from the signoff runs of commit 4d2c141, 2026-12-22 16:01 UTC, clean tree (signoff/watdrive.toml) and commit 4d2c141, 2026-12-22 15:40 UTC, clean tree (signoff/core.toml).
 
-| Row | Limit | typical | slow_cold | fast_hot | Mismatch | Status |
-|---|---|---|---|---|---|---|
-| TFCS residual 140 ns after a 16-code step, % | at most 0.1 | 0.025 | 0.079 | 0.039 | | met |
-| Largest lv device voltage with one rail up, V | at most 1.32 | 1.09 | 1.05 | 1.09 | | met |
-| Peak laser current when VDDH arrives after VDD, over settled | 0.9 to 1.2 | 1.03 | 1.00 | 1.06 | | met |
-| Eye, rise and fall at ff, 70 C, 1.08 and 3.0 V | as the rows above | | | 95.5%, 45.3 ps, 64.6 ps | | met, extracted core |
-| Buffer damping factor, lowest input common mode | 0.6 to 0.85 | 0.96 | 0.95 | 0.95 | | missed, extracted core |
-| Sink amplifier phase margin, deg | at least 45 | 86.1 | 86.8 | 87.5 | | met |
-| I_P and I_TF after a 1 us ramp, over a forced start | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| I_P and I_TF after a slow DC sweep of VDD from 0.8 V, over a forced start | 0.97 to 1.03 | 1.00 | 1.00 | 1.00 | 1.00 at typical and at slow_cold | met |
-| TFCS change from the bias_ok level to the corner supply, % | -0.8 to 0.8 | 0.32 | -0.38 | 0.67 | | met |
-| VDD where bias_ok rises, V | 0.95 to 1.07 | 1.043 | 1.037 | 1.050 | 0.985 to 1.095 at typical; 1.027 to 1.089 in 18 slow_cold samples, never in 2 | missed in mismatch |
-| Comparator offset, one sigma, mV | at most 3 | 1.48 | | | | met |
+| Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Vertical eye opening of the VCSEL junction current at 5 Gb/s PRBS7, as a share of Imod (`eye_5g`) | at least 70 % | 96.04 | 95.01 | 96.46 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod 20-80% rise time at the VCSEL junction (`rise_time`) | 1 to 70 ps | 31.09 | 35.62 | 34.65 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod 20-80% fall time at the VCSEL junction (`fall_time`) | 1 to 70 ps | 58.6 | 61.21 | 58.44 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod rise from 0 to 70 C after calibration (2.0 mA +-15%) (`imod_rise`) | 1.7 to 2.3 mA | 2.016 | 1.827 | 2.057 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod rise from 0 to 70 C after calibration, in mismatch (`imod_rise_mismatch`) | 1.7 to 2.3 mA |  |  |  | 1.875 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
+| TFCS output current after calibration, error against the reference current (`tfcs_trim`) | -3 to 3 % | 0.02711 | 0.03644 | -0.552 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| TFCS output current after calibration, error against the reference current, in mismatch (`tfcs_trim_mismatch`) | -3 to 3 % |  |  |  | -1.112 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
+| Ibias peak-to-peak ripple from a 30 mV (peak), 1 MHz tone on the 1.2 V rail, as a share of Ibias (`ibias_ripple`) | 0 to 2 % | 0.04691 | 0.07458 | 0.3061 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod 40 us after a 1 us supply ramp from 0 V, over the temperature law at mid code; a stalled PTAT or TFCS loop falls outside (`startup_law`) | 0.8 to 1.2 | 0.9864 | 0.8904 | 1.108 |  | **extracted** sink, **schematic** loops and bias | met |
+| Time from the start of a 1 us supply ramp until Imod stays within 2% of its final value (`startup_time`) | 0.5 to 20 us | 2.334 | 3.2 | 1.917 |  | **extracted** sink, **schematic** loops and bias | met |
+| Power from both rails with PRBS7 data, VCSEL current included (`power`) | 1 to 80 mW | 41.01 |  |  |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
+| Whole circuit after start-up and calibration: Imod at 30 C (`main_typical`) | 5.7 to 6.3 mA | 6.033 |  |  |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
+| Whole circuit after start-up and calibration: Imod against 8.7 mA x T/303.15 K - 2.7 mA at the corner temperature (`main_law`) | -10 to 10 % | 0.5582 | -0.4202 | 1.418 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
+| Whole circuit: Imod over Ibias (one sixth) (`bias_ratio`) | 5.7 to 6.3 | 6.01 | 6.074 | 5.89 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
+| Phase margin of the PTAT loop amplifier (`ptat_loop_margin`) | at least 45 deg | 52.17 | 54.34 | 49.32 |  | **extracted** sink, **schematic** loops and bias | met |
+| Phase margin of the TFCS loop amplifier (`tfcs_loop_margin`) | at least 45 deg | 73.89 | 73.79 | 74.77 |  | **extracted** sink, **schematic** loops and bias | met |
+| Peaking of the input buffer, loaded by the current switch (damping factor near 0.707) (`buffer_peaking`) | 0 to 1 dB | 0 | 0 | 0 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Largest error of the model's Imod at 0, 30 and 70 C against the transistors (`model_agreement`) | 0 to 5 % |  |  |  |  | **model** against **extracted** core, not built | not run |
+| Imod rise from 0 to 70 C after calibration, from the model (`model_imod_rise`) | 1.7 to 2.3 mA |  |  |  |  | **model**, not built | not run |
+| Failed checks of the self-checking bench around the calibration logic (`rtl_bench`) | at most 0 | 0 |  |  |  | Icarus | met |
+| Outputs unknown after reset in Icarus (`rtl_reset`) | at most 0 | 0 |  |  |  | Icarus | met |
+| Routing violations after the stock OpenROAD flow (`flow_routed`) | at most 0 |  |  |  |  | OpenROAD, not built | not run |
+| Timing derate applied at both timing corners (`flow_derate`) | at least 5 % |  |  |  |  | OpenROAD, not built | not run |
+| Setup slack at the slow timing corner (`slack_slow_setup`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
+| Hold slack at the slow timing corner (`slack_slow_hold`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
+| Setup slack at the fast timing corner (`slack_fast_setup`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
+| Hold slack at the fast timing corner (`slack_fast_hold`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
+| Imod 20-80% rise at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_rise`) | 1 to 70 ps | 31.06 | 35.7 | 34.26 |  | **extracted** core, **schematic** bias | met |
+| Imod 20-80% fall at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_fall`) | 1 to 70 ps | 58.64 | 61.21 | 58.64 |  | **extracted** core, **schematic** bias | met |
+<!-- datasheet table: end -->
 
 The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, extracted core, 20-80% edges into the VCSEL model from a kit-device reference mirror, same run) read 31.1, 35.7 and 34.3 ps rise and 58.6, 61.2 and 58.6 ps fall. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (`make crossings` on the schematics, outside CI; its misses are listed under crossings in `signoff/pending`). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
 
