@@ -9,6 +9,7 @@ all: rtl top
 
 include rtl/rtl.mk
 include model/model.mk
+include doc/datasheet.mk
 
 # WHOLE CIRCUIT AT TYPICAL
 top: rtl
