@@ -80,7 +80,7 @@ These were made while designing, and each has its entry in `doc/notes.md`. The c
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with the XSPICE d_cosim code model and ivlng, Icarus Verilog, KLayout, Magic and netgen, Python 3 with numpy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with the XSPICE d_cosim code model and ivlng, Icarus Verilog, KLayout, Magic and netgen, Python 3 with numpy and pytest (matplotlib for `make datasheet`), and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 | Command | Does |
 |---|---|
@@ -89,6 +89,9 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 | `make layout-png` | redraws the pictures of the core in `doc/` |
 | `make check` | runs the tests, draws the core, and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make crossings` | runs each block's shortest bench once at the crossings of the supply, temperature and process ranges (outside CI) and writes `doc/crossings.md` |
+| `make model-parameters` | runs the model bench at typical and copies its parameters to `model/model_parameters.svh`, which the RTL bench and the records use |
+| `make cal-records` | calibrates the real-number model over 1000 seeded draws of resistor spread and offsets at 0, 30 and 70 C, and sets its Imod(T) beside the transistors' at typical, in `doc/records.md` (outside CI) |
+| `make datasheet` | writes `doc/datasheet.md`, its plots and the table above from the last sign-off run in `build/signoff` |
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -100,9 +103,10 @@ The last run of `.ci/run` on a clean clone took 1421 s (23.7 minutes) of wall ti
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE with the reason for each size beside the device |
 | `rtl/` | `cal_sar.sv`, the calibration logic, and its make fragment |
+| `model/` | the real-number model `watdrive_model.sv`, its parameters at typical, the bench that calibrates it, the records bench and their make fragment |
 | `benches/` | ngspice benches, the VCSEL bench model, the PRBS7 and CML source models, measurement scripts |
 | `layout/` | `core.py`, the klayout.db script that draws the input buffer, current switch and modulation sink |
 | `signoff/` | the configurations (`watdrive.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits copy and the pending list |
 | `crossings/` | the configuration and script of the crossing runs |
 | `tests/` | pytest for the measurement scripts and the VCSEL model, the Icarus bench of the logic, and the planted faults |
-| `doc/` | design review table, design notes, crossing runs and pictures of the drawn core |
+| `doc/` | datasheet and its generator, design review table, design notes, calibration records, crossing runs and pictures of the drawn core |

@@ -206,6 +206,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **DONE appeared to rise 24 ns into the supply ramp.** Cause: `{vdd/2}` is not evaluated inside a .control block, so the measure crossed a wrong level. Fix: the benches take the threshold from a measured v(vdd) and pass it as `$&half`.
 - **ngspice 45 measures failed on `find v(a,b)` and `i(isource)`.** Cause: neither is a vector in the .control plot. Fix: a `let` difference vector, and a 0 V source in series with the current source as ammeter.
 
+- **Calibration time 2.05 us at slow_cold (stretch row, open).** The slow_cold search deck of the clean-clone run of 4d2c141, rerun with bias_ok and VDD saved, shows bias_ok rising at 1.023 us, after VDD has reached 1.08 V at the end of its 1 us ramp (it passes the supply detector's 1.04 V at 0.963 us). The synchroniser takes bias_ok on the clock edge at 1.05 us, the search starts at 1.35 us, and DONE rises at 2.55 us, 2.05 us after RST_N. At typical bias_ok is taken one edge earlier. DONE within 2 us at slow_cold needs bias_ok before the edge at 0.95 us, where VDD is only 1.026 V, so it would take fewer synchroniser clocks in cal_sar than the two of the plan, or a lower supply detector, which the supply trim rows forbid. No change was made.
+
 ## Real-number model
 
 The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P = (V_T ln N + V_OS) / R_P(code, T); the TFCS loop, I_TF = V_BE(T) / R_A + V_T ln8 / R_B, with R_A and R_B fixed multiples of R_P and V_BE moved by V_T ln of the resistance away from the middle code; the bias chain, Imod = M (G_P I_P - G_TF I_TF) and Ibias = Imod / ratio; the comparator, the compared copy and IREF on their loads, decided on the strobe's rising edge; and the input buffer as a second-order step response that steers the switch. `rtl/cal_sar.sv` runs the calibration. The model bench (`benches/model.py`) takes every parameter from one deck of the blocks at its corner (loops, bias chain, comparator, cascode bias, extracted core and bias sink, OUT held at VDDH - 1.9 V) at codes 0, 32 and 63 and at 0, 30 and 70 C, and from an AC run of the buffer fitted by `benches/damping_fit.py`. It trims the transistors by the SAR's rule on the comparator's preamplifier at the operating point, and compares the model's Imod at 0, 30 and 70 C with the held-code deck of the cal bench (VCSEL model, extracted core) at that code. The clocked search with the logic on transistors stays the cal bench's.
