@@ -72,11 +72,12 @@ xmhc IBIAS_REF VDD cb VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.20p ad=6.80p ps=6
 xmkt kt gt VDD VDD sg13_lv_pmos w=15u l=2u ng=1 as=5.10p ad=5.10p ps=30.68u pd=30.68u
 xmktn kt np VSS VSS sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* PTAT unit against 7.5 uA taken from a TFCS copy
+* PTAT unit against 5 uA taken from a TFCS copy. At 7.5 uA the detector sat balanced at 0 C, where
+* the PTAT unit carries about 8 uA, and bias_ok never rose at 1.32 V.
 xmtr nt gt VDD VDD sg13_lv_pmos w=15u l=2u ng=1 as=5.10p ad=5.10p ps=30.68u pd=30.68u
 xmntd nt nt VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmkp kp gp VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u
-xmkpn kp nt VSS VSS sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmkpn kp nt VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Both detector nodes float while the loops are off, so weak pull-downs hold them low.
 xmktw kt VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u

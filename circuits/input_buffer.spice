@@ -1,13 +1,14 @@
 .subckt input_buffer VDD VSS INP INN OUTP OUTN
 
 * TAIL BIAS
-* 0.32 mA from VDD across 1.6 kOhm, mirrored 15:1 and 30:1 into the tails (4.5 and 7.2 mA)
+* 0.32 mA from VDD across 1.6 kOhm, mirrored 15:1 and 30:1 into the tails (4.5 and 7.2 mA by ratio).
+* The second tail sits at 0.11 to 0.17 V of V_DS, so it carries about 6 mA at tt and 4 mA at ss, 0 C, 1.08 V.
 xrbias VDD nbias VSS rppd w=1u l=6u
 * L = 0.5u on the mirror for output resistance at 0.2 V of tail drain
 * one 6 um finger as the unit of both tails, so that the mirror ratios are finger counts
 xmbias nbias nbias VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xmtail1 tail1 nbias VSS VSS sg13_lv_nmos w=90u l=0.5u ng=15 as=16.32p ad=14.28p ps=16.88u pd=10.2u
-* 7.2 mA keeps the switch gates fast at VDD = 1.08 V and 70 C
+* 30:1 keeps the switch gates fast at VDD = 1.08 V and 70 C
 xmtail2 tail2 nbias VSS VSS sg13_lv_nmos w=180u l=0.5u ng=30 as=32.64p ad=30.6p ps=28.4u pd=20.4u
 
 * TRANSCONDUCTANCE STAGE

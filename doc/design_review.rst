@@ -3,7 +3,7 @@ Design review
 
 The plan was broken by hand calculation against the requirements before any circuit was drawn.
 Each line gives the failing case, its severity, the fix, and the run or test that covers it.
-A second reading of the plan added the cases R1 to R4. A review of the first cut, with the circuit as it landed and its sign-off run, added the cases 12 to 18 at the end of the table.
+A second reading of the plan added the cases R1 to R4. A review of the first cut, with the circuit as it landed and its sign-off run, added the cases 12 to 18 at the end of the table. A review of the five changes made after that one (the TFCS start-up on a replica diode, the sink's hold until VCAS, the cascoded copies and the supply guard of the bias chain, the 160 um cascodes with the second buffer tail, and the sink in 20 um fingers) added the cases 19 to 25. It had the requirements, the plan, the earlier findings and the changed circuits, and showed each case by hand calculation or by scratch ngspice decks of its own with the kit's corner models, in which IMOD_REF came from a current source and the laser was a diode with 60 Ohm and 1 nH. It found no fault in the TFCS start-up or the 20 um sink.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,38 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - Medium
      - Not fixed. A two-pole fit gives 0.953 to 0.956 on the extracted core (clean-clone run of 4d2c141). Three redesigns are recorded in the design notes, and the one that met the row let the off switch conduct at 70 C. The model takes the fitted damping factor and natural frequency from its own block run at each corner.
      - Own row buffer_damping (buffer bench, 0.6 to 0.85 at every corner at the lowest input common mode), listed in signoff/pending.
+   * - 19
+     - At 0 C the PTAT detector of bias_ok compares a PTAT unit of about 8.1 uA with 7.5 uA from a TFCS copy plus about 0.6 uA of weak pull-down, and sits balanced (kp 0.57 to 0.65 V). bias_ok stays low at code 32 at tt with 1.32 V, at ff with 1.2 and 1.32 V, and at ss with 1.32 V, so such a die never calibrates. At slow_cold one of 20 samples stays low.
+     - High
+     - The detector's threshold is 5 uA in place of 7.5 uA (its NMOS copy 2 um in place of 3 um). A scratch transient of the loops, bias chain, sink and bias sink at 0 C and code 32 (tt, ff with bcs and wcs, ss with bcs and wcs, each at 1.08 and 1.32 V) gave kp 1.00 to 1.25 V and bias_ok high in every case, where before it stayed low in five of the ten.
+     - Own rows bias_ok_level and supply_trim_error at every corner, bias_ok_level_mismatch and bias_ok_level_mismatch_cold (law bench). The crossing ff, wcs, 0 C, 1.32 V of `make crossings`, which had found no bias_ok there, has not been rerun since the fix.
+   * - 20
+     - The fine supply detector reads a TFCS copy across an untrimmed rppd, so once the code moves its threshold follows the sheet resistance: 1.048 V at code 32 and 1.139 V at code 12 for ss, wcs, 0 C, and 1.155 V at code 11 for ff, wcs, 70 C. At 1.08 V bias_ok falls from the second trial of the search on.
+     - Medium
+     - No change. cal_sar reads bias_ok only while it waits to start, and a reset returns the code to 32, where the threshold is back near 1.05 V. The search at slow_cold (wcs passives, 1.08 V) ends with code 12 and a TFCS error of 0.04%.
+     - RTL bench case with bias_ok falling after the second strobe, and row tfcs_trim at slow_cold (cal bench).
+   * - 21
+     - When VDDH arrives after VDD, the sink's hold lets go at VCAS of 1.12 to 1.55 V, but node P reaches its working level only once VDDH clears the laser's drop, at 2.6 to 3.0 V. Meanwhile the amplifier rails the sink gate, and the laser peaks at 1.54 times Imod for a 10 us VDDH ramp at tt (1.31 at ff, 70 C and 1.39 at ss, 0 C, 3.0 V), falling to 1.11 for 300 us and 1.005 for 1 ms. A 10 us VDDH dropout gives 1.55.
+     - Medium
+     - Not fixed. The suggested fix releases the hold on node P itself, above about 0.12 V, which is a change to the drawn sink. Listed in signoff/pending.
+     - Own row laser_surge covers a 1 us VDDH ramp and a 1 us return after a 4 us dropout only (sequence bench). No bench runs slower VDDH ramps yet.
+   * - 22
+     - At ff, 70 C, 1.08 and 3.0 V with the 160 um cascode, VCAS is 1.50 V and Imod is 1% low once OUT falls to 0.81 to 0.83 V, which leaves 0.02 to 0.05 V of the 0.2 V margin above the plan's lowest OUT of 0.85 V.
+     - Medium
+     - No change. With the bench's VCSEL model at that crossing OUT sits at 1.07 V with data high (case 16), 0.24 V above the 1% point, and the 160 um cascode is what brings the fall time under 70 ps on the extracted core.
+     - Own rows eye_5g_low_supply, rise_time_low_supply and fall_time_low_supply (eye bench at ff, 70 C, 1.08 and 3.0 V).
+   * - 23
+     - The second buffer tail runs at only 0.11 to 0.17 V of V_DS, so its 30:1 mirror gives 5.98 mA at tt and 4.04 mA at ss, 0 C, 1.08 V, not the 7.2 mA that the design notes state. Steering stays at 98.9% or more.
+     - Low
+     - No resize. The comments and notes now give the ratio and the currents that the review simulated. The edges meet their rows at every corner and at the low-supply crossing.
+     - Rows rise_time and fall_time (eye bench), rise and fall of signoff/core.toml, and the low-supply rows.
+   * - 24
+     - VCAS follows VDD through the replica's feed resistor and spans 1.45 V (ff, wcs, 1.08 V) to 1.85 V (ss, bcs, 1.32 V). At ss, bcs, 0 C, 1.32 and 3.6 V the off-side drain sits at 1.334 V to ground, above 1.32 V, while its V_DS, V_GS and V_GD stay under 0.95 V.
+     - Low
+     - Not fixed. Listed in signoff/pending.
+     - Own row lv_stress covers only the rails arriving one at a time (sequence bench). No row reads the off-side drain at the ss, 0 C, 1.32 V, 3.6 V crossing.
+   * - 25
+     - The changed buffer still shows 0 dB of peaking and 3.5 to 4.2 GHz at five corners, so the damping factor of case 18 is still not met.
+     - Low
+     - As case 18.
+     - Own row buffer_damping, listed in signoff/pending.

@@ -239,6 +239,20 @@ module cal_sar_tb import watdrive_draws::*;;
         crossing(expected);
         run_search(expected, 3000.0, "bias_ok late");
 
+        // bias_ok falling once the search has started leaves it alone
+        iref = 27e-6;
+        crossing(expected);
+        apply_reset();
+        rst_n = 1'b1;
+        wait (strobes == 2);
+        bias_ok = 1'b0;
+        wait (done === 1'b1);
+        #1;
+        check(code >= expected - 1 && code <= expected + 1 && strobes == 6, "search with bias_ok falling during it");
+        bias_ok = 1'b1;
+        iref = IREF;
+        crossing(expected);
+
         // a one-clock bias_ok pulse must not start the search
         apply_reset();
         bias_ok = 1'b0;

@@ -65,7 +65,7 @@ The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS
 
 ## Changes from the plan
 
-These were made while designing, and each has its entry in `doc/notes.md`. The changes up to the first cut were reviewed with it (`doc/design_review.rst`, cases 12 to 18). Those made after that review, marked below, have had no independent review yet.
+These were made while designing, and each has its entry in `doc/notes.md`. The changes up to the first cut were reviewed with it (`doc/design_review.rst`, cases 12 to 18), and those made after that review, marked below, were reviewed in turn (cases 19 to 25). Two faults of that review are still open and listed in `signoff/pending`.
 
 - The PTAT loop uses four diodes against 32 (still 8:1), because one npn13G2 against eight gave 4.2% of I_P in mismatch.
 - The modulation sink holds its reference drain at the level of node P with a small amplifier, because node P moves from 0.19 to 0.44 V over the corners and the sink gains about 3% per 100 mV.
@@ -75,7 +75,8 @@ These were made while designing, and each has its entry in `doc/notes.md`. The c
 - After the review: the TFCS start-up releases on the loop's own diode current through a replica npn13G2 with hysteresis, in place of PTAT injection.
 - After the review: the modulation sink holds its reference as a diode until VCAS passes two hv thresholds, so the laser sees no surge when VDDH arrives after VDD.
 - After the review: every copy of the difference in the bias chain is cascoded to one drain voltage, and the delivered TFCS copy is three quarters of a loop branch, which sets the rise from 0 to 70 C near 2 mA. The coarse supply guard compares a fraction of VDD with eight npn13G2 in common centroid.
-- After the review: the output cascodes are 160 um instead of 250 um and the second buffer tail carries 7.2 mA, for a fall time under 50 ps on the schematic.
+- After the review: the output cascodes are 160 um instead of 250 um and the second buffer tail is mirrored 30:1 (7.2 mA by ratio, about 6 mA at typical at its low drain voltage), for a fall time under 50 ps on the schematic.
+- After the second review: the PTAT detector of bias_ok compares the PTAT unit with 5 uA instead of 7.5 uA, because it sat balanced at 0 C and held bias_ok low at 1.32 V.
 - After the review: the sink mirror is drawn in 20 um fingers (105 and a reference of two) with IMOD_REF twice the difference current, and the buffer's tails in 6 um fingers, which halves the extracted devices of the sink and with them the run time of every bench that holds it.
 
 ## Use

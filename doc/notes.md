@@ -97,6 +97,12 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Still open: the fine detector follows I_TF at code 28 sample by sample (one sigma about 2.5%, 26 mV), so 4 of 19 typical samples and 2 of 14 slow_cold samples still rise above 1.07 V. It cannot move lower, because the TFCS loop loses regulation below about 1.045 V at ss and 0 C, where the amplifier's output device leaves saturation.
 - Tried and dropped: a 30 or 40 kOhm guard feed left the eye bench's operating point unconverged at fast_hot. Cascoded TFCS branches took the supply error at fast_hot to +0.16% but stalled the loop at slow_cold in the slow sweep and left 0.3 to 2% of step residual. Branches and copies at L = 4u gave +0.6% and 0.9% of residual. Narrower amplifier pairs moved the slow_cold limit to about 0.98 V but stalled the loop and left 0.26 to 0.38% of residual.
 
+### BIAS_OK low on a cold die
+
+- What failed: the review of the second cut found bias_ok low at 0 C and code 32 at tt with 1.32 V, at ff with 1.2 and 1.32 V and at ss with 1.32 V, so such a die would never calibrate. It is the same fault as the crossing ff, wcs, 0 C, 1.32 V without bias_ok, and as the two slow_cold samples (9 and 15) in which bias_ok never rose.
+- Cause: the PTAT detector compared a PTAT unit, about 8.1 uA at 0 C, with 7.5 uA from a TFCS copy plus about 0.6 uA of its weak pull-down at 1.32 V, so kp sat balanced between 0.49 and 0.75 V.
+- Fix: the threshold is 5 uA (its NMOS copy 2 um in place of 3 um). A scratch transient of the loops, bias chain, sink and bias sink at 0 C and code 32 (tt, ff with bcs and wcs, ss with bcs and wcs, at 1.08 and 1.32 V) now gives kp of 1.00 to 1.25 V and bias_ok high in every case, where five of the ten stayed low before. In the law bench (single runs of `signoff sim` at each corner, schematics) bias_ok rises at 1.043, 1.035 and 1.050 V, the supply trim error is 0.32, -0.44 and 0.67%, and at slow_cold bias_ok now rises in all 20 samples, between 1.027 and 1.089 V, samples 9 and 15 at 1.075 and 1.051 V. The fine detector still sets the level, so the typical samples read 0.985 to 1.094 V as before.
+
 ### Imod over Ibias and the law moved with the corners
 
 - What failed: the whole-circuit bench gave Imod over Ibias of 6.45 at slow_cold and 5.58 at fast_hot, and a law error of -7.7% at slow_cold. At code 9 the bias chain delivered 7.9% too little at 0 C.
@@ -169,13 +175,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Attempt 1, the feedback resistor alone (a standalone AC deck of the buffer and switch, typical, VDD - 0.25 V): 1.2 kOhm gave 0.87 at 13.3 dB, and 780 Ohm 0.84 at 11.9 dB. The gain falls faster than the damping factor.
 - Attempt 2, first-stage loads, tail currents, pair widths and switch width over 600 seeded random points of the same deck: no point came below 0.82 with more than 11.5 dB of gain and the second tail out of triode.
 - Attempt 3, a true Cherry-Hooper with PMOS sources carrying the first-stage current, 2.6 kOhm loads and 470 Ohm of feedback: 0.77 to 0.82 at every corner and both ends of the input common mode (buffer bench), but the gain fell to 4.5 to 9 dB at ff with the input at VDD, because xp then follows the output common mode and the first pair enters triode. In the eye bench the off switch conducted, Imod at fast_hot fell from 7.40 to 6.90 mA and the fall time rose from 52 to 56 ps, so it was taken back.
-- The row stays in `signoff/pending` with its best figure. A lower damping factor asks for more loop gain around the second stage than 1.2 V of supply leaves at this swing. In the clean-clone run of 2026-12-22 (extracted core, 7.2 mA second tail, tails in 6 um fingers) it reads 0.953 to 0.956 at the three corners.
+- The row stays in `signoff/pending` with its best figure. A lower damping factor asks for more loop gain around the second stage than 1.2 V of supply leaves at this swing. In the clean-clone run of 2026-12-22 (extracted core, second tail mirrored 30:1, tails in 6 um fingers) it reads 0.953 to 0.956 at the three corners.
 
 ### Fall time over 50 ps
 
 - What failed: the eye bench gave fall times of 53 to 56 ps at the three corners and 56.7 ps at ff, 70 C, 1.08 and 3.0 V, against a target of 50 ps before extraction.
 - Cause: after the switch turns off, the hv cascode keeps conducting until node C has risen by its overdrive. That charge grows with the square root of the cascode width, and the switch drain adds to it.
-- Fix: cascodes of 160u instead of 250u, a second buffer tail of 7.2 mA instead of 6 mA, which keeps the gate edges fast at 1.08 V, and VCAS 40 mV higher (replica diode 1u/4u), which gives node C back what the narrower cascode takes. Slow_cold fall is 48.6 ps and the low-supply case 49.2 ps (eye bench at 5 Gb/s).
+- Fix: cascodes of 160u instead of 250u, a second buffer tail mirrored for 7.2 mA instead of 6 mA (the review of the second cut found that it carries about 6 mA at tt and 4 mA at ss, 0 C, 1.08 V, because its drain sits at 0.11 to 0.17 V), which keeps the gate edges fast at 1.08 V, and VCAS 40 mV higher (replica diode 1u/4u), which gives node C back what the narrower cascode takes. Slow_cold fall is 48.6 ps and the low-supply case 49.2 ps (eye bench at 5 Gb/s).
 - Tried on the way, eye bench at slow_cold, 5 Gb/s: switch and cascode of 80u/200u gave 51.7 ps, 80u/180u 50.6 ps, 64u/160u 48.1 ps, 80u/150u 48.8 ps. At ff, 70 C and 1.08 V, 64u/160u lost 8% of Imod and 80u/180u 4%. A switch of 80u also left node P at 0.15 V at ss and 70 C, so the sink ran in triode and the cal bench's Imod rise at slow_cold fell from 1.79 to 1.67 mA. The switch stays at 100u.
 
 ### Imod low at the lowest core supply
