@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl top
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 # WHOLE CIRCUIT AT TYPICAL
 top: rtl

@@ -1,0 +1,5 @@
+# PLACE AND ROUTE OF THE CALIBRATION LOGIC
+.PHONY: flow
+
+flow:
+	bash flow/run.sh

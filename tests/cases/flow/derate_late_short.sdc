@@ -1,0 +1,3 @@
+current_design cal_sar
+set_timing_derate -early 0.9400
+set_timing_derate -late 1.0300
