@@ -10,6 +10,7 @@ all: rtl top
 include rtl/rtl.mk
 include model/model.mk
 include doc/datasheet.mk
+include flow/flow.mk
 
 # WHOLE CIRCUIT AT TYPICAL
 top: rtl
