@@ -81,7 +81,7 @@ These were made while designing, and each has its entry in `doc/notes.md`. The c
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with the XSPICE d_cosim code model and ivlng, Icarus Verilog, KLayout, Magic and netgen, Python 3 with numpy and pytest (matplotlib for `make datasheet`), and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with the XSPICE d_cosim code model and ivlng, Icarus Verilog, KLayout, Magic and netgen, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (matplotlib for `make datasheet`), and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 | Command | Does |
 |---|---|
@@ -92,6 +92,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 | `make crossings` | runs each block's shortest bench once at the crossings of the supply, temperature and process ranges (outside CI) and writes `doc/crossings.md` |
 | `make model-parameters` | runs the model bench at typical and copies its parameters to `model/model_parameters.svh`, which the RTL bench and the records use |
 | `make cal-records` | calibrates the real-number model over 1000 seeded draws of resistor spread and offsets at 0, 30 and 70 C, and sets its Imod(T) beside the transistors' at typical, in `doc/records.md` (outside CI) |
+| `make flow` | runs the kit's stock OpenROAD flow on `cal_sar` (`flow/run.sh`, 10 MHz clock, 5% derate, slow and fast Liberty) into `build/flow/`, then times the routed block one corner at a time and prints violations, derate and slack |
 | `make datasheet` | writes `doc/datasheet.md`, its plots and the table above from the last sign-off run in `build/signoff` |
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
@@ -108,6 +109,7 @@ The last run of `.ci/run` on a clean clone took 1421 s (23.7 minutes) of wall ti
 | `benches/` | ngspice benches, the VCSEL bench model, the PRBS7 and CML source models, measurement scripts |
 | `layout/` | `core.py`, the klayout.db script that draws the input buffer, current switch and modulation sink |
 | `signoff/` | the configurations (`watdrive.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits copy and the pending list |
+| `flow/` | the OpenROAD configuration, SDC and scripts of the calibration logic, and the reader of the flow's reports |
 | `crossings/` | the configuration and script of the crossing runs |
 | `tests/` | pytest for the measurement scripts and the VCSEL model, the Icarus bench of the logic, and the planted faults |
 | `doc/` | datasheet and its generator, design review table, design notes, calibration records, crossing runs and pictures of the drawn core |

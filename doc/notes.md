@@ -250,6 +250,10 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - Cause: the kit's PSP models load from the `.spiceinit` that signoff writes into each run's spice folder, and the records run in a folder of their own.
 - Fix: `model/records.py` copies that file from the model bench's typical run, and fails when it is missing.
 
+## Calibration logic through OpenROAD
+
+`flow/run.sh` runs the kit's stock flow on `cal_sar` with the slow and fast Liberty as its corners, the clock tree and track settings that the platform needs, and timing repaired after the tree is built. It stops at the final report, because the flow's own LVS target fails as installed, and then times the routed block one corner at a time with the extracted parasitics. A single run of `signoff sim signoff/watdrive.toml flow` took 61 s and gave no routing violation, a 5% derate, and setup and hold slack of 8.85 and 0.377 ns at the slow corner and 9.40 and 0.130 ns at the fast one.
+
 ## Whole circuit and benches
 
 - **Ibias not settled in the whole-circuit bench.** The first top bench read its levels 4 us after the ramp and found Ibias at 0.54 mA. The bias sink's 1.8 us gate filter charges from the 9.5 uA reference, so Ibias needed about 12 us to come within 1%. The bench then read its levels at 14 to 15 us, and the bias sink later got a timed bypass of its filter resistor, which settles Ibias within 0.4% by 8 us.
