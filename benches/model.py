@@ -307,7 +307,9 @@ def main():
     parameters.update(buffer_parameters(folder))
     code = transistor_code(log)
 
-    log = cal.simulate(folder, "held", cal.held_deck(root, header, netlist, stdcells, code, corner, CELSIUS))
+    # from 70 C down, as in the law bench: the faulty PTAT loop of 16 diodes found no 0 C point at
+    # fast_hot when that came first
+    log = cal.simulate(folder, "held", cal.held_deck(root, header, netlist, stdcells, code, corner, CELSIUS[::-1]))
     transistors = transistor_law(log, CELSIUS)
 
     model, model_code = model_law(run_model(root, folder, parameters, corner))

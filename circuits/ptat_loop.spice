@@ -101,9 +101,9 @@ xml2 vo x VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.20p ad=6.80p ps=62.04u pd=4
 * The loop bench reads the loop current across this resistor, so keep it in series with the amplifier output.
 xrz vo VPP VSS rppd w=2u l=1.28u $ 200 ohm, pole far above crossover
 
-* dominant pole with the branch gates; 16 um square puts back the gate area that the smaller
-* PTAT copy took off VPP and keeps 49 degrees at fast_hot
-xcc VPP VDD cap_cmim w=16u l=16u
+* dominant pole with the branch gates; 24 um square keeps the 16-code step of the TFCS loop
+* settled to 0.1% at 140 ns at every corner, and 55 degrees at fast_hot
+xcc VPP VDD cap_cmim w=24u l=24u
 
 * START-UP
 * sense copy against a weak pull-down, released once the loop carries a few uA

@@ -96,7 +96,7 @@ def transistor_law(run, code):
         raise RecordError(f"{startup} is missing")
     shutil.copyfile(startup, folder / ".spiceinit")
     stdcells = cal.stdcell_netlist()
-    deck = cal.held_deck(ROOT, run / "header.spice", run / "cells.spice", stdcells, code, 30, LAW_CELSIUS)
+    deck = cal.held_deck(ROOT, run / "header.spice", run / "cells.spice", stdcells, code, 30, LAW_CELSIUS[::-1])
     try:
         measured = model.transistor_law(cal.simulate(folder, "law_typical", deck), LAW_CELSIUS)
     except model.BenchError as error:

@@ -103,6 +103,12 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause: the PTAT detector compared a PTAT unit, about 8.1 uA at 0 C, with 7.5 uA from a TFCS copy plus about 0.6 uA of its weak pull-down at 1.32 V, so kp sat balanced between 0.49 and 0.75 V.
 - Fix: the threshold is 5 uA (its NMOS copy 2 um in place of 3 um). A scratch transient of the loops, bias chain, sink and bias sink at 0 C and code 32 (tt, ff with bcs and wcs, ss with bcs and wcs, at 1.08 and 1.32 V) now gives kp of 1.00 to 1.25 V and bias_ok high in every case, where five of the ten stayed low before. In the law bench (single runs of `signoff sim` at each corner, schematics) bias_ok rises at 1.043, 1.035 and 1.050 V, the supply trim error is 0.32, -0.44 and 0.67%, and at slow_cold bias_ok now rises in all 20 samples, between 1.027 and 1.089 V, samples 9 and 15 at 1.075 and 1.051 V. The fine detector still sets the level, so the typical samples read 0.985 to 1.094 V as before.
 
+### TFCS step residual after the PTAT detector change
+
+- What failed: with the PTAT detector at 5 uA the clean-clone run of 27ae12d gave a TFCS step residual of 0.131% at slow_cold (0.079% before), and the PTAT loop's margin there fell from 54.3 to 51.8 degrees with its crossover up from 6.85 to 7.09 MHz.
+- Cause: at slow_cold the old detector sat balanced, a high-gain stage whose Miller capacitance from gp to kp added to the PTAT loop's compensation. With the lower threshold kp rails high and that capacitance is gone. A cascode on the detector's PTAT copy did not bring it back (51.8 degrees, 0.128%), which leaves the detector's gain as the cause.
+- Fix: the PTAT loop's compensation capacitor is 24 um square in place of 16 um. In the loop bench (single runs of `signoff sim` at each corner, schematics) 14, 18, 20, 22 and 24 um gave residuals of 0.027, 0.127 and 0.094%, 0.093, 0.113 and 0.023%, 0.094, 0.080 and 0.056%, 0.077, 0.039 and 0.068%, and 0.048, 0.002 and 0.062% at typical, slow_cold and fast_hot, and 24 um gives PTAT margins of 56.4, 58.3 and 54.8 degrees.
+
 ### Imod over Ibias and the law moved with the corners
 
 - What failed: the whole-circuit bench gave Imod over Ibias of 6.45 at slow_cold and 5.58 at fast_hot, and a law error of -7.7% at slow_cold. At code 9 the bias chain delivered 7.9% too little at 0 C.
@@ -253,6 +259,21 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 ## Calibration logic through OpenROAD
 
 `flow/run.sh` runs the kit's stock flow on `cal_sar` with the slow and fast Liberty as its corners, the clock tree and track settings that the platform needs, and timing repaired after the tree is built. It stops at the final report, because the flow's own LVS target fails as installed, and then times the routed block one corner at a time with the extracted parasitics. A single run of `signoff sim signoff/watdrive.toml flow` took 61 s and gave no routing violation, a 5% derate, and setup and hold slack of 8.85 and 0.377 ns at the slow corner and 9.40 and 0.130 ns at the fast one.
+
+- The block is 108.5 um square at 30% utilisation, 108 cells with 21 flops. Detailed routing went from 45 violations to none in four iterations, and the repair after the clock tree added two hold buffers for the 0.1 ns hold margin. Setup is worst on `code[5]`, with its 10 ns budget, and fast hold on `done`.
+- Both timing corners use the flow's one set of RC rules, and the kit's Liberty corners are 1.08 V, 125 C and 1.32 V, -40 C, wider than the macro's 0 to 70 C.
+
+### Corner timing stopped on report_units
+
+- What failed: the step that times one corner at a time stopped with STA-0564.
+- Cause: `report_units` cannot be redirected to a file.
+- Fix: its text goes through `with_output_to_variable` into the report.
+
+### A wrong port name in the SDC passed
+
+- What failed: an SDC that named a port `cal_sar` does not have (`nosuch` in place of `cmp`) ran the whole flow and gave the same six figures, with `cmp` untimed.
+- Cause: OpenSTA only warns about names that match nothing, and the final SDC drops them.
+- Fix: `flow/run.sh` fails on those warnings in the flow's log, the corner step fails unless `check_setup` is clean, and `flow/report.py` requires the line that says so.
 
 ## Whole circuit and benches
 
