@@ -239,6 +239,23 @@ def transistor_law(log, celsius_points):
     return law
 
 
+def held_law(folder, make_deck, arguments, celsius_points):
+    """transistor_law of the held deck, and the number of decks run.
+
+    Only the deck's first operating point starts from nothing, and at fast_hot it failed at 70 C
+    first in one circuit and at 0 C first in another. A deck that fails is run once more with the
+    temperatures in the other order, and the bench fails if that one fails too."""
+    orders = (tuple(celsius_points), tuple(celsius_points)[::-1])
+    for attempt, order in enumerate(orders, start=1):
+        try:
+            log = cal.simulate(folder, f"held_{attempt}", make_deck(*arguments, order))
+        except cal.BenchError:
+            if attempt == len(orders):
+                raise
+            continue
+        return transistor_law(log, celsius_points), attempt
+
+
 # MODEL IN ICARUS
 def parameter_file(parameters, corner_name):
     pairs = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())
@@ -307,14 +324,12 @@ def main():
     parameters.update(buffer_parameters(folder))
     code = transistor_code(log)
 
-    # from 70 C down, as in the law bench: the faulty PTAT loop of 16 diodes found no 0 C point at
-    # fast_hot when that came first
-    log = cal.simulate(folder, "held", cal.held_deck(root, header, netlist, stdcells, code, corner, CELSIUS[::-1]))
-    transistors = transistor_law(log, CELSIUS)
+    transistors, decks = held_law(folder, cal.held_deck, (root, header, netlist, stdcells, code, corner), CELSIUS)
 
     model, model_code = model_law(run_model(root, folder, parameters, corner))
     (folder / "model_law.txt").write_text(law_table(model, transistors))
     print(f"code_transistors = {code}")
+    print(f"held_decks = {decks}")
     print(f"code_model = {model_code}")
     for celsius in CELSIUS:
         print(f"imod_{celsius}c_model_ma = {model[celsius][0] * 1e3:.5g}")

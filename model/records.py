@@ -96,10 +96,10 @@ def transistor_law(run, code):
         raise RecordError(f"{startup} is missing")
     shutil.copyfile(startup, folder / ".spiceinit")
     stdcells = cal.stdcell_netlist()
-    deck = cal.held_deck(ROOT, run / "header.spice", run / "cells.spice", stdcells, code, 30, LAW_CELSIUS[::-1])
+    arguments = (ROOT, run / "header.spice", run / "cells.spice", stdcells, code, 30)
     try:
-        measured = model.transistor_law(cal.simulate(folder, "law_typical", deck), LAW_CELSIUS)
-    except model.BenchError as error:
+        measured, _ = model.held_law(folder, cal.held_deck, arguments, LAW_CELSIUS)
+    except (model.BenchError, cal.BenchError) as error:
         raise RecordError(str(error)) from None
     law = {celsius: imod * 1e3 for celsius, (imod, _) in measured.items()}
     return law

@@ -131,3 +131,39 @@ def test_records_known_summary_and_garbled_line():
         records.read_records(text + "\nrecord 9 0 1.0 0 0 0 30 oops 2.0")
     with pytest.raises(records.RecordError):
         records.read_records("nothing")
+
+
+def held_log(order):
+    return "\n".join(f"point {celsius} {level} {1e-3 + level * (5e-3 + celsius * 3e-5)} 2e-5"
+                     for celsius in order for level in (0, 1))
+
+
+def test_held_law_runs_the_other_order_once(tmp_path, monkeypatch):
+    orders = []
+
+    def make_deck(order):
+        orders.append(order)
+        return order
+
+    def failing_first(folder, name, order):
+        if len(orders) == 1:
+            raise model.cal.BenchError("first operating point failed")
+        return held_log(order)
+
+    monkeypatch.setattr(model.cal, "simulate", failing_first)
+    law, decks = model.held_law(tmp_path, make_deck, (), model.CELSIUS)
+    assert decks == 2 and orders == [(0, 30, 70), (70, 30, 0)]
+    assert law[70][0] == pytest.approx(7.1e-3)
+
+    orders.clear()
+    monkeypatch.setattr(model.cal, "simulate", lambda folder, name, order: held_log(order))
+    assert model.held_law(tmp_path, make_deck, (), model.CELSIUS)[1] == 1 and orders == [(0, 30, 70)]
+
+
+def test_held_law_fails_when_both_orders_fail(tmp_path, monkeypatch):
+    def failing(folder, name, order):
+        raise model.cal.BenchError("no operating point")
+
+    monkeypatch.setattr(model.cal, "simulate", failing)
+    with pytest.raises(model.cal.BenchError):
+        model.held_law(tmp_path, lambda order: order, (), model.CELSIUS)

@@ -106,7 +106,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 ### TFCS step residual after the PTAT detector change
 
 - What failed: with the PTAT detector at 5 uA the clean-clone run of 27ae12d gave a TFCS step residual of 0.131% at slow_cold (0.079% before), and the PTAT loop's margin there fell from 54.3 to 51.8 degrees with its crossover up from 6.85 to 7.09 MHz.
-- Cause: at slow_cold the old detector sat balanced, a high-gain stage whose Miller capacitance from gp to kp added to the PTAT loop's compensation. With the lower threshold kp rails high and that capacitance is gone. A cascode on the detector's PTAT copy did not bring it back (51.8 degrees, 0.128%), which leaves the detector's gain as the cause.
+- Cause: at slow_cold the old detector sat balanced, a high-gain stage whose Miller capacitance from gp to kp added to the PTAT loop's compensation. With the lower threshold kp rails high and that capacitance is gone. A cascode on the detector's PTAT copy, which keeps that copy out of triode, did not bring the margin back (51.8 degrees, 0.128%), so the copy's own operating region is not the cause, and the balanced stage's gain is the likely one.
 - Fix: the PTAT loop's compensation capacitor is 24 um square in place of 16 um. In the loop bench (single runs of `signoff sim` at each corner, schematics) 14, 18, 20, 22 and 24 um gave residuals of 0.027, 0.127 and 0.094%, 0.093, 0.113 and 0.023%, 0.094, 0.080 and 0.056%, 0.077, 0.039 and 0.068%, and 0.048, 0.002 and 0.062% at typical, slow_cold and fast_hot, and 24 um gives PTAT margins of 56.4, 58.3 and 54.8 degrees.
 
 ### Imod over Ibias and the law moved with the corners
@@ -249,6 +249,12 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - What failed: the model bench takes about 90 s a corner, 61 s of it in six held-code operating points (0, 30 and 70 C, data low and high), each found afresh through the transient fallback because the VCSEL model defeats gmin stepping. A DC sweep of temperature over the held circuit, once with data high and once low, gave the same currents at typical in 16 s, but at fast_hot it landed on other solutions: 2.23 mA of Imod at 0 C where the operating points give 5.22 mA, and 2.68 mA of data-low current at 70 C when swept down from 70 C.
 - Cause: not traced. The operating points reach their solution through the transient fallback, and the sweep's first point at fast_hot plainly reaches another one.
 - Decision: the model bench and the records keep one operating point a temperature and data level, as the cal bench does.
+
+### First held-code point failed at fast_hot
+
+- What failed: the clean-clone run of 27ae12d stopped the fault run of the 16-diode PTAT loop at fast_hot, whose held deck found no operating point at 0 C, the deck's first point ("timestep too small" in the PTAT diodes), while every later point converged. With the temperatures taken from 70 C down, the faulty circuit converged and the clean run of 18b954d failed instead on its first point, at 70 C.
+- Cause: only the first operating point of a deck starts from nothing. The later ones start from the solution before them.
+- Fix: a held deck that fails is run once more with the temperatures in the other order, and the bench fails when that fails too. It prints how many decks it ran (`held_decks`). The records use the same.
 
 ### Records deck without the kit's start-up file
 
