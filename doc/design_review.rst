@@ -127,8 +127,8 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
    * - 19
      - At 0 C the PTAT detector of bias_ok compares a PTAT unit of about 8.1 uA with 7.5 uA from a TFCS copy plus about 0.6 uA of weak pull-down, and sits balanced (kp 0.57 to 0.65 V). bias_ok stays low at code 32 at tt with 1.32 V, at ff with 1.2 and 1.32 V, and at ss with 1.32 V, so such a die never calibrates. At slow_cold one of 20 samples stays low.
      - High
-     - The detector's threshold is 5 uA in place of 7.5 uA (its NMOS copy 2 um in place of 3 um). A scratch transient of the loops, bias chain, sink and bias sink at 0 C and code 32 (tt, ff with bcs and wcs, ss with bcs and wcs, each at 1.08 and 1.32 V) gave kp 1.00 to 1.25 V and bias_ok high in every case, where before it stayed low in five of the ten.
-     - Own rows bias_ok_level and supply_trim_error at every corner, bias_ok_level_mismatch and bias_ok_level_mismatch_cold (law bench). The crossing ff, wcs, 0 C, 1.32 V of `make crossings`, which had found no bias_ok there, has not been rerun since the fix.
+     - The detector's threshold is 5 uA in place of 7.5 uA (its NMOS copy 2 um in place of 3 um). A scratch transient of the loops, bias chain, sink and bias sink at 0 C and code 32 (tt, ff with bcs and wcs, ss with bcs and wcs, each at 1.08 and 1.32 V) gave kp 1.00 to 1.25 V and bias_ok high in every case, where before it stayed low in five of the ten. With kp no longer balanced at slow_cold, the PTAT loop lost the detector's Miller capacitance and the TFCS step residual rose to 0.131% there, so the PTAT compensation capacitor is now 24 um square in place of 16 um (design notes).
+     - Own rows bias_ok_level and supply_trim_error at every corner, bias_ok_level_mismatch and bias_ok_level_mismatch_cold (law bench), and tf_step_residual with both loop margins (loop bench) for the capacitor. The crossing ff, wcs, 0 C, 1.32 V of `make crossings`, which had found no bias_ok there, has not been rerun since the fix.
    * - 20
      - The fine supply detector reads a TFCS copy across an untrimmed rppd, so once the code moves its threshold follows the sheet resistance: 1.048 V at code 32 and 1.139 V at code 12 for ss, wcs, 0 C, and 1.155 V at code 11 for ff, wcs, 70 C. At 1.08 V bias_ok falls from the second trial of the search on.
      - Medium

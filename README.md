@@ -19,14 +19,14 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-The figures come from the last run of `.ci/run` on a clean clone of commit 4d2c141 with an empty HOME and a copy of the shared specification beside it on 2026-12-22 (`signoff run` on both configurations, side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
+The figures come from the last run of `.ci/run` on a clean clone of commit 0522baf with an empty HOME and a copy of the shared specification beside it on 2026-12-22 (`signoff run` on both configurations, side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list. `make check` took 1418 s (23.6 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1382 s of it (see "Bench run time" in `doc/notes.md`).
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list, and the three planted faults of that configuration were caught. `make check` took 1577 s (26.3 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1199 s of it and its fault runs 370 s, the longest the diode-count fault through the model bench at three corners.
 
 The table below is written by `make datasheet` from the outputs of the last signoff run in `build/signoff`, and the datasheet names that run. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the stretch rows, the rows of our own, the plots and what was not run.
 
 <!-- datasheet table: begin, written by make datasheet -->
-Read from the signoff runs of commit 4d2c141, 2026-12-22 16:01 UTC, clean tree (signoff/watdrive.toml) and commit 4d2c141, 2026-12-22 15:40 UTC, clean tree (signoff/core.toml).
+Read from the signoff runs of commit 0522baf, 2026-12-22 20:06 UTC, clean tree (signoff/watdrive.toml) and commit 0522baf, 2026-12-22 19:42 UTC, clean tree (signoff/core.toml).
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,26 +37,26 @@ Read from the signoff runs of commit 4d2c141, 2026-12-22 16:01 UTC, clean tree (
 | Imod rise from 0 to 70 C after calibration, in mismatch (`imod_rise_mismatch`) | 1.7 to 2.3 mA |  |  |  | 1.875 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
 | TFCS output current after calibration, error against the reference current (`tfcs_trim`) | -3 to 3 % | 0.02711 | 0.03644 | -0.552 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | TFCS output current after calibration, error against the reference current, in mismatch (`tfcs_trim_mismatch`) | -3 to 3 % |  |  |  | -1.112 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
-| Ibias peak-to-peak ripple from a 30 mV (peak), 1 MHz tone on the 1.2 V rail, as a share of Ibias (`ibias_ripple`) | 0 to 2 % | 0.04691 | 0.07458 | 0.3061 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Ibias peak-to-peak ripple from a 30 mV (peak), 1 MHz tone on the 1.2 V rail, as a share of Ibias (`ibias_ripple`) | 0 to 2 % | 0.04662 | 0.07399 | 0.3058 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | Imod 40 us after a 1 us supply ramp from 0 V, over the temperature law at mid code; a stalled PTAT or TFCS loop falls outside (`startup_law`) | 0.8 to 1.2 | 0.9864 | 0.8904 | 1.108 |  | **extracted** sink, **schematic** loops and bias | met |
 | Time from the start of a 1 us supply ramp until Imod stays within 2% of its final value (`startup_time`) | 0.5 to 20 us | 2.334 | 3.2 | 1.917 |  | **extracted** sink, **schematic** loops and bias | met |
 | Power from both rails with PRBS7 data, VCSEL current included (`power`) | 1 to 80 mW | 41.01 |  |  |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
 | Whole circuit after start-up and calibration: Imod at 30 C (`main_typical`) | 5.7 to 6.3 mA | 6.033 |  |  |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
-| Whole circuit after start-up and calibration: Imod against 8.7 mA x T/303.15 K - 2.7 mA at the corner temperature (`main_law`) | -10 to 10 % | 0.5582 | -0.4202 | 1.418 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
+| Whole circuit after start-up and calibration: Imod against 8.7 mA x T/303.15 K - 2.7 mA at the corner temperature (`main_law`) | -10 to 10 % | 0.5581 | -0.4203 | 1.417 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
 | Whole circuit: Imod over Ibias (one sixth) (`bias_ratio`) | 5.7 to 6.3 | 6.01 | 6.074 | 5.89 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
-| Phase margin of the PTAT loop amplifier (`ptat_loop_margin`) | at least 45 deg | 52.17 | 54.34 | 49.32 |  | **extracted** sink, **schematic** loops and bias | met |
-| Phase margin of the TFCS loop amplifier (`tfcs_loop_margin`) | at least 45 deg | 73.89 | 73.79 | 74.77 |  | **extracted** sink, **schematic** loops and bias | met |
+| Phase margin of the PTAT loop amplifier (`ptat_loop_margin`) | at least 45 deg | 56.42 | 58.25 | 54.76 |  | **extracted** sink, **schematic** loops and bias | met |
+| Phase margin of the TFCS loop amplifier (`tfcs_loop_margin`) | at least 45 deg | 74.19 | 73.57 | 75.42 |  | **extracted** sink, **schematic** loops and bias | met |
 | Peaking of the input buffer, loaded by the current switch (damping factor near 0.707) (`buffer_peaking`) | 0 to 1 dB | 0 | 0 | 0 |  | **extracted** core, **schematic** loops, bias and comparator | met |
-| Largest error of the model's Imod at 0, 30 and 70 C against the transistors (`model_agreement`) | 0 to 5 % |  |  |  |  | **model** against **extracted** core, not built | not run |
-| Imod rise from 0 to 70 C after calibration, from the model (`model_imod_rise`) | 1.7 to 2.3 mA |  |  |  |  | **model**, not built | not run |
+| Largest error of the model's Imod at 0, 30 and 70 C against the transistors (`model_agreement`) | 0 to 5 % | 0.1704 | 1.593 | 0.271 |  | **model** against **extracted** core | met |
+| Imod rise from 0 to 70 C after calibration, from the model (`model_imod_rise`) | 1.7 to 2.3 mA | 2.034 | 1.97 | 2.087 |  | **model** | met |
 | Failed checks of the self-checking bench around the calibration logic (`rtl_bench`) | at most 0 | 0 |  |  |  | Icarus | met |
 | Outputs unknown after reset in Icarus (`rtl_reset`) | at most 0 | 0 |  |  |  | Icarus | met |
-| Routing violations after the stock OpenROAD flow (`flow_routed`) | at most 0 |  |  |  |  | OpenROAD, not built | not run |
-| Timing derate applied at both timing corners (`flow_derate`) | at least 5 % |  |  |  |  | OpenROAD, not built | not run |
-| Setup slack at the slow timing corner (`slack_slow_setup`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
-| Hold slack at the slow timing corner (`slack_slow_hold`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
-| Setup slack at the fast timing corner (`slack_fast_setup`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
-| Hold slack at the fast timing corner (`slack_fast_hold`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
+| Routing violations after the stock OpenROAD flow (`flow_routed`) | at most 0 | 0 |  |  |  | OpenROAD | met |
+| Timing derate applied at both timing corners (`flow_derate`) | at least 5 % | 5 |  |  |  | OpenROAD | met |
+| Setup slack at the slow timing corner (`slack_slow_setup`) | at least 0 ns | 8.853 |  |  |  | OpenROAD | met |
+| Hold slack at the slow timing corner (`slack_slow_hold`) | at least 0 ns | 0.3774 |  |  |  | OpenROAD | met |
+| Setup slack at the fast timing corner (`slack_fast_setup`) | at least 0 ns | 9.403 |  |  |  | OpenROAD | met |
+| Hold slack at the fast timing corner (`slack_fast_hold`) | at least 0 ns | 0.1303 |  |  |  | OpenROAD | met |
 | Imod 20-80% rise at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_rise`) | 1 to 70 ps | 31.06 | 35.7 | 34.26 |  | **extracted** core, **schematic** bias | met |
 | Imod 20-80% fall at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_fall`) | 1 to 70 ps | 58.64 | 61.21 | 58.64 |  | **extracted** core, **schematic** bias | met |
 <!-- datasheet table: end -->
@@ -76,7 +76,7 @@ These were made while designing, and each has its entry in `doc/notes.md`. The c
 - After the review: the modulation sink holds its reference as a diode until VCAS passes two hv thresholds, so the laser sees no surge when VDDH arrives after VDD.
 - After the review: every copy of the difference in the bias chain is cascoded to one drain voltage, and the delivered TFCS copy is three quarters of a loop branch, which sets the rise from 0 to 70 C near 2 mA. The coarse supply guard compares a fraction of VDD with eight npn13G2 in common centroid.
 - After the review: the output cascodes are 160 um instead of 250 um and the second buffer tail is mirrored 30:1 (7.2 mA by ratio, about 6 mA at typical at its low drain voltage), for a fall time under 50 ps on the schematic.
-- After the second review: the PTAT detector of bias_ok compares the PTAT unit with 5 uA instead of 7.5 uA, because it sat balanced at 0 C and held bias_ok low at 1.32 V.
+- After the second review: the PTAT detector of bias_ok compares the PTAT unit with 5 uA instead of 7.5 uA, because it sat balanced at 0 C and held bias_ok low at 1.32 V, and the PTAT loop's compensation capacitor is 24 um square instead of 16 um, because the balanced detector had been adding to it.
 - After the review: the sink mirror is drawn in 20 um fingers (105 and a reference of two) with IMOD_REF twice the difference current, and the buffer's tails in 6 um fingers, which halves the extracted devices of the sink and with them the run time of every bench that holds it.
 
 ## Use
@@ -97,7 +97,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone took 1421 s (23.7 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). The two before it took 1269 s (commit 3d38eff, the same circuits, the same figures) and 1126 s (commit fe9d437, the sink's P tracks 1.0 um wide), so the wall time moves by about 10% from run to run on this machine.
+The last run of `.ci/run` on a clean clone (commit 0522baf) took 1577 s (26.3 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). The runs before the model, flow and datasheet came in took 1421 s (commit 4d2c141), 1269 s (3d38eff) and 1126 s (fe9d437), so the wall time moves by about 10% from run to run on this machine, and the margin to 30 minutes is now about 12%.
 
 ## Layout of the repository
 

@@ -57,7 +57,7 @@ Mismatch rows run 20 samples with fixed seeds at typical, or at slow_cold where 
 
 ## Sign-off figures
 
-The figures below are read from the last `signoff run` of each configuration: `signoff/watdrive.toml` (commit 4d2c141, 2026-12-22 16:01 UTC, clean tree, verdict OPEN) and `signoff/core.toml` (commit 4d2c141, 2026-12-22 15:40 UTC, clean tree, verdict PASS). The date is the time stamp of each run's report.json.
+The figures below are read from the last `signoff run` of each configuration: `signoff/watdrive.toml` (commit 0522baf, 2026-12-22 20:06 UTC, clean tree, verdict OPEN) and `signoff/core.toml` (commit 0522baf, 2026-12-22 19:42 UTC, clean tree, verdict PASS). The date is the time stamp of each run's report.json.
 
 Each figure is tagged with what its bench simulated. A block with a layout in its configuration is simulated from its extracted netlist in every bench that holds it, and the rest are schematics. The tag is derived from the blocks that each bench's deck (with its includes) or command instantiates. The rtl bench runs in Icarus, and in the cal and top benches the logic runs in Icarus through d_cosim. A corner value is the worst of the values printed there, and the mismatch column gives the worst sample or the statistic of the row. Worst means nearest to a limit, or furthest outside it.
 
@@ -74,26 +74,26 @@ The rows of signoff/watdrive.limits.toml, then those of signoff/core.toml (drawn
 | Imod rise from 0 to 70 C after calibration, in mismatch (`imod_rise_mismatch`) | 1.7 to 2.3 mA |  |  |  | 1.875 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
 | TFCS output current after calibration, error against the reference current (`tfcs_trim`) | -3 to 3 % | 0.02711 | 0.03644 | -0.552 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | TFCS output current after calibration, error against the reference current, in mismatch (`tfcs_trim_mismatch`) | -3 to 3 % |  |  |  | -1.112 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
-| Ibias peak-to-peak ripple from a 30 mV (peak), 1 MHz tone on the 1.2 V rail, as a share of Ibias (`ibias_ripple`) | 0 to 2 % | 0.04691 | 0.07458 | 0.3061 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Ibias peak-to-peak ripple from a 30 mV (peak), 1 MHz tone on the 1.2 V rail, as a share of Ibias (`ibias_ripple`) | 0 to 2 % | 0.04662 | 0.07399 | 0.3058 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | Imod 40 us after a 1 us supply ramp from 0 V, over the temperature law at mid code; a stalled PTAT or TFCS loop falls outside (`startup_law`) | 0.8 to 1.2 | 0.9864 | 0.8904 | 1.108 |  | **extracted** sink, **schematic** loops and bias | met |
 | Time from the start of a 1 us supply ramp until Imod stays within 2% of its final value (`startup_time`) | 0.5 to 20 us | 2.334 | 3.2 | 1.917 |  | **extracted** sink, **schematic** loops and bias | met |
 | Power from both rails with PRBS7 data, VCSEL current included (`power`) | 1 to 80 mW | 41.01 |  |  |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
 | Whole circuit after start-up and calibration: Imod at 30 C (`main_typical`) | 5.7 to 6.3 mA | 6.033 |  |  |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
-| Whole circuit after start-up and calibration: Imod against 8.7 mA x T/303.15 K - 2.7 mA at the corner temperature (`main_law`) | -10 to 10 % | 0.5582 | -0.4202 | 1.418 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
+| Whole circuit after start-up and calibration: Imod against 8.7 mA x T/303.15 K - 2.7 mA at the corner temperature (`main_law`) | -10 to 10 % | 0.5581 | -0.4203 | 1.417 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
 | Whole circuit: Imod over Ibias (one sixth) (`bias_ratio`) | 5.7 to 6.3 | 6.01 | 6.074 | 5.89 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
-| Phase margin of the PTAT loop amplifier (`ptat_loop_margin`) | at least 45 deg | 52.17 | 54.34 | 49.32 |  | **extracted** sink, **schematic** loops and bias | met |
-| Phase margin of the TFCS loop amplifier (`tfcs_loop_margin`) | at least 45 deg | 73.89 | 73.79 | 74.77 |  | **extracted** sink, **schematic** loops and bias | met |
+| Phase margin of the PTAT loop amplifier (`ptat_loop_margin`) | at least 45 deg | 56.42 | 58.25 | 54.76 |  | **extracted** sink, **schematic** loops and bias | met |
+| Phase margin of the TFCS loop amplifier (`tfcs_loop_margin`) | at least 45 deg | 74.19 | 73.57 | 75.42 |  | **extracted** sink, **schematic** loops and bias | met |
 | Peaking of the input buffer, loaded by the current switch (damping factor near 0.707) (`buffer_peaking`) | 0 to 1 dB | 0 | 0 | 0 |  | **extracted** core, **schematic** loops, bias and comparator | met |
-| Largest error of the model's Imod at 0, 30 and 70 C against the transistors (`model_agreement`) | 0 to 5 % |  |  |  |  | **model** against **extracted** core, not built | not run |
-| Imod rise from 0 to 70 C after calibration, from the model (`model_imod_rise`) | 1.7 to 2.3 mA |  |  |  |  | **model**, not built | not run |
+| Largest error of the model's Imod at 0, 30 and 70 C against the transistors (`model_agreement`) | 0 to 5 % | 0.1704 | 1.593 | 0.271 |  | **model** against **extracted** core | met |
+| Imod rise from 0 to 70 C after calibration, from the model (`model_imod_rise`) | 1.7 to 2.3 mA | 2.034 | 1.97 | 2.087 |  | **model** | met |
 | Failed checks of the self-checking bench around the calibration logic (`rtl_bench`) | at most 0 | 0 |  |  |  | Icarus | met |
 | Outputs unknown after reset in Icarus (`rtl_reset`) | at most 0 | 0 |  |  |  | Icarus | met |
-| Routing violations after the stock OpenROAD flow (`flow_routed`) | at most 0 |  |  |  |  | OpenROAD, not built | not run |
-| Timing derate applied at both timing corners (`flow_derate`) | at least 5 % |  |  |  |  | OpenROAD, not built | not run |
-| Setup slack at the slow timing corner (`slack_slow_setup`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
-| Hold slack at the slow timing corner (`slack_slow_hold`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
-| Setup slack at the fast timing corner (`slack_fast_setup`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
-| Hold slack at the fast timing corner (`slack_fast_hold`) | at least 0 ns |  |  |  |  | OpenROAD, not built | not run |
+| Routing violations after the stock OpenROAD flow (`flow_routed`) | at most 0 | 0 |  |  |  | OpenROAD | met |
+| Timing derate applied at both timing corners (`flow_derate`) | at least 5 % | 5 |  |  |  | OpenROAD | met |
+| Setup slack at the slow timing corner (`slack_slow_setup`) | at least 0 ns | 8.853 |  |  |  | OpenROAD | met |
+| Hold slack at the slow timing corner (`slack_slow_hold`) | at least 0 ns | 0.3774 |  |  |  | OpenROAD | met |
+| Setup slack at the fast timing corner (`slack_fast_setup`) | at least 0 ns | 9.403 |  |  |  | OpenROAD | met |
+| Hold slack at the fast timing corner (`slack_fast_hold`) | at least 0 ns | 0.1303 |  |  |  | OpenROAD | met |
 | Imod 20-80% rise at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_rise`) | 1 to 70 ps | 31.06 | 35.7 | 34.26 |  | **extracted** core, **schematic** bias | met |
 | Imod 20-80% fall at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_fall`) | 1 to 70 ps | 58.64 | 61.21 | 58.64 |  | **extracted** core, **schematic** bias | met |
 
@@ -112,8 +112,8 @@ These rows are in signoff/watdrive.toml, beside the specification's.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| TFCS current 140 ns after a 16-code step, share of the step still to settle (`tf_step_residual`) | 0 to 0.1 % | 0.0252 | 0.07862 | 0.03865 |  | **extracted** sink, **schematic** loops and bias | met |
-| Largest voltage across an lv device of the output stage while either rail rises alone (`lv_stress`) | 0.1 to 1.32 V | 1.093 | 1.054 | 1.085 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
+| TFCS current 140 ns after a 16-code step, share of the step still to settle (`tf_step_residual`) | 0 to 0.1 % | 0.04792 | 0.001828 | 0.06207 |  | **extracted** sink, **schematic** loops and bias | met |
+| Largest voltage across an lv device of the output stage while either rail rises alone (`lv_stress`) | 0.1 to 1.32 V | 1.093 | 1.053 | 1.085 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
 | Peak VCSEL junction current when VDDH arrives after VDD and after a 4 us VDDH dropout, over its settled value. At most 1.2, because a larger overshoot ages the laser and can exceed its eye-safety power. (`laser_surge`) | 0.9 to 1.2 | 1.028 | 1 | 1.06 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
 | Peaking of the input buffer at the lowest input common mode, VDD - 0.25 V (`buffer_peaking_low_cm`) | 0 to 1 dB | 0 | 0 | 0 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | Eye opening at 5 Gb/s with ff transistors at 70 C, VDD 1.08 V and VDDH 3.0 V (`eye_5g_low_supply`) | at least 70 % |  |  | 95.51 |  | **extracted** core, **schematic** loops, bias and comparator | met |
@@ -127,33 +127,25 @@ These rows are in signoff/watdrive.toml, beside the specification's.
 | TFCS current 40 us after a 1 us supply ramp, over the same loops forced into their running state, in mismatch (`startup_itf_mismatch`) | 0.97 to 1.03 |  |  |  | 1 (worst of 20) | **extracted** sink, **schematic** loops and bias | met |
 | Comparator input-referred offset, one sigma (`comparator_offset`) | at most 3 mV |  |  |  | 1.477 (sigma of 20 samples) | **schematic** comparator | met |
 | Phase margin of the amplifier that holds the modulation reference drain at the sink drain (`sink_loop_margin`) | at least 45 deg | 86.09 | 86.82 | 87.53 |  | **extracted** core, **schematic** loops, bias and comparator | met |
-| TFCS current at the supply where bias_ok rises against that at the corner supply, the error a slow ramp leaves in the trim (`supply_trim_error`) | -0.8 to 0.8 % | 0.3198 | -0.3825 | 0.6669 |  | **extracted** sink, **schematic** loops and bias | met |
-| VDD at which bias_ok rises in a slow supply sweep (`bias_ok_level`) | 0.95 to 1.07 V | 1.043 | 1.037 | 1.05 |  | **extracted** sink, **schematic** loops and bias | met |
-| VDD at which bias_ok rises in a slow supply sweep, in mismatch (`bias_ok_level_mismatch`) | 0.95 to 1.07 V |  |  |  | 1.095 (worst of 20) | **extracted** sink, **schematic** loops and bias | missed |
+| TFCS current at the supply where bias_ok rises against that at the corner supply, the error a slow ramp leaves in the trim (`supply_trim_error`) | -0.8 to 0.8 % | 0.3197 | -0.4399 | 0.6671 |  | **extracted** sink, **schematic** loops and bias | met |
+| VDD at which bias_ok rises in a slow supply sweep (`bias_ok_level`) | 0.95 to 1.07 V | 1.043 | 1.035 | 1.05 |  | **extracted** sink, **schematic** loops and bias | met |
+| VDD at which bias_ok rises in a slow supply sweep, in mismatch (`bias_ok_level_mismatch`) | 0.95 to 1.07 V |  |  |  | 1.094 (worst of 20) | **extracted** sink, **schematic** loops and bias | missed |
 | PTAT current at the corner supply after a DC sweep of VDD up from 0.8 V, over the same loops forced into their running state (`slow_sweep_ip`) | 0.97 to 1.03 | 1 | 1 | 1 |  | **extracted** sink, **schematic** loops and bias | met |
 | TFCS current at the corner supply after a DC sweep of VDD up from 0.8 V, over the same loops forced into their running state (`slow_sweep_itf`) | 0.97 to 1.03 | 1 | 1 | 1 |  | **extracted** sink, **schematic** loops and bias | met |
 | PTAT current at the corner supply after a DC sweep of VDD up from 0.8 V, over the same loops forced into their running state, in mismatch (`slow_sweep_ip_mismatch`) | 0.97 to 1.03 |  |  |  | 1 (worst of 20) | **extracted** sink, **schematic** loops and bias | met |
 | TFCS current at the corner supply after a DC sweep of VDD up from 0.8 V, over the same loops forced into their running state, in mismatch (`slow_sweep_itf_mismatch`) | 0.97 to 1.03 |  |  |  | 1 (worst of 20) | **extracted** sink, **schematic** loops and bias | met |
 | PTAT current at the corner supply after a DC sweep of VDD up from 0.8 V, over the same loops forced into their running state, in mismatch at slow_cold (`slow_sweep_ip_mismatch_cold`) | 0.97 to 1.03 |  |  |  | 1 (worst of 20 at slow_cold) | **extracted** sink, **schematic** loops and bias | met |
 | TFCS current at the corner supply after a DC sweep of VDD up from 0.8 V, over the same loops forced into their running state, in mismatch at slow_cold (`slow_sweep_itf_mismatch_cold`) | 0.97 to 1.03 |  |  |  | 1 (worst of 20 at slow_cold) | **extracted** sink, **schematic** loops and bias | met |
-| VDD at which bias_ok rises in a slow supply sweep, in mismatch at ss and 0 C (`bias_ok_level_mismatch_cold`) | 0.95 to 1.07 V |  |  |  |  | **extracted** sink, **schematic** loops and bias | no value |
+| VDD at which bias_ok rises in a slow supply sweep, in mismatch at ss and 0 C (`bias_ok_level_mismatch_cold`) | 0.95 to 1.07 V |  |  |  | 1.089 (worst of 20 at slow_cold) | **extracted** sink, **schematic** loops and bias | missed |
 
 ### Misses and rows not run
 
 Every row below failed or gave no figure in the run. The reason is that of signoff/pending.
 
-- `model_agreement` (not run): there is no [[bench]] named model yet. Pending: the real-number model and its bench are not built yet
-- `model_imod_rise` (not run): there is no [[bench]] named model yet. Pending: the real-number model and its bench are not built yet
-- `flow_routed` (not run): there is no [[bench]] named flow yet. Pending: the OpenROAD flow of the calibration logic is not built yet
-- `flow_derate` (not run): there is no [[bench]] named flow yet. Pending: the OpenROAD flow of the calibration logic is not built yet
-- `slack_slow_setup` (not run): there is no [[bench]] named flow yet. Pending: the OpenROAD flow of the calibration logic is not built yet
-- `slack_slow_hold` (not run): there is no [[bench]] named flow yet. Pending: the OpenROAD flow of the calibration logic is not built yet
-- `slack_fast_setup` (not run): there is no [[bench]] named flow yet. Pending: the OpenROAD flow of the calibration logic is not built yet
-- `slack_fast_hold` (not run): there is no [[bench]] named flow yet. Pending: the OpenROAD flow of the calibration logic is not built yet
-- `cal_time` (missed). Pending: stretch row cal_time reads 2.05 us at slow_cold against at most 2 us (1.95 at typical, 1.85 at fast_hot; cal bench, extracted core, clean-clone run of 2026-12-22): DONE rises one 10 MHz clock cycle later than at typical; the cause has not been traced and no attempt to shorten it has been made
+- `cal_time` (missed). Pending: stretch row cal_time reads 2.05 us at slow_cold against at most 2 us (1.95 at typical, 1.85 at fast_hot; cal bench, extracted core, clean-clone run of 2026-12-22). Traced on the slow_cold search deck of that run: bias_ok rises at 1.023 us, when the 1 us ramp has brought VDD to 1.08 V and passed the supply detector's 1.04 V at 0.963 us, so the synchroniser takes it on the clock edge at 1.05 us, the search starts at 1.35 us and DONE rises at 2.55 us, 2.05 us after RST_N. DONE within 2 us needs bias_ok before the 0.95 us edge, where VDD is 1.026 V, below the detector that keeps the trim off a low supply (own rows supply_trim_error and bias_ok_level). It is reached only by fewer synchroniser clocks in cal_sar, which the plan fixes at two, so no attempt has been made
 - `buffer_damping` (missed). Pending: 0.953 to 0.956 at the three corners (buffer bench, two-pole fit, lowest input common mode, extracted core, clean-clone run of 2026-12-22), against 0.6 to 0.85. Three attempts are in doc/notes.md; the best met the row (0.77 to 0.82) but let the off switch conduct at 70 C, and was taken back.
 - `bias_ok_level_mismatch` (missed). Pending: bias_ok rises between 0.985 and 1.095 V in 20 typical samples, 5 of them above 1.07 V (law bench, sweep from 0.8 V; loops and bias chain on their schematics, sink extracted; clean-clone run of 2026-12-22). The fine detector spreads with I_TF at code 28 (one sigma about 2.5%, 26 mV), and the TFCS loop loses regulation below about 1.045 V at ss and 0 C, so the threshold cannot move lower.
-- `bias_ok_level_mismatch_cold` (no value): 2 of 20 runs gave no value: at slow_cold sample 9, the measure bias_ok_src, bias_ok_vdd, itf_ok found nothing, and other figures rest on it; see build/signoff/watdrive/spec/law/slow_cold_sample_9/run.log. Pending: bias_ok rises between 1.027 and 1.089 V in 18 of 20 slow_cold samples, 3 of them above 1.07 V; in samples 9 and 15 it stays low up to 1.32 V, because the PTAT-against-TFCS detector sits balanced (kp about 0.51 V) where I_P is low (7.6 uA at 1.08 V in sample 9). Law bench, sweep from 0.8 V; loops and bias chain on their schematics, sink extracted; clean-clone run of 2026-12-22.
+- `bias_ok_level_mismatch_cold` (missed). Pending: bias_ok rises between 1.027 and 1.089 V in all 20 slow_cold samples, 3 of them above 1.07 V (samples 13, 9 and 17 at 1.089, 1.075 and 1.075 V; law bench, sweep from 0.8 V, schematics, single run of `signoff sim` at slow_cold on 2026-12-22 with the PTAT detector at 5 uA). The fine detector follows I_TF at the corner's code, as at typical, and cannot sit lower (see bias_ok_level_mismatch).
 
 ## Plots
 
@@ -161,25 +153,31 @@ Every row below failed or gave no figure in the run. The reason is that of signo
 
 ![Eyes at 5 and 10 Gb/s, lowest opening of the eye runs](datasheet_eye.png)
 
-Netlist: **extracted** core, **schematic** loops, bias and comparator. Runs: 5 Gb/s at slow_cold (95.0%), 10 Gb/s at typical bitrate=1e+10 (68.5%), from the run of commit 4d2c141, 2026-12-22 16:01 UTC, clean tree.
+Netlist: **extracted** core, **schematic** loops, bias and comparator. Runs: 5 Gb/s at slow_cold (95.0%), 10 Gb/s at typical bitrate=1e+10 (68.5%), from the run of commit 0522baf, 2026-12-22 20:06 UTC, clean tree.
 
 ### Imod and Ibias against temperature after calibration, model and transistors
 
-This plot was not made: the run holds no folder of the model bench.
+![Imod and Ibias against temperature after calibration, model and transistors](datasheet_law.png)
+
+Netlist: **model** against **extracted** core. Runs: fast_hot, slow_cold, typical, from the run of commit 0522baf, 2026-12-22 20:06 UTC, clean tree.
 
 ### Start-up of both loops from the 1 us supply ramp
 
-This plot was not made: typical holds no startup_currents.txt; slow_cold holds no startup_currents.txt; fast_hot holds no startup_currents.txt.
+![Start-up of both loops from the 1 us supply ramp](datasheet_startup.png)
+
+Netlist: **extracted** sink, **schematic** loops and bias. Runs: fast_hot, slow_cold, typical, from the run of commit 0522baf, 2026-12-22 20:06 UTC, clean tree.
 
 ### Calibration search, code against time
 
-This plot was not made: typical holds no search_code.txt; slow_cold holds no search_code.txt; fast_hot holds no search_code.txt.
+![Calibration search, code against time](datasheet_search.png)
+
+Netlist: **extracted** core, **schematic** loops, bias and comparator. Runs: fast_hot, slow_cold, typical, from the run of commit 0522baf, 2026-12-22 20:06 UTC, clean tree.
 
 ### Input buffer response
 
 ![Input buffer response](datasheet_buffer.png)
 
-Netlist: **extracted** core, **schematic** loops, bias and comparator. Runs: fast_hot, fast_hot cm_drop=0.25, slow_cold, slow_cold cm_drop=0.25, typical, typical cm_drop=0.25, from the run of commit 4d2c141, 2026-12-22 16:01 UTC, clean tree.
+Netlist: **extracted** core, **schematic** loops, bias and comparator. Runs: fast_hot, fast_hot cm_drop=0.25, slow_cold, slow_cold cm_drop=0.25, typical, typical cm_drop=0.25, from the run of commit 0522baf, 2026-12-22 20:06 UTC, clean tree.
 
 ### Drawn core
 
@@ -191,19 +189,15 @@ The pictures are drawn by `make layout-png` from layout/core.py. They are not re
 
 ## Not run, and estimates
 
-- ngspice has no periodic noise analysis, and its devices are silent in transient. The noise of the clocked comparator is therefore an estimate, not a simulation of the clocked circuit. The compare bench runs .noise on the preamplifier at its operating point with CLKC low (latch in precharge), integrates the output noise from 1 kHz to 100 GHz (the preamplifier's load capacitors set its bandwidth) and refers it to the input by the low-frequency gain. The compare runs of this signoff run print no noise_uv, so no estimate is quoted here. The offset is 1.477 mV one sigma.
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The noise of the clocked comparator is therefore an estimate, not a simulation of the clocked circuit. The compare bench runs .noise on the preamplifier at its operating point with CLKC low (latch in precharge), integrates the output noise from 1 kHz to 100 GHz (the preamplifier's load capacitors set its bandwidth) and refers it to the input by the low-frequency gain. The noise estimate is 162.6 to 163.1 uV rms input-referred (20 compare runs of commit 0522baf, 2026-12-22 20:06 UTC, clean tree), against an offset of 1.477 mV one sigma.
 - The crossings of the supply, temperature and process ranges are outside CI. They run on the schematics by `make crossings`, and their results and misses are in doc/crossings.md.
 - Only the core is drawn. The loops, bias chain, comparator, bias sink, cascode bias and logic have no layout, so their figures are schematic figures with estimated wire loads.
 - Bench eye: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled.
 - Bench ripple: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled.
 - Bench buffer: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled.
-- Bench sink_loop: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled.
-- Bench slow_ramp: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled.
-- model: the real-number SystemVerilog model of Imod(T), Ibias(T), the calibration and the buffer response is not built yet.
-- flow: the OpenROAD flow script for cal_sar is not built yet.
-- circuit-fault-diodes: the planted PTAT diode-count fault (16 in place of 32) must move a figure of the model, which is not built yet.
-- crossings: run on the schematics (doc/crossings.md, made by `make crossings` on 2026-12-22 with the sink in 20 um fingers) and not yet mended: ibias_ripple 2.65% at ss, bcs passives, 70 C; supply_trim_error -1.47% at ss, bcs, 0 C; tf_step_residual 0.125% at ff, wcs, 70 C; bias_ok never rises in the law bench at ff, wcs, 0 C, 1.32 V; the operating point is not found in the eye and sink_loop benches at ff, wcs, 0 C and in the ripple bench at ss, 0 C, 1.32 and 3.6 V, so those rows gave no figure there; buffer_damping 0.89 to 0.95 wherever it ran.
-- second-cut-review: the changes made after the review of the first cut (the replica start-up of the TFCS loop, the VCAS hold in mod_sink, the cascoded copies of the bias chain, the 160 um cascodes with VCAS 40 mV higher, the sink mirror in 20 um fingers with IMOD_REF twice the difference) have had no independent review.
+- Bench startup: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled.
+- crossings: run on the schematics (doc/crossings.md, made by `make crossings` on 2026-12-22 with the sink in 20 um fingers) and not yet mended: ibias_ripple 2.65% at ss, bcs passives, 70 C; supply_trim_error -1.47% at ss, bcs, 0 C; tf_step_residual 0.125% at ff, wcs, 70 C; bias_ok never rises in the law bench at ff, wcs, 0 C, 1.32 V (the PTAT detector has been lowered since, and a scratch transient at that case now gives bias_ok high, but the crossing has not been rerun); the operating point is not found in the eye and sink_loop benches at ff, wcs, 0 C and in the ripple bench at ss, 0 C, 1.32 and 3.6 V, so those rows gave no figure there; buffer_damping 0.89 to 0.95 wherever it ran.
+- second-cut-findings: the review of the changes after the first cut (doc/design_review.rst, cases 19 to 25) left two faults open: the laser peaks at 1.54 times Imod when VDDH arrives after VDD in a 10 us ramp at tt (1.31 at ff, 70 C; 1.39 at ss, 0 C, 3.0 V; 1.55 after a 10 us VDDH dropout), because the sink's hold lets go on VCAS before node P reaches its level, and no bench runs VDDH ramps slower than 1 us; and the off-side drain of the current switch sits at 1.334 V to ground at ss, bcs, 0 C, 1.32 and 3.6 V, with VCAS spanning 1.45 to 1.85 V over the corners. Both figures are the review's scratch simulations (IMOD_REF from a current source, the laser a diode with 60 Ohm and 1 nH), not rerun on the project's benches.
 - bench-loads: the startup, slow_ramp, loop and law benches still load the modulation sink through a 350 um hv device standing in for the 160 um cascode of the core and a resistor standing in for the laser, and core_edge feeds IBIAS_REF from a bench current source with 100 MOhm across it rather than through a kit-device mirror.
 - ptat-startup-relaxation: the PTAT start-up relaxes (about 0.6 us a cycle at 0.5 V) while VDD sits between about 0.45 and 0.72 V at slow_cold, where the loop cannot hold itself; harmless once VDD passes the band, but no start-up should cycle at a low supply; the slow sweeps start at 0.8 V because of it.
-- cal-time-stretch: stretch row cal_time reads 2.05 us at slow_cold against at most 2 us (1.95 at typical, 1.85 at fast_hot; cal bench, extracted core, clean-clone run of 2026-12-22): DONE rises one 10 MHz clock cycle later than at typical; the cause has not been traced and no attempt to shorten it has been made.
+- cal-time-stretch: stretch row cal_time reads 2.05 us at slow_cold against at most 2 us (1.95 at typical, 1.85 at fast_hot; cal bench, extracted core, clean-clone run of 2026-12-22). Traced on the slow_cold search deck of that run: bias_ok rises at 1.023 us, when the 1 us ramp has brought VDD to 1.08 V and passed the supply detector's 1.04 V at 0.963 us, so the synchroniser takes it on the clock edge at 1.05 us, the search starts at 1.35 us and DONE rises at 2.55 us, 2.05 us after RST_N. DONE within 2 us needs bias_ok before the 0.95 us edge, where VDD is 1.026 V, below the detector that keeps the trim off a low supply (own rows supply_trim_error and bias_ok_level). It is reached only by fewer synchroniser clocks in cal_sar, which the plan fixes at two, so no attempt has been made.
