@@ -143,6 +143,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Tried and dropped: the same shunt in the sink loop bench with the sink of 10 um fingers (165 s against 275 s at typical, but no operating point at all at fast_hot); the whole-circuit bench at a 2 ns largest step (539 s against 627 s and the same figures, because the clock edges set the step); the 1 TOhm shunt in every bench through the configuration, which made the eye and ripple benches slower at typical (ripple 405 s with three transient fallbacks against 122 s); the shunt in the cal bench's decks (typical held-code deck 105 s against 69 s; fast_hot 57 s against 137 s, imod_rise 2.064 against 2.056 mA); and the slow_ramp bench's forced reference shortened to 12 us (same figures, about 20% faster).
 - Cause of the rest: Magic extracts every finger of a multi-finger device as a device of its own, each with the internal nodes of the kit's PSP model. The drawn sink had 210 fingers of 10 um plus its reference and dummies, 261 devices against 18 in its schematic, and the buffer's tails 90 fingers of 3 um. With the schematic sink in place of the extracted one the startup bench took 13 s against 83 s at typical (same time points), and the cal bench 65 s against 150 s (`signoff sim --schematic`, sample 0).
 - Fix: the sink mirror is drawn in 20 um fingers, 105 for the sink and two for the reference (5 rows of three groups of 7, the two reference fingers a third and two thirds along the middle row and dummies in the same places in the other rows), and the bias chain's modulation copy is twice its diode, so IMOD_REF is twice the difference and Imod is unchanged (5.919 against 5.915 mA in the startup bench at typical, extracted sink, single runs of `signoff sim`, sample 0). The buffer's tails and their bias device share a 6 um finger (15, 30 and 1 fingers). The extracted sink has 158 devices and the buffer 81. At typical the startup bench takes 21 s against 83 s and the cal bench 118 s against 150 s (single runs of `signoff sim`, extracted core, sample 0). With the new operating points the eye and sink loop benches lost their operating point at fast_hot in the trim search, through every fallback, at the sink's rppd segment nodes; the 1 TOhm shunt now stands in both (fast_hot eye 96.46%, 34.7 and 58.4 ps; sink loop margin 86.1, 86.8 and 87.5 degrees; single runs of `signoff sim` from copies of the tree, extracted core). The clean-clone run that followed took 1126 s of wall time (`make check` 1123 s, the specification rows of `signoff/watdrive.toml` 1094 s), against 1884 s for the run before, and the next, with the sink's P tracks widened from 1.0 to 1.02 um, 1269 s (`make check` 1266 s; the same figures but for mismatch draws that moved with the extracted netlist: imod_rise up to 2.12 mA and startup_law 0.89 to 1.11 in 20 samples), and a run of 4d2c141, the same circuits, 1421 s with the same figures. Against the 1884 s run the 5 Gb/s edges moved by at most 0.25 ps, the 10 Gb/s eye by at most 0.7 points, Imod's rise by at most 0.02 mA (1.83 mA at slow_cold) and its law error by 0.03 points; the sink amplifier's margin rose to 86.1 to 87.5 degrees (83.6 to 85.5) and the start-up settling at fast_hot fell to 1.92 us (2.07).
+- With the model bench (three corners), the flow bench, the comparator's noise estimate and the diode-count fault (the model bench again at three corners, after the specification rows), the clean-clone run of 0522baf took 1577 s of wall time: 1199 s for the specification rows of `signoff/watdrive.toml` and 370 s for its fault runs. The model bench takes 90 to 110 s a corner, most of it in its six held-code operating points.
 
 ## Data path and VCSEL bench model
 
