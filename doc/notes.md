@@ -225,7 +225,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P = (V_T ln N + V_OS) / R_P(code, T); the TFCS loop, I_TF = V_BE(T) / R_A + V_T ln8 / R_B, with R_A and R_B fixed multiples of R_P and V_BE moved by V_T ln of the resistance away from the middle code; the bias chain, Imod = M (G_P I_P - G_TF I_TF) and Ibias = Imod / ratio; the comparator, the compared copy and IREF on their loads, decided on the strobe's rising edge; and the input buffer as a second-order step response that steers the switch. `rtl/cal_sar.sv` runs the calibration. The model bench (`benches/model.py`) takes every parameter from one deck of the blocks at its corner (loops, bias chain, comparator, cascode bias, extracted core and bias sink, OUT held at VDDH - 1.9 V) at codes 0, 32 and 63 and at 0, 30 and 70 C, and from an AC run of the buffer fitted by `benches/damping_fit.py`. It trims the transistors by the SAR's rule on the comparator's preamplifier at the operating point, and compares the model's Imod at 0, 30 and 70 C with the held-code deck of the cal bench (VCSEL model, extracted core) at that code. The clocked search with the logic on transistors stays the cal bench's.
 
-- Figures (single runs of `signoff sim signoff/watdrive.toml model` at each corner from this tree, extracted core, schematic loops): Imod error 0.17, 1.59 and 0.27% and the model's rise 2.034, 1.970 and 2.087 mA at typical, slow_cold and fast_hot. Model and transistors found the same code at each corner (28, 12 and 47). The planted diode-count fault (16 diodes in place of 32) gave a model rise of 1.405 mA at typical, with the model still within 0.06% of the faulty transistors.
+- Figures (clean-clone run of 0522baf, model against the extracted core with schematic loops): Imod error 0.17, 1.59 and 0.27% and the model's rise 2.034, 1.970 and 2.087 mA at typical, slow_cold and fast_hot. Model and transistors found the same code at each corner (28, 12 and 47). The planted diode-count fault (16 diodes in place of 32) gave a model rise of 1.405, 1.360 and 1.445 mA in single runs of `signoff sim` at the three corners (af6b80e and 0522baf), with the model still within 0.5% of the faulty transistors.
+- The block deck stands a voltage source at VDDH - 1.9 V in for the laser and holds the data inputs at static CML levels through 50 Ohm, because it extracts DC gains and the buffer's small-signal response. The figure the model is judged on comes from the held-code deck, which carries the VCSEL model, the bond wire and the pad.
 
 ### Model parameters from a DC temperature sweep
 
@@ -244,6 +245,12 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - What failed: with I_P = V_T ln N / R_P alone, fitted over nine points, the model's I_P was 0.6% high at 0 C and 0.7% low at 70 C, the model's rise 1.83 mA against 1.98 mA from the same block deck at code 32 (typical).
 - Cause: the loop's amplifier offset and the Early effect of the branches add a nearly fixed voltage to V_T ln N, and the PTAT copy, half the unit's length, gains 1% from 0 to 70 C.
 - Fix: a fixed offset V_OS beside V_T ln N and a linear temperature coefficient of the PTAT copy's gain, both fitted by least squares. The model's Imod is then within 0.8% of the block deck at every code and temperature.
+
+### Package task call rejected by Icarus
+
+- What failed: `watdrive_draws::draw(...)` as a statement in the RTL bench stopped iverilog with "syntax error" and a cascade of "Invalid module instantiation".
+- Cause: the bench already had a variable named `draw`, and Icarus does not parse a scoped task call in that case.
+- Fix: the task is `draw_conditions`, and both benches import the package in their module header.
 
 ### Held-code points in a DC sweep of temperature (dropped)
 
@@ -281,6 +288,11 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - What failed: an SDC that named a port `cal_sar` does not have (`nosuch` in place of `cmp`) ran the whole flow and gave the same six figures, with `cmp` untimed.
 - Cause: OpenSTA only warns about names that match nothing, and the final SDC drops them.
 - Fix: `flow/run.sh` fails on those warnings in the flow's log, the corner step fails unless `check_setup` is clean, and `flow/report.py` requires the line that says so.
+
+## Datasheet
+
+- **Plots too large.** The first eye plot came out at 70 kB against the 60 kB that `doc/datasheet.py` allows a picture. Reducing each PNG to a 64-colour palette before saving brought it to 20 kB.
+- **matplotlib not on the machine.** It was installed by hand with pip for `make datasheet`. CI does not run that target, and the datasheet tests pass without matplotlib, because the script then states for each plot that it was not made.
 
 ## Whole circuit and benches
 
