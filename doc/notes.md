@@ -249,8 +249,8 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 ### Package task call rejected by Icarus
 
 - What failed: `watdrive_draws::draw(...)` as a statement in the RTL bench stopped iverilog with "syntax error" and a cascade of "Invalid module instantiation".
-- Cause: the bench already had a variable named `draw`, and Icarus does not parse a scoped task call in that case.
-- Fix: the task is `draw_conditions`, and both benches import the package in their module header.
+- Cause: Icarus 13 did not parse the package-scoped task call as a statement in that bench. Renaming the task to `draw_conditions` did not help, and the cause was not traced further.
+- Fix: both benches import the package in their module header and call `draw_conditions` by its plain name.
 
 ### Held-code points in a DC sweep of temperature (dropped)
 
