@@ -39,7 +39,7 @@ cdrivep dp 0 30f
 cdriven dn 0 30f
 
 * OUTPUT STAGE
-xcascode vdd vddh 0 vcas cascode_bias
+xcascode vdd vddh 0 vpp vcas cascode_bias
 xcore vdd vddh 0 dp dn vcas imod_ref out core
 xbias vddh 0 ibias_ref out bias_sink
 xcw_vcas vcas 0 cparasitic c=30f

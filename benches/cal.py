@@ -15,6 +15,8 @@ DELIVERED_SHARE = 0.75
 # The held deck must see the same mismatch draw as the search, so the copy it delivers at the
 # found code must match the one at the end of the search.
 DRAW_AGREEMENT_PCT = 0.2
+# the specified range of VDD
+SUPPLY_RANGE = (1.08, 1.32)
 
 
 class BenchError(Exception):
@@ -29,10 +31,16 @@ def core_subcircuit(text):
     return match.group(0)
 
 
-def includes(root, header, netlist, stdcells):
-    lines = [f".include {header}", f".include {netlist}", core_subcircuit((root / "circuits" / "core.spice").read_text())]
+def includes(root, header, netlist, stdcells, output_stage=False):
+    lines = [f".include {header}", f".include {netlist}"]
+    if output_stage:
+        lines.append(core_subcircuit((root / "circuits" / "core.spice").read_text()))
     lines += [f".include {root / 'circuits' / 'cal_logic.spice'}", f".include {stdcells}"]
-    lines += [f".include {root / 'benches' / name}" for name in ("vcsel.spice", "cml_source.spice", "cal_circuit.spice")]
+    if output_stage:
+        lines += [f".include {root / 'benches' / name}" for name in ("vcsel.spice", "cml_source.spice")]
+    lines.append(f".include {root / 'benches' / 'cal_circuit.spice'}")
+    if output_stage:
+        lines.append(f".include {root / 'benches' / 'cal_output.spice'}")
     return "\n".join(lines)
 
 
@@ -40,6 +48,13 @@ def search_deck(root, header, netlist, stdcells):
     return f"""watdrive calibration search
 {includes(root, header, netlist, stdcells)}
 .param hold=0 held0=0 held1=0 held2=0 held3=0 held4=0 held5=0
+
+* REFERENCE SIDE OF THE OUTPUT STAGE
+* The search reads the compared copy alone and the copies of the difference are cascoded, so the
+* output stage loads the chain here by its static levels only. The held deck carries all of it.
+xmref imod_ref imod_ref 0 0 sg13_lv_nmos w=40u l=2u ng=2 as=13.6p ad=6.8p ps=41.36u pd=0.68u
+xbias vddh 0 ibias_ref bout bias_sink
+xrbload vddh bout 0 rppd w=2u l=7.7u
 
 * SUPPLIES, 1 US RAMP, RESET RELEASED DURING THE RAMP
 vdd vdd 0 pwl(0 0 1u {{vdd}})
@@ -84,15 +99,29 @@ def temperatures(corner):
     return sorted({0, round(corner), 70})
 
 
-def held_deck(root, header, netlist, stdcells, code, corner, celsius_points=None):
-    held = " ".join(f"held{bit}={code >> bit & 1}" for bit in range(6))
-    points = []
-    for level in (0, 1):
-        points += [f"alter vdata dc = {level}", "op", "let out_current = i(vout_probe)", f"let held_copy = {PROBE}",
-                   f'echo "point $celsius {level} $&out_current $&held_copy"']
-    body = "\n".join(points)
+def held_deck(root, header, netlist, stdcells, code, corner, celsius_points=None, supplies=()):
+    """Operating points at the held code: each temperature, then each of `supplies` at the corner temperature."""
+    bits = [code >> bit & 1 for bit in range(6)]
+    held = " ".join(f"held{bit}={value}" for bit, value in enumerate(bits))
+
+    def both_levels(tag, where):
+        lines = []
+        for level in (0, 1):
+            lines += [f"alter vdata dc = {level}", "op", "let out_current = i(vout_probe)", f"let held_copy = {PROBE}",
+                      "let node_p = v(xcore.p)", f'echo "{tag} {where} {level} $&out_current $&held_copy $&node_p"']
+        return "\n".join(lines)
+
+    # The code sources follow the supply, as the logic's outputs would.
+    supply_points = []
+    for volts in supplies:
+        supply_points += [f"alter vdd dc = {volts}", f"alter vhold dc = {volts}"]
+        supply_points += [f"alter vheld{bit} dc = {value * volts}" for bit, value in enumerate(bits)]
+        supply_points.append(both_levels("supply", volts))
+    supply_body = "\n".join(supply_points)
+    if supplies:
+        supply_body = f"option temp={round(corner)}\n" + supply_body
     return f"""watdrive calibration at the held code
-{includes(root, header, netlist, stdcells)}
+{includes(root, header, netlist, stdcells, output_stage=True)}
 .param hold=1 {held}
 
 * STEADY SUPPLIES, LOGIC OUTPUTS TIED LOW
@@ -101,11 +130,12 @@ vddh vddh 0 {{vdd33}}
 rclkc clkc 0 1k
 """ + "".join(f"rc{bit} c{bit} 0 1k\n" for bit in range(6)) + f"""
 .control
-save i(vout_probe) {PROBE}
+save i(vout_probe) v(xcore.p) {PROBE}
 foreach celsius {' '.join(map(str, celsius_points or temperatures(corner)))}
 option temp=$celsius
-{body}
+{both_levels("point", "$celsius")}
 end
+{supply_body}
 .endc
 .end
 """
@@ -129,17 +159,26 @@ def found_code(log):
     return int(code)
 
 
-def read_points(log):
-    """{(celsius, data level): (OUT current, delivered TFCS copy)} from the lines that the held deck echoes."""
+def read_points(log, tag="point"):
+    """{(where, data level): (OUT current, delivered TFCS copy, node P)} from the lines that the held deck echoes."""
     points = {}
-    for line in re.findall(r"(?m)^point .*$", log):
+    for line in re.findall(rf"(?m)^{tag} .*$", log):
         words = line.split()
         try:
-            celsius, level, current, copy = int(words[1]), int(words[2]), float(words[3]), float(words[4])
+            where = float(words[1]) if tag == "supply" else int(words[1])
+            level, current, copy = int(words[2]), float(words[3]), float(words[4])
+            node_p = float(words[5]) if len(words) > 5 else None
         except (IndexError, ValueError):
-            raise BenchError(f"unreadable point line: {line[:80]!r}") from None
-        points[celsius, level] = (current, copy)
+            raise BenchError(f"unreadable {tag} line: {line[:80]!r}") from None
+        if len(words) > 6:
+            raise BenchError(f"unreadable {tag} line: {line[:80]!r}")
+        points[where, level] = (current, copy, node_p)
     return points
+
+
+def law_ma(celsius):
+    """The specified law, 8.7 mA x T/303.15 K - 2.7 mA."""
+    return 8.7 * (celsius + 273.15) / 303.15 - 2.7
 
 
 def figures(points, corner, searched_ua):
@@ -151,13 +190,29 @@ def figures(points, corner, searched_ua):
     if abs(held_ua - searched_ua) > DRAW_AGREEMENT_PCT / 100 * searched_ua:
         raise BenchError(f"the held deck delivers {held_ua:.3f} uA against {searched_ua:.3f} uA after the search,"
                          " so the two decks did not draw the same devices")
-    return {
+    errors = [100 * (imod[celsius] * 1e3 - law_ma(celsius)) / law_ma(celsius) for celsius in (0, 70)]
+    result = {
         "tf_error_pct": 100 * (searched_ua * 1e-6 / DELIVERED_SHARE - IREF) / IREF,
         "imod_0c_ma": imod[0] * 1e3,
         "imod_70c_ma": imod[70] * 1e3,
         "imod_rise_ma": (imod[70] - imod[0]) * 1e3,
+        "law_error_pct": max(errors, key=abs),
         "itf_held_ua": held_ua,
     }
+    if points[70, 1][2] is not None:
+        result["p_70c_v"] = points[70, 1][2]
+    return result
+
+
+def supply_figures(supply_points, points, corner):
+    """Imod at each supply of the supply points over Imod at the corner supply, same code and temperature."""
+    at_corner = points[round(corner), 1][0] - points[round(corner), 0][0]
+    ratios = []
+    for volts in sorted({where for where, _ in supply_points}):
+        if (volts, 0) not in supply_points or (volts, 1) not in supply_points:
+            raise BenchError(f"the held deck gave no operating point at VDD {volts} V")
+        ratios.append((volts, (supply_points[volts, 1][0] - supply_points[volts, 0][0]) / at_corner))
+    return ratios
 
 
 def simulate(folder, name, deck):
@@ -191,10 +246,28 @@ def main():
     print(f"done_us = {printed(log, 'done_us'):.6g}")
     print(f"code = {code}")
 
-    log = simulate(folder, "held", held_deck(root, header, netlist, stdcells, code, corner))
-    for name, value in figures(read_points(log), corner, searched_ua).items():
+    # Only a held deck's first operating point starts from nothing, and in some draws at fast_hot
+    # it fails at one end of the temperature range and not at the other, so a deck that fails is
+    # run once more with the temperatures in the other order.
+    # The supply points serve a row without mismatch samples, so a sample's run leaves them out.
+    supplies = []
+    if not os.environ.get("SIGNOFF_SEED"):
+        supplies = [volts for volts in SUPPLY_RANGE if abs(volts - float(os.environ["SIGNOFF_VDD"])) > 1e-6]
+    orders = (temperatures(corner), temperatures(corner)[::-1])
+    for attempt, order in enumerate(orders, start=1):
+        try:
+            log = simulate(folder, f"held_{attempt}", held_deck(root, header, netlist, stdcells, code, corner, order, supplies))
+            break
+        except BenchError:
+            if attempt == len(orders):
+                raise
+    print(f"held_decks = {attempt}")
+    points = read_points(log)
+    for name, value in figures(points, corner, searched_ua).items():
         print(f"{name} = {value:.6g}")
-
+    for volts, ratio in supply_figures(read_points(log, "supply"), points, corner):
+        print(f"imod_line = {ratio:.6g}")
+        print(f"imod_line_{round(volts * 100)} = {ratio:.6g}")
 
 if __name__ == "__main__":
     try:

@@ -1,6 +1,7 @@
 * CALIBRATION BENCH CIRCUIT
 * Shared by the search and the held-code decks. Every device that draws mismatch sits here, ahead
-* of the search's own clock, reset and logic, so both decks give these devices the same draw.
+* of each deck's own devices (the search's loads, clock, reset and logic, the held deck's output
+* stage in cal_output.spice), so both decks give these devices the same draw.
 
 * REFERENCE CURRENT AT THE PIN
 iref 0 iref_pin 30u
@@ -28,16 +29,3 @@ xmux2 t2 c2 held_src2 hold_src vdd 0 sg13g2_mux2_1
 xmux3 t3 c3 held_src3 hold_src vdd 0 sg13g2_mux2_1
 xmux4 t4 c4 held_src4 hold_src vdd 0 sg13g2_mux2_1
 xmux5 t5 c5 held_src5 hold_src vdd 0 sg13g2_mux2_1
-
-* OUTPUT STAGE WITH STATIC DATA
-vdata data 0 1
-xsource vdd dp dn data cml_source
-xcascode vdd vddh 0 vcas cascode_bias
-xcore vdd vddh 0 dp dn vcas imod_ref out core
-xbias vddh 0 ibias_ref out bias_sink
-
-* PAD, BOND WIRE AND LASER
-cpad out 0 200f
-vout_probe bond out 0
-lbond cathode bond 1n
-xvcsel vddh cathode vcsel

@@ -27,12 +27,18 @@ xmrcopy imod_ref pref vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=6.8p ad=3.4p ps=21
 bbias ibias_ref 0 i = (8.7m * (temper + 273.15) / 303.15 - 2.7m) / 630
 rbias ibias_ref 0 100meg
 
+* PTAT GATE LINE FOR THE CASCODE BIAS
+* a PTAT unit of the loop, 10 uA at 30 C, as its diode
+bptat vpp 0 i = 10u * (temper + 273.15) / 303.15
+rptat vpp 0 100meg
+xmpunit vpp vpp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+
 * DATA
 xprbs prbs prbs7 rate={bitrate} start={start} edge=50p
 xsource vdd dp dn prbs cml_source
 
 * OUTPUT STAGE
-xcascode vdd vddh 0 vcas cascode_bias
+xcascode vdd vddh 0 vpp vcas cascode_bias
 xcore vdd vddh 0 dp dn vcas imod_ref out core
 xbias vddh 0 ibias_ref out bias_sink
 

@@ -31,7 +31,7 @@ xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 vimod imod_ref imod_in 0
 xsink vdd 0 imod_in p vcas mod_sink
 xcasc vddh vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
-xcascode vdd vddh 0 vcas cascode_bias
+xcascode vdd vddh 0 vpp vcas cascode_bias
 
 * bias sink, current read on the way in
 vibias ibias_in ibias_ref 0

@@ -97,7 +97,7 @@ cdrivep dp 0 30f
 cdriven dn 0 30f
 
 * OUTPUT STAGE INTO THE CATHODE LEVEL
-xcascode vdd vddh 0 vcas cascode_bias
+xcascode vdd vddh 0 vpp vcas cascode_bias
 xcore vdd vddh 0 dp dn vcas imod_ref out core
 xbias vddh 0 ibias_ref out_bias bias_sink
 vout out 0 {{vdd33 - {CATHODE_DROP}}}

@@ -27,7 +27,7 @@ xcomparator vdd 0 itf_cal iref_pin 0 cmp comparator
 * OUTPUT STAGE, DATA LOW
 vdata data 0 0
 xsource vdd dp dn data cml_source
-xcascode vdd vddh 0 vcas cascode_bias
+xcascode vdd vddh 0 vpp vcas cascode_bias
 xcore vdd vddh 0 dp dn vcas imod_ref out core
 xbias vddh 0 ibias_ref out bias_sink
 cpad out 0 200f

@@ -29,7 +29,7 @@ xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 * LOADS
 xsink vdd 0 imod_ref p vcas mod_sink
 xcasc vddh vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
-xcascode vdd vddh 0 vcas cascode_bias
+xcascode vdd vddh 0 vpp vcas cascode_bias
 xbsink vddh 0 ibias_ref bout bias_sink
 xrbload vddh bout 0 rppd w=2u l=7.7u $ about 1 kohm in place of the laser for Ibias
 * comparator input load, 18 kohm as on INP

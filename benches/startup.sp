@@ -34,7 +34,7 @@ xbias vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 * hv cascode as in the core, its gate from the cascode bias block
 xsink vdd 0 imod_ref p vcas mod_sink
 xcasc out vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
-xcascode vdd vddh 0 vcas cascode_bias
+xcascode vdd vddh 0 vpp vcas cascode_bias
 * Imod read in the load's supply lead, 200 ohm in place of the laser
 vimod vddh out_top 0
 xrload out_top out 0 rppd w=8u l=6.1u

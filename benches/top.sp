@@ -13,7 +13,10 @@ brst rst_level 0 v = v(rst_src) * v(vdd)
 xrstbuf rst_n rst_level vdd 0 sg13g2_buf_1
 
 * 10 MHZ CLOCK THROUGH A KIT CELL
-vclk clk_src 0 pulse(0 1 50n 0.3n 0.3n 49.7n 100n)
+* 40 periods hold the whole search (DONE by about 2.6 us at slow_cold) with a margin. The clock then
+* stops with the code held, because its edges set the time step of the whole run; a search that
+* needs more clocks leaves DONE low and voids the figures.
+vclk clk_src 0 pulse(0 1 50n 0.3n 0.3n 49.7n 100n 40)
 bclk clk_level 0 v = v(clk_src) * v(vdd)
 xclkbuf clk clk_level vdd 0 sg13g2_buf_2
 
@@ -54,7 +57,7 @@ meas tran current_high avg i(vout_probe) from=14.25u to=14.5u
 meas tran current_early avg i(vout_probe) from=9.75u to=10u
 meas tran current_low avg i(vout_probe) from=14.75u to=15u
 meas tran law_ma avg v(law) from=14.75u to=15u
-let valid = done_at lt 13e-6
+let valid = done_at lt 4e-6
 let imod_ma = (current_high - current_low) * 1e3 / valid
 let ibias_ma = current_low * 1e3 / valid
 let imod_per_ibias = imod_ma / ibias_ma

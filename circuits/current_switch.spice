@@ -1,11 +1,11 @@
 .subckt current_switch VDDH VSS INP INN VCAS P OUT
 
 * SWITCH PAIR
-* 100u/0.13u holds node P near 0.3 V with 1.12 V on the gate, which keeps the sink out of deep
-* triode at ss and 70 C. L = 0.13u leaks least when off, because this device's threshold falls
+* 120u/0.13u holds node P at 0.2 V or more at ss, 70 C and 1.08 V, where the gate rises only to
+* about 1.05 V and 100u left P at 0.196 V with the switch saturated. L = 0.13u leaks least when off, because this device's threshold falls
 * with longer channels.
-xmon c INP P VSS sg13_lv_nmos w=100u l=0.13u ng=10 as=20.4p ad=17p ps=24.08u pd=3.4u
-xmoff d INN P VSS sg13_lv_nmos w=100u l=0.13u ng=10 as=20.4p ad=17p ps=24.08u pd=3.4u
+xmon c INP P VSS sg13_lv_nmos w=120u l=0.13u ng=10 as=24.5p ad=20.4p ps=28.1u pd=3.4u
+xmoff d INN P VSS sg13_lv_nmos w=120u l=0.13u ng=10 as=24.5p ad=20.4p ps=28.1u pd=3.4u
 
 * CASCODES
 * 160u/0.45u. After the switch turns off, node C must rise by the cascode's overdrive before the

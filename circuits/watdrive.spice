@@ -21,7 +21,7 @@ xcomparator VDD VSS ITF_CAL IREF CLKC CMP comparator
 xlogic VDD VSS CLK RST_N BIAS_OK CMP CLKC DONE CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 cal_logic
 
 * OUTPUT STAGE
-xcascode VDD VDDH VSS VCAS cascode_bias
+xcascode VDD VDDH VSS VPP VCAS cascode_bias
 xcore VDD VDDH VSS DP DN VCAS IMOD_REF OUT core
 xbias VDDH VSS IBIAS_REF OUT bias_sink
 

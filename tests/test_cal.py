@@ -37,15 +37,31 @@ def test_search_deck_runs_the_logic_on_the_signoff_netlist():
     assert ".param hold=0" in deck and "tran 1n 3.2u" in deck
 
 
-def test_search_deck_keeps_the_leaves_of_the_netlist():
+def test_search_deck_loads_the_chain_with_the_reference_side_alone():
     deck = cal.search_deck(ROOT, HEADER, NETLIST, STDCELLS)
+    assert ".subckt core" not in deck and "cal_output.spice" not in deck and "vcsel" not in deck
+    assert "xmref imod_ref imod_ref 0 0 sg13_lv_nmos" in deck and "bias_sink" in deck
+
+
+def test_held_deck_keeps_the_leaves_of_the_netlist_and_adds_the_output_stage_last():
+    deck = cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 24, 30)
     assert ".subckt core" in deck and "input_buffer.spice" not in deck and "mod_sink.spice" not in deck
+    assert deck.index("cal_circuit.spice") < deck.index("cal_output.spice")
 
 
 def test_held_deck_holds_each_bit_in_place():
     deck = cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 24, 30)
     assert ".param hold=1 held0=0 held1=0 held2=0 held3=1 held4=1 held5=0" in deck
     assert "tran" not in deck and "foreach celsius 0 30 70" in deck
+
+
+def test_held_deck_moves_the_supply_and_the_code_sources_together():
+    deck = cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 5, 30, supplies=(1.08, 1.32))
+    tail = deck[deck.index("\nend\n"):]
+    assert "option temp=30" in tail and "alter vdd dc = 1.08" in tail and "alter vdd dc = 1.32" in tail
+    assert "alter vheld0 dc = 1.32" in tail and "alter vheld1 dc = 0" in tail and "alter vheld2 dc = 1.08" in tail
+    assert tail.index("alter vdd dc = 1.08") < tail.index('echo "supply 1.08 0')
+    assert "supply" not in cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 5, 30)
 
 
 def test_held_deck_runs_at_steady_supplies_without_the_logic():
@@ -117,3 +133,48 @@ def test_missing_point_fails(log):
 def test_garbled_point_fails(line):
     with pytest.raises(cal.BenchError):
         cal.read_points(line)
+
+
+def test_law_error_of_a_known_offset():
+    # 10% above the law at 0 C and 5% below it at 70 C: the larger in size is taken, with its sign
+    law = {0: cal.law_ma(0) * 1.10e-3, 30: 6e-3, 70: cal.law_ma(70) * 0.95e-3}
+    assert cal.figures(cal.read_points(log_of(lambda celsius: law[celsius])), 30, 22.5)["law_error_pct"] == pytest.approx(10.0)
+    law = {0: cal.law_ma(0) * 0.95e-3, 30: 6e-3, 70: cal.law_ma(70) * 1.10e-3}
+    assert cal.figures(cal.read_points(log_of(lambda celsius: law[celsius])), 30, 22.5)["law_error_pct"] == pytest.approx(10.0)
+    law = {0: cal.law_ma(0) * 0.88e-3, 30: 6e-3, 70: cal.law_ma(70) * 1.02e-3}
+    assert cal.figures(cal.read_points(log_of(lambda celsius: law[celsius])), 30, 22.5)["law_error_pct"] == pytest.approx(-12.0)
+
+
+def test_law_of_the_specification():
+    assert cal.law_ma(30) == pytest.approx(6.0, abs=0.001)
+    assert cal.law_ma(70) - cal.law_ma(0) == pytest.approx(8.7 * 70 / 303.15)
+
+
+def test_node_p_is_read_at_70c_with_data_high():
+    log = log_of(lambda celsius: 6e-3).replace("point 70 1 7.000000e-03 -2.250000e-05", "point 70 1 7.000000e-03 -2.250000e-05 0.21")
+    assert cal.figures(cal.read_points(log), 30, 22.5)["p_70c_v"] == pytest.approx(0.21)
+    log = log_of(lambda celsius: 6e-3).replace("point 70 0 1.000000e-03 -2.250000e-05", "point 70 0 1.000000e-03 -2.250000e-05 0.21")
+    assert "p_70c_v" not in cal.figures(cal.read_points(log), 30, 22.5)
+
+
+def supply_log(low_ma, high_ma):
+    return (f"supply 1.08 0 1e-3 -2.25e-05 0.3\nsupply 1.08 1 {1e-3 + low_ma * 1e-3:.6e} -2.25e-05 0.3\n"
+            f"supply 1.32 0 1e-3 -2.25e-05 0.3\nsupply 1.32 1 {1e-3 + high_ma * 1e-3:.6e} -2.25e-05 0.3\n")
+
+
+def test_supply_ratios_of_a_known_line():
+    points = cal.read_points(log_of(lambda celsius: 6e-3))
+    ratios = cal.supply_figures(cal.read_points(supply_log(5.7, 6.3), "supply"), points, 30)
+    assert ratios == [(1.08, pytest.approx(0.95)), (1.32, pytest.approx(1.05))]
+    ratios = cal.supply_figures(cal.read_points(supply_log(6.3, 5.7), "supply"), points, 30)
+    assert ratios == [(1.08, pytest.approx(1.05)), (1.32, pytest.approx(0.95))]
+
+
+def test_supply_point_missing_or_garbled_fails():
+    points = cal.read_points(log_of(lambda celsius: 6e-3))
+    with pytest.raises(cal.BenchError):
+        cal.supply_figures(cal.read_points(supply_log(6, 6).rsplit("supply", 1)[0], "supply"), points, 30)
+    with pytest.raises(cal.BenchError):
+        cal.read_points("supply 1.08 1 abc -2.25e-05\n", "supply")
+    with pytest.raises(cal.BenchError):
+        cal.read_points("point 30 1 7e-3 -2.25e-05 0.3 0.4\n")
