@@ -104,22 +104,22 @@ def held_deck(root, header, netlist, stdcells, code, corner, celsius_points=None
     bits = [code >> bit & 1 for bit in range(6)]
     held = " ".join(f"held{bit}={value}" for bit, value in enumerate(bits))
 
-    def both_levels(tag, where):
+    # Each point is found from nothing. At fast_hot a point found from the one before failed through
+    # every fallback in 2 of 11 samples, while the same point found afresh converged. reset keeps the
+    # sample's draw but takes back every alter and the temperature, so they follow it.
+    def both_levels(tag, where, celsius, volts=None):
         lines = []
         for level in (0, 1):
+            lines += ["reset", f"option temp={celsius}"]
+            if volts is not None:
+                lines += [f"alter vdd dc = {volts}", f"alter vhold dc = {volts}"]
+                lines += [f"alter vheld{bit} dc = {value * volts}" for bit, value in enumerate(bits)]
             lines += [f"alter vdata dc = {level}", "op", "let out_current = i(vout_probe)", f"let held_copy = {PROBE}",
                       "let node_p = v(xcore.p)", f'echo "{tag} {where} {level} $&out_current $&held_copy $&node_p"']
         return "\n".join(lines)
 
     # The code sources follow the supply, as the logic's outputs would.
-    supply_points = []
-    for volts in supplies:
-        supply_points += [f"alter vdd dc = {volts}", f"alter vhold dc = {volts}"]
-        supply_points += [f"alter vheld{bit} dc = {value * volts}" for bit, value in enumerate(bits)]
-        supply_points.append(both_levels("supply", volts))
-    supply_body = "\n".join(supply_points)
-    if supplies:
-        supply_body = f"option temp={round(corner)}\n" + supply_body
+    supply_body = "\n".join(both_levels("supply", volts, round(corner), volts) for volts in supplies)
     return f"""watdrive calibration at the held code
 {includes(root, header, netlist, stdcells, output_stage=True)}
 .param hold=1 {held}
@@ -132,8 +132,7 @@ rclkc clkc 0 1k
 .control
 save i(vout_probe) v(xcore.p) {PROBE}
 foreach celsius {' '.join(map(str, celsius_points or temperatures(corner)))}
-option temp=$celsius
-{both_levels("point", "$celsius")}
+{both_levels("point", "$celsius", "$celsius")}
 end
 {supply_body}
 .endc
@@ -246,22 +245,11 @@ def main():
     print(f"done_us = {printed(log, 'done_us'):.6g}")
     print(f"code = {code}")
 
-    # Only a held deck's first operating point starts from nothing, and in some draws at fast_hot
-    # it fails at one end of the temperature range and not at the other, so a deck that fails is
-    # run once more with the temperatures in the other order.
     # The supply points serve a row without mismatch samples, so a sample's run leaves them out.
     supplies = []
     if not os.environ.get("SIGNOFF_SEED"):
         supplies = [volts for volts in SUPPLY_RANGE if abs(volts - float(os.environ["SIGNOFF_VDD"])) > 1e-6]
-    orders = (temperatures(corner), temperatures(corner)[::-1])
-    for attempt, order in enumerate(orders, start=1):
-        try:
-            log = simulate(folder, f"held_{attempt}", held_deck(root, header, netlist, stdcells, code, corner, order, supplies))
-            break
-        except BenchError:
-            if attempt == len(orders):
-                raise
-    print(f"held_decks = {attempt}")
+    log = simulate(folder, "held", held_deck(root, header, netlist, stdcells, code, corner, supplies=supplies))
     points = read_points(log)
     for name, value in figures(points, corner, searched_ua).items():
         print(f"{name} = {value:.6g}")

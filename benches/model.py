@@ -242,9 +242,9 @@ def transistor_law(log, celsius_points):
 def held_law(folder, make_deck, arguments, celsius_points):
     """transistor_law of the held deck, and the number of decks run.
 
-    Only the deck's first operating point starts from nothing, and at fast_hot it failed at 70 C
-    first in one circuit and at 0 C first in another. A deck that fails is run once more with the
-    temperatures in the other order, and the bench fails if that one fails too."""
+    A deck that fails is run once more with the temperatures in the other order, and the bench fails
+    if that one fails too. Each point of the held deck is now found afresh, so the second run is kept
+    as a guard against a point that converges only in one order."""
     orders = (tuple(celsius_points), tuple(celsius_points)[::-1])
     for attempt, order in enumerate(orders, start=1):
         try:

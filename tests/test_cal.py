@@ -178,3 +178,14 @@ def test_supply_point_missing_or_garbled_fails():
         cal.read_points("supply 1.08 1 abc -2.25e-05\n", "supply")
     with pytest.raises(cal.BenchError):
         cal.read_points("point 30 1 7e-3 -2.25e-05 0.3 0.4\n")
+
+
+def test_every_held_point_is_found_afresh_at_its_own_temperature():
+    deck = cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 5, 70, supplies=(1.08,))
+    body = deck[deck.index(".control"):]
+    blocks = body.split("\nop\n")[:-1]
+    assert len(blocks) == 4  # two in the temperature loop, two at the supply
+    for block in blocks:
+        tail = block[block.rindex("reset"):]
+        assert tail.startswith("reset\noption temp=") and "alter vdata dc = " in tail
+    assert "option temp=70\nalter vdd dc = 1.08" in body
