@@ -38,12 +38,12 @@ xrbias nbias VSS VSS rppd w=0.5u l=230u                          $ 120 kohm, abo
 xmbias nbias nbias VDD VDD sg13_lv_pmos w=4u l=2u ng=4 as=1.36p ad=1.02p ps=5.36u pd=4.02u
 * a quarter of the bias puts the loop crossover near 2 MHz, well below the pole at IMOD_REF
 xmtail tail nbias VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Every millivolt of offset moves Imod by about 0.7%, and in weak inversion the loads' mismatch
-* counts as much as the pair's, so both are large: 64 um2 a side in the pair and 48 um2 in the
-* loads, about 1.2 mV one sigma against 4.5 mV with 4u/1u and 2u/2u.
-xmin1 n1 IMOD_REF tail VDD sg13_lv_pmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=18.68u pd=18.68u
-xmin2 vo psense tail VDD sg13_lv_pmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=18.68u pd=18.68u
-xmload1 n1 n1 VSS VSS sg13_lv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmload2 vo n1 VSS VSS sg13_lv_nmos w=6u l=8u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* The pair and loads are larger than the 4u/1u and 2u/2u of the first cut, which gave about 7 mV of
+* offset, because the reference tracks P only to the amplifier's offset. 16u/4u pairs over 6u/8u
+* loads took the margin to 65 degrees and lost the operating point at fast_hot.
+xmin1 n1 IMOD_REF tail VDD sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmin2 vo psense tail VDD sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmload1 n1 n1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmload2 vo n1 VSS VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrz vo gate VSS rppd w=2u l=1.28u $ 200 ohm, the loop bench reads the amplifier current across it
 .ends mod_sink

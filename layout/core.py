@@ -27,8 +27,8 @@ SINK = {
     "rows": 5,
     "amp_bias": (4.0, 2.0, 4),
     "amp_tail": (1.0, 2.0, 1),
-    "amp_input": (16.0, 4.0, 2),
-    "amp_load": (6.0, 8.0, 1),
+    "amp_input": (12.0, 3.0, 1),
+    "amp_load": (4.0, 4.0, 1),
     "start": (1.0, 2.0, 1),
     "hold_follower": (1.0, 0.45, 1),    # hv
     "hold_follower_sink": (0.5, 40.0, 1),
@@ -541,7 +541,7 @@ def input_buffer(layout):
 
 
 # MODULATION SINK
-HOLD_X = 48.0                          # the hold devices start right of the amplifier straps
+HOLD_X = 30.0                          # the hold devices start right of the amplifier straps
 
 
 def mod_sink(layout):
