@@ -212,6 +212,20 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - What failed: the eye, buffer, ripple and sink loop benches held code 28 at every corner, so the eye bench drove 7.9 mA at fast_hot and 4.3 mA at slow_cold, currents that no calibrated die runs.
 - Fix: `benches/trim_search.sp` drives the trim inputs from a parameter and runs a binary search on the delivered TFCS copy against 30 uA in the bench's own session (alterparam and reset keep the sample's mismatch), as the SAR decides its bits. The eye bench now finds code 24 at typical, 8 at slow_cold and 42 at fast_hot.
 
+### Node P low at ss and 70 C
+
+- What failed: the review of the drawn core found node P at 0.16 V at ss and 70 C with data high, and the cal bench's Imod rise at slow_cold was 1.83 mA against the bias chain's own 1.99 mA. A scratch deck of the output stage at the law's current (schematics, 0 and 70 C at the three corners) gave node C 0.31 V and P 0.159 V at ss and 70 C, while the replica's own node sat at 0.68 V.
+- Cause: the cascode_bias replica ran at 8 to 14 uA in its 1u hv diode against 32 to 45 uA/um in the output cascode, so the cascode's V_GS was 0.2 to 0.35 V larger than the replica's. The minimum-length clamp diodes also took 4 to 18 uA of the replica current in operation, and the resistor from VDD that set it gave 8 to 44 uA over the corners once the clamp was weakened.
+- Fix: the replica current is a copy of four PTAT units from VPP (34 to 44 uA from 0 to 70 C), which follows the calibrated Imod over temperature and process, the clamp diodes are 2 um long, the draw device and its hv cascode are wider so that the draw keeps its drain at ss and 1.08 V, and the node diode is 3u/1u. Node C then sits at 0.43 to 0.49 V at every corner. At ss and 70 C the on switch saturated at P 0.196 V, because its gate rises only to about 1.05 V, so the switch is 120u in place of 100u, which gives 0.22 V.
+- Figures, cal bench (single runs of `signoff sim ... cal --samples 0`, extracted core): node P at 70 C with data high 0.312, 0.224 and 0.347 V, Imod rise 2.035, 1.953 and 2.080 mA at typical, slow_cold and fast_hot (2.016, 1.827 and 2.057 mA before). Eye bench (same kind of runs): fall time 60.3, 63.8 and 60.6 ps (58.6, 61.2 and 58.4 ps before) and 66.9 ps at ff, 70 C, 1.08 and 3.0 V, the cost of the wider switch.
+- Tried and dropped: the replica current from a short-channel PTAT copy (20u/0.5u) carried 19 uA at ss against 28 uA elsewhere.
+
+### Drain-matching amplifier offset
+
+- What failed: the review found that the amplifier's offset moved the Imod rise by about 0.7% a millivolt, 14.6 mV in the worst of ten samples.
+- Cause: the 4u/1u input pair and 2u/2u loads, both in weak inversion, where the loads' mismatch counts as much as the pair's. The sensitivity is high only while P is low and the sink near triode, which the replica fix above also mends.
+- Fix: a 12u/3u pair over 4u/4u loads (nine and four times the area). A 16u/4u pair over 6u/8u loads took the margin to 65 degrees at typical and left no operating point at fast_hot in the sink loop bench. 8u/2u over 4u/4u lost the operating point at typical as well, which shows how close these operating points sit to failing (see below).
+
 ## Calibration logic and comparator
 
 - **Comparator decided for INP at -1 LSB.** With I_TF one step below IREF (-1.5 mV at the inputs, -5.6 mV at the latch) the StrongARM still discharged the INP side, so OUTP stayed high. Cause: kickback through the latch input pair's gate-drain capacitance onto the 20 kOhm preamplifier outputs. The side that falls faster pulls its own gate down further, and the transient showed the latch input difference swinging from -5.6 mV to +2.6 mV inside the first 0.5 ns of evaluation. Fix: 100 fF cap_cmim on each preamplifier output and a 1 um latch tail device in place of 4 um, so the pair integrates longer against a smaller kick. Buffering the latch outputs with inverters ahead of the SR latch (tried first, kept for equal loading) did not cure it alone.
@@ -307,6 +321,10 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - **Calibration bench rewrote the sign-off deck.** The held-code operating points were made by regular expressions on signoff's own deck. The cal bench is now one command bench, `benches/cal.py`, that writes its search and its held-code operating points as two decks on the sign-off header and netlist. Both decks take `benches/cal_circuit.spice` first, so every device that draws mismatch comes before the search's own clock, reset and logic. The held deck must deliver the same TFCS copy at the found code as the end of the search, within 0.2%, or the bench fails.
 - **Law bench at 0 C.** The temperature sweep found its 0 C operating point from nothing and failed in a typical mismatch sample, and at slow_cold it gave I_P(30 C) of 4.99 uA and a negative Imod rise through a false solution of the npn13G2 model. The sweep now runs from 70 C down to 0 C, so each point starts from a running loop.
 - **Operating points on the edge of convergence.** The operating points of the eye, buffer and ripple benches went from converging to failing with small changes in the bias chain (the guard's feed resistor, for one), always through the transient fallback. Any change to the bias chain needs those benches rerun at every corner.
+
+- **Held-code points failed at fast_hot.** The review saw 7 of 20 fast_hot samples without a held-code figure. With the temperatures run again in the other order, samples 1 and 4 of the first 11 still failed: in one order the 70 C point with data low failed after the 0 C points, in the other the 70 C point with data high failed after the one with data low, each through every fallback to "timestep too small" at the PTAT diodes. The same sample's deck with `reset` before every point converged at all four, each through the transient operating point, with the same delivered copy. Every held-code point is now found afresh, with its temperature, supply and data level set after the reset.
+- **Cost of a calibration sample.** The search deck held the whole extracted output stage, which loads the bias chain statically only. It now loads IMOD_REF with the sink's reference device alone and IBIAS_REF with the bias sink, and the held deck adds the output stage after the shared circuit, so the shared devices keep their draw (the held deck's delivered copy must still match the search's within 0.2%). At typical the search took 42 s against about 100 s, on a loaded machine. The supply points of the held deck (Imod at 1.08 and 1.32 V) serve a row without samples, so mismatch samples leave them out.
+- **Whole-circuit bench time.** The 10 MHz clock ran for the whole 15 us, and its edges, not the 1 ns largest step, set the time step. The clock now runs for 40 periods, which hold the search at every corner with a margin, and then stops with the code held. A single run at typical took 266 s against about 17 minutes, with Imod 6.036 mA, Imod over Ibias 6.012, law error 0.59% and 41.16 mW (6.033 mA, 6.01, 0.56% and 41.01 mW in the clean-clone run of 0522baf).
 
 ## Crossings
 
