@@ -583,6 +583,40 @@ def plot_law(pyplot, spec_folder, out):
     return ", ".join(sorted(laws)), missing
 
 
+def law_ma(celsius):
+    """The specified law, 8.7 mA x T/303.15 K - 2.7 mA."""
+    return 8.7 * (np.asarray(celsius) + 273.15) / 303.15 - 2.7
+
+
+def mismatch_law(spec_folder, corner="slow_cold"):
+    """[(Imod at 0 C, Imod at 70 C)] of the cal bench's mismatch samples at a corner, in mA."""
+    samples = [folder for folder in run_folders(spec_folder, "cal") if re.fullmatch(rf"{corner}_sample_\d+", folder.name)]
+    if not samples:
+        raise PlotMissing(f"the cal bench has no mismatch samples at {corner}")
+    pairs = []
+    for folder in samples:
+        log = folder / "command.log"
+        pairs.append((printed_figure(log, "imod_0c_ma"), printed_figure(log, "imod_70c_ma")))
+    return pairs
+
+
+def plot_law_mismatch(pyplot, spec_folder, out, corner="slow_cold"):
+    pairs = mismatch_law(spec_folder, corner)
+    figure, axis = pyplot.subplots(figsize=(4.2, 2.8))
+    celsius = np.array([0.0, 70.0])
+    for low, high in pairs:
+        axis.plot(celsius, [low, high], color="tab:blue", alpha=0.5, linewidth=0.8)
+    axis.plot(celsius, law_ma(celsius), color="black", label="law")
+    axis.fill_between(celsius, 0.9 * law_ma(celsius), 1.1 * law_ma(celsius), color="0.85", label="law +-10%")
+    axis.set_title(f"Imod after calibration, {len(pairs)} samples at {corner}", fontsize=8)
+    axis.set_xlabel("temperature, C")
+    axis.set_ylabel("Imod, mA")
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    save(figure, pyplot, out)
+    return f"{corner} samples 1 to {len(pairs)}", []
+
+
 def read_columns(path, count, name):
     """wrdata output: count pairs of time and value."""
     if not path.is_file():
@@ -683,6 +717,7 @@ def plot_buffer(pyplot, spec_folder, out):
 PLOTS = [
     ("eye", "eye", "Eyes at 5 and 10 Gb/s, lowest opening of the eye runs", plot_eyes),
     ("law", "model", "Imod and Ibias against temperature after calibration, model and transistors", plot_law),
+    ("law_mismatch", "cal", "Imod at 0 and 70 C after calibration in mismatch at slow_cold, against the law", plot_law_mismatch),
     ("startup", "startup", "Start-up of both loops from the 1 us supply ramp", plot_startup),
     ("search", "cal", "Calibration search, code against time", plot_search),
     ("buffer", "buffer", "Input buffer response", plot_buffer),

@@ -182,9 +182,9 @@ def test_missing_corner_is_listed(tmp_path):
 
 def test_plots_not_made_are_written_down(tmp_path):
     made = datasheet.make_plots(tmp_path, tmp_path, None)
-    assert set(made) == {"eye", "law", "startup", "search", "buffer"}
+    assert set(made) == {"eye", "law", "law_mismatch", "startup", "search", "buffer"}
     text = "\n".join(datasheet.plot_section(made, {"watdrive": "commit 0000000"}, {}))
-    assert text.count("This plot was not made: matplotlib is not installed.") == 5
+    assert text.count("This plot was not made: matplotlib is not installed.") == 6
 
 
 def test_model_law_reads_the_example():
@@ -268,3 +268,33 @@ def test_readme_without_markers_fails(tmp_path):
 def test_run_without_logged_command_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.run_root(tmp_path)
+
+
+# LAW IN MISMATCH
+def write_cal_sample(spec, name, low, high):
+    folder = spec / "cal" / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"code = 12\nimod_0c_ma = {low}\nimod_70c_ma = {high}\n")
+
+
+def test_mismatch_law_reads_the_samples_of_its_corner_only(tmp_path):
+    write_cal_sample(tmp_path, "slow_cold_sample_1", 5.0, 7.1)
+    write_cal_sample(tmp_path, "slow_cold_sample_2", 5.3, 6.9)
+    write_cal_sample(tmp_path, "fast_hot_sample_1", 9.0, 9.0)
+    write_cal_sample(tmp_path, "slow_cold", 8.0, 8.0)
+    assert sorted(datasheet.mismatch_law(tmp_path)) == [(5.0, 7.1), (5.3, 6.9)]
+
+
+def test_mismatch_law_without_samples_or_with_a_garbled_one_fails(tmp_path):
+    write_cal_sample(tmp_path, "slow_cold", 5.0, 7.0)
+    with pytest.raises(datasheet.PlotMissing):
+        datasheet.mismatch_law(tmp_path)
+    (tmp_path / "cal" / "slow_cold_sample_1").mkdir()
+    (tmp_path / "cal" / "slow_cold_sample_1" / "command.log").write_text("imod_0c_ma = 5.0\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mismatch_law(tmp_path)
+
+
+def test_law_of_the_datasheet():
+    assert datasheet.law_ma(30) == pytest.approx(6.0, abs=0.001)
+    assert datasheet.law_ma(70) - datasheet.law_ma(0) == pytest.approx(2.009, abs=0.001)
