@@ -1,11 +1,15 @@
 watdrive temperature law of the two loops at code 28 and the TFCS current where BIAS_OK rises
+* 1 TOhm from every node to ground, as in the eye bench, for the segment nodes of the extracted sink
+.option rshunt=1e12
 
 .include ../circuits/ptat_loop.spice
 .include ../circuits/tfcs_loop.spice
 .include ../circuits/bias_chain.spice
-.include ../circuits/mod_sink.spice
+.include ../circuits/core.spice
 .include ../circuits/cascode_bias.spice
 .include ../circuits/bias_sink.spice
+.include vcsel.spice
+.include cml_source.spice
 
 * SUPPLIES
 vsupply vdd_src 0 {vdd}
@@ -26,18 +30,25 @@ xptat vdd 0 t0 t1 t2 t3 t4 t5 vpp ptat_loop
 xtfcs vdd 0 t0 t1 t2 t3 t4 t5 vpp vpt tfcs_loop
 xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 
-* LOADS
-* modulation sink with its hv cascode, current read on the way in
-vimod imod_ref imod_in 0
-xsink vdd 0 imod_in p vcas mod_sink
-xcasc vddh vcas p 0 sg13_hv_nmos w=350u l=0.45u ng=35 as=63p ad=63p ps=385u pd=385u
+* OUTPUT STAGE WITH STATIC DATA
+* data held high, so the OUT side of the switch conducts, and the currents read on the way in
+vdata data 0 1
+xsource vdd dp dn data cml_source
 xcascode vdd vddh 0 vcas cascode_bias
-
-* bias sink, current read on the way in
+vimod imod_ref imod_in 0
+xcore vdd vddh 0 dp dn vcas imod_in out core
 vibias ibias_in ibias_ref 0
-xbsink vddh 0 ibias_in bout bias_sink
-xrbload vddh bout 0 rppd w=2u l=7.7u $ about 1 kohm in place of the laser for Ibias
+xbsink vddh 0 ibias_in out bias_sink
 
+* PAD, BOND WIRE AND LASER
+* The laser model defeats gmin stepping, and the transient operating point then fails at the PTAT
+* diodes, so its photon and carrier nodes start from their running levels.
+cpad out 0 200f
+lbond cathode out 1n
+xvcsel vddh cathode vcsel
+.nodeset v(xvcsel.photon)=3 v(xvcsel.carrier)=1
+
+* OTHER LOADS
 * comparator input load, 18 kohm as on INP
 xrcal itf_cal 0 0 rppd w=2u l=139.37u
 xcok bias_ok 0 cparasitic c=10f
