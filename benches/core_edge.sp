@@ -24,8 +24,19 @@ bref pref 0 i = (8.7m * (temper + 273.15) / 303.15 - 2.7m) / 52.5
 rref pref 0 100meg
 xmrdiode pref pref vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=6.8p ad=3.4p ps=21.36u pd=10.68u
 xmrcopy imod_ref pref vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=6.8p ad=3.4p ps=21.36u pd=10.68u
-bbias ibias_ref 0 i = (8.7m * (temper + 273.15) / 303.15 - 2.7m) / 630
-rbias ibias_ref 0 100meg
+
+* Ibias path as in the bias chain: a cascoded lv NMOS mirror under an hv device with its gate on
+* VDD, which takes IBIAS_REF near 2.3 V
+bbias vdd nb i = (8.7m * (temper + 273.15) / 303.15 - 2.7m) / 630
+rbias vdd nb 100meg
+icn vdd vcn 5u
+rcn vdd vcn 100meg
+xmcnd vcn vcn 0 0 sg13_lv_nmos w=0.8u l=4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xmnbd nbd nb 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnbdc nb vcn nbd 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmnbs nbs nb 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnbsc cb vcn nbs 0 sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmhc ibias_ref vdd cb 0 sg13_hv_nmos w=40u l=0.5u ng=4 as=10.20p ad=6.80p ps=62.04u pd=41.36u
 
 * DATA
 xprbs prbs prbs7 rate={bitrate} start={start} edge=50p
