@@ -308,6 +308,44 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - **Law bench at 0 C.** The temperature sweep found its 0 C operating point from nothing and failed in a typical mismatch sample, and at slow_cold it gave I_P(30 C) of 4.99 uA and a negative Imod rise through a false solution of the npn13G2 model. The sweep now runs from 70 C down to 0 C, so each point starts from a running loop.
 - **Operating points on the edge of convergence.** The operating points of the eye, buffer and ripple benches went from converging to failing with small changes in the bias chain (the guard's feed resistor, for one), always through the transient fallback. Any change to the bias chain needs those benches rerun at every corner.
 
+### Start-up, slow ramp, loop and law benches on the real output stage
+
+The four benches loaded the modulation sink through a 350 um hv device standing in for the core's 160 um cascode and a 200 Ohm resistor (startup, loop) or no load (law, slow_ramp) standing in for the laser, and the bias sink through about 1 kOhm of its own. They now hold the `core` subcircuit with static data high from the CML source model, VCAS from `cascode_bias`, and the bias sink and the VCSEL model on OUT behind the 200 fF pad and 1 nH bond wire, as the eye bench and the cal bench's circuit do. Imod is read where it was read before: at the core's OUT pin in the startup bench, ahead of the node shared with the bias sink, and at IMOD_REF in the law bench.
+
+- What failed first: the startup deck found no operating point at typical. With the VCSEL model on OUT, gmin and source stepping fail in the transient's operating point, and the transient fallback then stops at its first time point on the PTAT diodes ("timestep too small", every node NaN). A plain `op` of the same deck converged by source stepping. A `.nodeset` of the laser's photon and carrier nodes near their running levels (3 and 1) lets dynamic gmin stepping converge at once, and each of the four benches now carries it. The same 1 TOhm shunt as in the eye bench is kept, because it took the startup deck from 37.2 to 32.9 s (ngspice alone, typical).
+- Figures before and after, from single runs of `signoff sim signoff/watdrive.toml BENCH --corner CORNER --samples 0 -j 1` on 0d3c006 (stand-ins) and on this change (core with extracted buffer, switch and sink, schematic loops and bias):
+
+| Row | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| startup_law | 0.9864 to 0.9856 | 0.8904 to 0.8906 | 1.1083 to 1.1014 |
+| startup_time (us) | 2.334 to 2.464 | 3.200 to 2.958 | 1.917 to 3.141 |
+| startup_ip, startup_itf | 1.000 to 1.000 | 1.000 to 1.000 | 1.000 to 1.000 |
+| slow_sweep_ip, slow_sweep_itf | 1.000 to 1.000 | 1.000 to 1.000 | 1.000 to 1.000 |
+| ptat_loop_margin (deg) | 56.42 to 56.44 | 58.25 to 58.28 | 54.76 to 54.78 |
+| tfcs_loop_margin (deg) | 74.19 to 74.20 | 73.57 to 73.63 | 75.42 to 75.42 |
+| tf_step_residual (%) | 0.0479 to 0.0475 | 0.0018 to 0.0032 | 0.0621 to 0.0617 |
+| supply_trim_error (%) | 0.320 to 0.306 | -0.440 to -0.417 | 0.667 to 0.648 |
+| bias_ok_level (V) | 1.0426 to 1.0428 | 1.0347 to 1.0355 | 1.0504 to 1.0500 |
+
+- Imod 40 us after the ramp reads 5.919 to 5.913 mA, 4.576 to 4.577 mA and 7.922 to 7.873 mA at typical, slow_cold and fast_hot. The law bench's Imod rise from 0 to 70 C at IMOD_REF moves by 0.005 mA or less (2.044 to 2.046 mA at typical).
+- Node P, and with it IMOD_REF, now settles at 0.27 V at fast_hot against 0.56 V with the stand-in, because the 100 um switch now stands between the cascode and the sink. During the ramp IMOD_REF falls to 0.14 V and takes about 2 us to come back to its level, and Imod overshoots meanwhile. The peak over the settled Imod is 1.050, 1.006 and 1.158 at typical, slow_cold and fast_hot (1.093 at fast_hot with the stand-ins), read from copies of the sign-off decks with Imod saved. That is why startup_time at fast_hot rose from 1.9 to 3.1 us. It is under the 1.2 that the laser_surge row allows for the supply sequences, and no row limits it here.
+- The buffer and the CML source now draw about 12 mA from VDD through the bench's 0.5 Ohm supply resistor, so VDD sits about 6 mV below the swept source. This moves the supply trim error by up to 0.02 points and the bias_ok level by up to 0.8 mV.
+- Mismatch, 20 samples at typical (`--samples 20 -j 2`): startup_law 0.8887 to 1.1062 (0.8855 worst in the clean-clone run of 0522baf), and startup_ip and startup_itf 1.000 in every sample. The slow_ramp ratios read 1.000 in all 20 samples.
+- Run time grows. The table gives the wall time of `signoff sim ... --corner typical --samples 0 -j 1` before and after, and ngspice alone on the same decks. About 4 s of each wall time after the change is the extraction of the buffer and the switch.
+
+| Bench | signoff sim (s) | ngspice alone (s) |
+|---|---|---|
+| startup | 22.0 to 36.5 | 18.8 to 33.0 |
+| slow_ramp | 13.0 to 23.9 | 10.8 to 21.7 |
+| loop | 24.7 to 31.4 | 21.8 to 24.6 |
+| law | 6.2 to 11.5 | 3.3 to 7.0 |
+
+- Tried and dropped: the switch and sink without the buffer, the switch gates held at the buffer's static levels at typical (VDD - 0.11 V and 0.36 VDD) through its 115 Ohm output resistance, either from behavioural sources or from rppd dividers on VDD. With the dividers, ngspice alone took 26.3, 16.5 and 7.9 s for startup, slow_ramp and law, with settling 0.02 us shorter, the same slow sweep ratios and a supply trim error 0.008 points higher than with the full core. That is still 1.4 to 2.4 times the stand-ins, it drops the buffer's supply current and its gate levels during the ramp, and law ran slower than with the full core, so the benches keep the `core` subcircuit. Without the laser model law took 6.2 s, so most of the added time is the extracted buffer and switch. Over the rows' 3 corners and 20 or 40 mismatch samples the change adds about 960 core-seconds to the sign-off run.
+
+### Core edge bench fed through a kit mirror
+
+The core edge bench took IBIAS_REF straight from a bench current source with 100 MOhm across it. The source now feeds a cascoded lv NMOS mirror (4u/4u under 8u/2u, cascode gate from a 0.8u/4u diode at 5 uA) and an sg13_hv_nmos of 40u/0.5u with its gate on VDD, the bias chain's own bias path. At typical IBIAS_REF sits at 2.03 V and the mirror delivers the bench current within 0.13% (an operating point of a copy of the sign-off deck). The edges did not move: rise and fall read 31.06 and 58.64 ps at typical, 35.69 and 61.20 ps at slow_cold and 34.26 and 58.64 ps at fast_hot (single runs of `signoff sim signoff/core.toml core_edge`, extracted core), against 31.06 and 58.64, 35.70 and 61.21, and 34.26 and 58.64 ps before. The run took 65.1 s at typical against 68.7 s.
+
 ## Crossings
 
 - **Misses at the crossings (open).** The first recorded crossing runs (`make crossings`, schematics, `doc/crossings.md`) gave Ibias ripple of 2.74% at ss with bcs passives and 70 C, a supply trim error of -1.47% at ss with bcs passives and 0 C, and no bias_ok in the law bench's supply sweep at ff with wcs passives, 0 C and 1.32 V. The buffer, eye, sink loop and ripple benches found no operating point at ff with wcs passives, and the buffer and ripple benches none at ss, 0 C, 1.32 and 3.6 V, each through the transient fallback. The causes are not found yet, and each case is listed in `signoff/pending`.
