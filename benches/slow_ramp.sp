@@ -1,6 +1,4 @@
 watdrive start-up of both bandgap loops in a slow DC sweep of VDD from 0.8 V, against the same loops forced into their running state
-* 1 TOhm from every node to ground, as in the eye bench, for the segment nodes of the extracted sink
-.option rshunt=1e12
 
 .include ../circuits/ptat_loop.spice
 .include ../circuits/tfcs_loop.spice
@@ -45,6 +43,8 @@ cpad out 0 200f
 lbond cathode out 1n
 xvcsel vddh cathode vcsel
 .nodeset v(xvcsel.photon)=3 v(xvcsel.carrier)=1
+* 1 TOhm from every node to ground, as in the eye bench, which shortens the run by 10 to 20%
+.option rshunt=1e12
 
 * OTHER LOADS
 * comparator input load, 18 kohm as on INP

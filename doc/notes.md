@@ -312,7 +312,7 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 
 The four benches loaded the modulation sink through a 350 um hv device standing in for the core's 160 um cascode and a 200 Ohm resistor (startup, loop) or no load (law, slow_ramp) standing in for the laser, and the bias sink through about 1 kOhm of its own. They now hold the `core` subcircuit with static data high from the CML source model, VCAS from `cascode_bias`, and the bias sink and the VCSEL model on OUT behind the 200 fF pad and 1 nH bond wire, as the eye bench and the cal bench's circuit do. Imod is read where it was read before: at the core's OUT pin in the startup bench, ahead of the node shared with the bias sink, and at IMOD_REF in the law bench.
 
-- What failed first: the startup deck found no operating point at typical. With the VCSEL model on OUT, gmin and source stepping fail in the transient's operating point, and the transient fallback then stops at its first time point on the PTAT diodes ("timestep too small", every node NaN). A plain `op` of the same deck converged by source stepping. A `.nodeset` of the laser's photon and carrier nodes near their running levels (3 and 1) lets dynamic gmin stepping converge at once, and each of the four benches now carries it. The same 1 TOhm shunt as in the eye bench is kept, because it took the startup deck from 37.2 to 32.9 s (ngspice alone, typical).
+- What failed first: the startup deck found no operating point at typical. With the VCSEL model on OUT, gmin and source stepping fail in the transient's operating point, and the transient fallback then stops at its first time point on the PTAT diodes ("timestep too small", every node NaN). A plain `op` of the same deck converged by source stepping. A `.nodeset` of the laser's photon and carrier nodes near their running levels (3 and 1) lets dynamic gmin stepping converge at once, and each of the four benches now carries it. The same 1 TOhm shunt as in the eye bench is kept, because it took the startup deck from 37.2 to 32.9 s and the law deck from 8.4 to 7.0 s (ngspice alone, typical).
 - Figures before and after, from single runs of `signoff sim signoff/watdrive.toml BENCH --corner CORNER --samples 0 -j 1` on 0d3c006 (stand-ins) and on this change (core with extracted buffer, switch and sink, schematic loops and bias):
 
 | Row | typical | slow_cold | fast_hot |
