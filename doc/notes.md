@@ -313,6 +313,7 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 The four benches loaded the modulation sink through a 350 um hv device standing in for the core's 160 um cascode and a 200 Ohm resistor (startup, loop) or no load (law, slow_ramp) standing in for the laser, and the bias sink through about 1 kOhm of its own. They now hold the `core` subcircuit with static data high from the CML source model, VCAS from `cascode_bias`, and the bias sink and the VCSEL model on OUT behind the 200 fF pad and 1 nH bond wire, as the eye bench and the cal bench's circuit do. Imod is read where it was read before: at the core's OUT pin in the startup bench, ahead of the node shared with the bias sink, and at IMOD_REF in the law bench.
 
 - What failed first: the startup deck found no operating point at typical. With the VCSEL model on OUT, gmin and source stepping fail in the transient's operating point, and the transient fallback then stops at its first time point on the PTAT diodes ("timestep too small", every node NaN). A plain `op` of the same deck converged by source stepping. A `.nodeset` of the laser's photon and carrier nodes near their running levels (3 and 1) lets dynamic gmin stepping converge at once, and each of the four benches now carries it. The same 1 TOhm shunt as in the eye bench is kept, because it took the startup deck from 37.2 to 32.9 s and the law deck from 8.4 to 7.0 s (ngspice alone, typical).
+- What failed next: sample 19 of the slow_ramp bench at slow_cold (`--samples 20 -j 2`) stopped its sweep at 1.036 V with "timestep too small" at the PTAT diode, after gmin stepping, source stepping and the transient operating point had all failed, and the sweep alone took 159 s. The laser model defeats gmin stepping, so a sweep point that Newton misses in its 50 iterations has no fallback. The same sample ran through with a resistor in place of the laser, or without the shunt. The slow_ramp bench now allows 200 iterations a point (`itl2`), and all 20 slow_cold samples end at 1.000 (338 s for the set). The law bench runs without it, because all its slow_cold samples ran and the option took its typical deck from 8.2 to 12.5 s (ngspice alone).
 - Figures before and after, from single runs of `signoff sim signoff/watdrive.toml BENCH --corner CORNER --samples 0 -j 1` on 0d3c006 (stand-ins) and on this change (core with extracted buffer, switch and sink, schematic loops and bias):
 
 | Row | typical | slow_cold | fast_hot |
@@ -330,8 +331,8 @@ The four benches loaded the modulation sink through a 350 um hv device standing 
 - Imod 40 us after the ramp reads 5.919 to 5.913 mA, 4.576 to 4.577 mA and 7.922 to 7.873 mA at typical, slow_cold and fast_hot. The law bench's Imod rise from 0 to 70 C at IMOD_REF moves by 0.005 mA or less (2.044 to 2.046 mA at typical).
 - Node P, and with it IMOD_REF, now settles at 0.27 V at fast_hot against 0.56 V with the stand-in, because the 100 um switch now stands between the cascode and the sink. During the ramp IMOD_REF falls to 0.14 V and takes about 2 us to come back to its level, and Imod overshoots meanwhile. The peak over the settled Imod is 1.050, 1.006 and 1.158 at typical, slow_cold and fast_hot (1.093 at fast_hot with the stand-ins), read from copies of the sign-off decks with Imod saved. That is why startup_time at fast_hot rose from 1.9 to 3.1 us. It is under the 1.2 that the laser_surge row allows for the supply sequences, and no row limits it here.
 - The buffer and the CML source now draw about 12 mA from VDD through the bench's 0.5 Ohm supply resistor, so VDD sits about 6 mV below the swept source. This moves the supply trim error by up to 0.02 points and the bias_ok level by up to 0.8 mV.
-- Mismatch, 20 samples at typical (`--samples 20 -j 2`): startup_law 0.8887 to 1.1062 (0.8855 worst in the clean-clone run of 0522baf), and startup_ip and startup_itf 1.000 in every sample. The slow_ramp ratios read 1.000 in all 20 samples.
-- Run time grows. The table gives the wall time of `signoff sim ... --corner typical --samples 0 -j 1` before and after, and ngspice alone on the same decks. About 4 s of each wall time after the change is the extraction of the buffer and the switch.
+- Mismatch, 20 samples at typical (`--samples 20 -j 2`): startup_law 0.8887 to 1.1062 (0.8855 worst in the clean-clone run of 0522baf), and startup_ip and startup_itf 1.000 in every sample. The slow_ramp ratios read 1.000 in all 20 samples at typical and at slow_cold. In the law bench bias_ok rises between 0.983 and 1.094 V at typical, 5 samples above 1.07 V, and between 1.026 and 1.089 V at slow_cold, samples 13, 9 and 17 at 1.089, 1.075 and 1.075 V, much as listed in `signoff/pending` before the change.
+- Run time grows. The table gives the wall time of `signoff sim ... --corner typical --samples 0 -j 1` before and after, and ngspice alone on the same decks. About 4 s of each wall time after the change is the extraction of the buffer and the switch, and the `itl2` option of the slow_ramp bench adds about 3% to it (24.6 against 23.9 s, ngspice alone, side by side).
 
 | Bench | signoff sim (s) | ngspice alone (s) |
 |---|---|---|
