@@ -5,12 +5,21 @@
 xmta va VPT VDD VDD sg13_lv_pmos w=45u l=2u ng=3 as=10.20p ad=10.20p ps=61.36u pd=61.36u
 xmtb vb VPT VDD VDD sg13_lv_pmos w=45u l=2u ng=3 as=10.20p ad=10.20p ps=61.36u pd=61.36u
 
-* Self-heating is off as in the PTAT loop. The single diode would run about 0.25 K warm at
-* 30 uA, an offset that the calibration takes out.
-* single diode
-xqa va va VSS VSS npn13G2 Nx=1 selft=0
+* DIODES
+* Eight against 128 in common centroid, the eight in the middle. One against eight spread I_TF by
+* 1.9% in mismatch from the npn13G2 area alone, and the eight also lower va by about 45 mV, which the
+* amplifier needs at ss and 0 C. Self-heating is off as in the PTAT loop.
+* eight at va
+xqa1 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa2 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa3 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa4 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa5 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa6 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa7 va va VSS VSS npn13G2 Nx=1 selft=0
+xqa8 va va VSS VSS npn13G2 Nx=1 selft=0
 
-* eight diodes around the single one for V_T ln8
+* 128 around them
 xqb1 vb vb eb VSS npn13G2 Nx=1 selft=0
 xqb2 vb vb eb VSS npn13G2 Nx=1 selft=0
 xqb3 vb vb eb VSS npn13G2 Nx=1 selft=0
@@ -19,56 +28,176 @@ xqb5 vb vb eb VSS npn13G2 Nx=1 selft=0
 xqb6 vb vb eb VSS npn13G2 Nx=1 selft=0
 xqb7 vb vb eb VSS npn13G2 Nx=1 selft=0
 xqb8 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb9 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb10 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb11 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb12 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb13 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb14 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb15 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb16 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb17 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb18 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb19 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb20 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb21 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb22 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb23 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb24 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb25 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb26 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb27 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb28 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb29 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb30 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb31 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb32 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb33 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb34 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb35 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb36 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb37 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb38 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb39 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb40 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb41 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb42 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb43 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb44 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb45 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb46 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb47 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb48 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb49 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb50 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb51 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb52 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb53 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb54 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb55 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb56 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb57 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb58 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb59 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb60 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb61 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb62 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb63 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb64 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb65 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb66 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb67 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb68 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb69 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb70 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb71 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb72 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb73 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb74 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb75 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb76 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb77 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb78 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb79 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb80 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb81 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb82 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb83 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb84 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb85 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb86 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb87 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb88 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb89 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb90 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb91 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb92 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb93 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb94 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb95 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb96 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb97 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb98 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb99 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb100 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb101 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb102 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb103 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb104 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb105 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb106 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb107 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb108 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb109 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb110 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb111 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb112 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb113 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb114 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb115 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb116 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb117 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb118 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb119 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb120 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb121 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb122 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb123 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb124 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb125 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb126 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb127 vb vb eb VSS npn13G2 Nx=1 selft=0
+xqb128 vb vb eb VSS npn13G2 Nx=1 selft=0
 
 * TRIMMED RESISTORS
 * The three arrays are copies of the PTAT array scaled in resistance, with switch widths scaled the other way.
 * R_A at va, V_BE term
-xraf va a5 VSS rppd w=1u l=117.317u $ 30227 ohm, fixed part
-xra5 a5 a4 VSS rppd w=1u l=24.149u $ 6277.5 ohm, bit 5
-xra4 a4 a3 VSS rppd w=1u l=12.061u $ 3170.0 ohm, bit 4
-xra3 a3 a2 VSS rppd w=1u l=6.013u $ 1615.4 ohm, bit 3
-xra2 a2 a1 VSS rppd w=2u l=6.219u $ 836.5 ohm, bit 2
-xra1 a1 a0 VSS rppd w=2u l=3.179u $ 444.6 ohm, bit 1
-xra0 a0 VSS VSS rppd w=4u l=3.529u $ 245.2 ohm, bit 0
+xraf va a5 VSS rppd w=1u l=117.952u $ 30390 ohm, fixed part
+xra5 a5 a4 VSS rppd w=1u l=24.281u $ 6311.4 ohm, bit 5
+xra4 a4 a3 VSS rppd w=1u l=12.128u $ 3187.1 ohm, bit 4
+xra3 a3 a2 VSS rppd w=1u l=6.047u $ 1624.1 ohm, bit 3
+xra2 a2 a1 VSS rppd w=2u l=6.254u $ 841.0 ohm, bit 2
+xra1 a1 a0 VSS rppd w=2u l=3.198u $ 447.0 ohm, bit 1
+xra0 a0 VSS VSS rppd w=4u l=3.550u $ 246.5 ohm, bit 0
 * switches of about 64 ohm
-xsa5 a5 nb5 a4 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsa4 a4 nb4 a3 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsa3 a3 nb3 a2 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsa2 a2 nb2 a1 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsa1 a1 nb1 a0 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsa0 a0 nb0 VSS VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xsa5 a5 nb5 a4 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsa4 a4 nb4 a3 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsa3 a3 nb3 a2 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsa2 a2 nb2 a1 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsa1 a1 nb1 a0 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsa0 a0 nb0 VSS VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
 
 * R_A at vb
-xrbf vb b5 VSS rppd w=1u l=117.317u $ 30227 ohm, fixed part
-xrb5 b5 b4 VSS rppd w=1u l=24.149u $ 6277.5 ohm, bit 5
-xrb4 b4 b3 VSS rppd w=1u l=12.061u $ 3170.0 ohm, bit 4
-xrb3 b3 b2 VSS rppd w=1u l=6.013u $ 1615.4 ohm, bit 3
-xrb2 b2 b1 VSS rppd w=2u l=6.219u $ 836.5 ohm, bit 2
-xrb1 b1 b0 VSS rppd w=2u l=3.179u $ 444.6 ohm, bit 1
-xrb0 b0 VSS VSS rppd w=4u l=3.529u $ 245.2 ohm, bit 0
+xrbf vb b5 VSS rppd w=1u l=117.952u $ 30390 ohm, fixed part
+xrb5 b5 b4 VSS rppd w=1u l=24.281u $ 6311.4 ohm, bit 5
+xrb4 b4 b3 VSS rppd w=1u l=12.128u $ 3187.1 ohm, bit 4
+xrb3 b3 b2 VSS rppd w=1u l=6.047u $ 1624.1 ohm, bit 3
+xrb2 b2 b1 VSS rppd w=2u l=6.254u $ 841.0 ohm, bit 2
+xrb1 b1 b0 VSS rppd w=2u l=3.198u $ 447.0 ohm, bit 1
+xrb0 b0 VSS VSS rppd w=4u l=3.550u $ 246.5 ohm, bit 0
 * switches of about 64 ohm
-xsb5 b5 nb5 b4 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsb4 b4 nb4 b3 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsb3 b3 nb3 b2 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsb2 b2 nb2 b1 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsb1 b1 nb1 b0 VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
-xsb0 b0 nb0 VSS VSS sg13_lv_nmos w=9.00u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xsb5 b5 nb5 b4 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsb4 b4 nb4 b3 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsb3 b3 nb3 b2 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsb2 b2 nb2 b1 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsb1 b1 nb1 b0 VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
+xsb0 b0 nb0 VSS VSS sg13_lv_nmos w=8.95u l=0.13u ng=1 as=3.04p ad=3.04p ps=18.58u pd=18.58u
 
-* R_B under the eight diodes, V_T ln8 term
-xrrf eb r5 VSS rppd w=1u l=18.160u $ 4738 ohm, fixed part
-xrr5 r5 r4 VSS rppd w=2u l=7.362u $ 984.0 ohm, bit 5
-xrr4 r4 r3 VSS rppd w=2u l=3.584u $ 496.9 ohm, bit 4
-xrr3 r3 r2 VSS rppd w=4u l=3.653u $ 253.2 ohm, bit 3
-xrr2 r2 r1 VSS rppd w=8u l=3.790u $ 131.1 ohm, bit 2
-xrr1 r1 r0 VSS rppd w=8u l=1.888u $ 69.7 ohm, bit 1
-xrr0 r0 VSS VSS rppd w=8u l=0.920u $ 38.4 ohm, bit 0
-* switches of about 10 ohm
-xsr5 r5 nb5 r4 VSS sg13_lv_nmos w=58.50u l=0.13u ng=4 as=14.92p ad=9.95p ps=89.79u pd=59.86u
-xsr4 r4 nb4 r3 VSS sg13_lv_nmos w=58.50u l=0.13u ng=4 as=14.92p ad=9.95p ps=89.79u pd=59.86u
-xsr3 r3 nb3 r2 VSS sg13_lv_nmos w=58.50u l=0.13u ng=4 as=14.92p ad=9.95p ps=89.79u pd=59.86u
-xsr2 r2 nb2 r1 VSS sg13_lv_nmos w=58.50u l=0.13u ng=4 as=14.92p ad=9.95p ps=89.79u pd=59.86u
-xsr1 r1 nb1 r0 VSS sg13_lv_nmos w=58.50u l=0.13u ng=4 as=14.92p ad=9.95p ps=89.79u pd=59.86u
-xsr0 r0 nb0 VSS VSS sg13_lv_nmos w=58.50u l=0.13u ng=4 as=14.92p ad=9.95p ps=89.79u pd=59.86u
+* R_B under the 128 diodes, V_T ln16 term
+xrrf eb r5 VSS rppd w=1u l=20.796u $ 5416 ohm, fixed part
+xrr5 r5 r4 VSS rppd w=2u l=8.453u $ 1124.7 ohm, bit 5
+xrr4 r4 r3 VSS rppd w=2u l=4.135u $ 568.0 ohm, bit 4
+xrr3 r3 r2 VSS rppd w=4u l=4.214u $ 289.4 ohm, bit 3
+xrr2 r2 r1 VSS rppd w=8u l=4.370u $ 149.8 ohm, bit 2
+xrr1 r1 r0 VSS rppd w=8u l=2.196u $ 79.7 ohm, bit 1
+xrr0 r0 VSS VSS rppd w=8u l=1.090u $ 43.9 ohm, bit 0
+* switches of about 11 ohm
+xsr5 r5 nb5 r4 VSS sg13_lv_nmos w=51.18u l=0.13u ng=4 as=13.05p ad=8.70p ps=78.81u pd=52.54u
+xsr4 r4 nb4 r3 VSS sg13_lv_nmos w=51.18u l=0.13u ng=4 as=13.05p ad=8.70p ps=78.81u pd=52.54u
+xsr3 r3 nb3 r2 VSS sg13_lv_nmos w=51.18u l=0.13u ng=4 as=13.05p ad=8.70p ps=78.81u pd=52.54u
+xsr2 r2 nb2 r1 VSS sg13_lv_nmos w=51.18u l=0.13u ng=4 as=13.05p ad=8.70p ps=78.81u pd=52.54u
+xsr1 r1 nb1 r0 VSS sg13_lv_nmos w=51.18u l=0.13u ng=4 as=13.05p ad=8.70p ps=78.81u pd=52.54u
+xsr0 r0 nb0 VSS VSS sg13_lv_nmos w=51.18u l=0.13u ng=4 as=13.05p ad=8.70p ps=78.81u pd=52.54u
 
 * TRIM DECODE
 * a set bit opens its switch, so higher code means more resistance
@@ -93,9 +222,10 @@ xmnd nt nt VSS VSS sg13_lv_nmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.04u pd=3
 xmnt tail nt VSS VSS sg13_lv_nmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 
 * vb on the mirror side makes vb the non-inverting input
-* narrow pair for a high V_GS, which keeps the tail out of triode near 1.0 V
-xm1 x vb tail VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-xm2 vo va tail VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+* W/L of 8 for a high V_GS, which keeps the tail out of triode near 1.0 V, at 72 um2 for the offset.
+* At 32u/4u the gate load on va and vb left 43 degrees of margin.
+xm1 x vb tail VSS sg13_lv_nmos w=24u l=3u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+xm2 vo va tail VSS sg13_lv_nmos w=24u l=3u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
 
 * load at the branch current density
 xml1 x x VDD VDD sg13_lv_pmos w=60u l=2u ng=6 as=13.60p ad=10.20p ps=82.72u pd=62.04u
@@ -105,14 +235,20 @@ xml2 vo x VDD VDD sg13_lv_pmos w=60u l=2u ng=6 as=13.60p ad=10.20p ps=82.72u pd=
 xrz vo VPT VSS rppd w=2u l=1.28u $ 200 ohm, pole far above crossover
 
 * dominant pole with the branch gates
-xcc VPT VDD cap_cmim w=10u l=10u
+xcc VPT VDD cap_cmim w=20u l=20u
 
 * START-UP
-* Release reads the loop's own diode current through a replica npn at va. In the dead band R_A takes
-* the whole branch current and the diodes carry almost nothing (va near 0.4 V in the stalls of the
-* first cut), while a running loop puts 7.6 to 12 uA into each diode. Nothing is injected into va
-* or vb, so the replica sees the loop alone.
-xqsense cr va VSS VSS npn13G2 Nx=1 selft=0 $ same device as the single loop diode
+* Release reads the loop's own diode current through a replica of the eight npn at va. In the dead
+* band R_A takes the whole branch current and the diodes carry almost nothing (va near 0.4 V in the
+* stalls of the first cut). Nothing is injected into va or vb, so the replica sees the loop alone.
+xqsense1 cr va VSS VSS npn13G2 Nx=1 selft=0
+xqsense2 cr va VSS VSS npn13G2 Nx=1 selft=0
+xqsense3 cr va VSS VSS npn13G2 Nx=1 selft=0
+xqsense4 cr va VSS VSS npn13G2 Nx=1 selft=0
+xqsense5 cr va VSS VSS npn13G2 Nx=1 selft=0
+xqsense6 cr va VSS VSS npn13G2 Nx=1 selft=0
+xqsense7 cr va VSS VSS npn13G2 Nx=1 selft=0
+xqsense8 cr va VSS VSS npn13G2 Nx=1 selft=0
 xmsr cr cr VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u $ wide, holds cr at 0.55 V or more, out of saturation
 xmsc d cr VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u $ half the diode current
 xmdn d nt VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ PTAT sink, 0.34 to 0.75 uA
@@ -133,3 +269,4 @@ xcwa va VSS cparasitic c=8f
 xcwb vb VSS cparasitic c=10f
 xcwt VPT VSS cparasitic c=20f
 .ends tfcs_loop
+
