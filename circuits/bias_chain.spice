@@ -83,59 +83,126 @@ xmkpn kp nt VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xmktw kt VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xmkpw kp VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* SUPPLY LEVEL DETECTOR
-* reference from a TFCS copy into rppd, a ratio of resistors times a bandgap voltage
-xmvr vref gt VDD VDD sg13_lv_pmos w=15u l=2u ng=1 as=5.10p ad=5.10p ps=30.68u pd=30.68u
-xrvr vref VSS VSS rppd w=0.5u l=68.21u $ 35 kohm, 0.35 V
-* divider ratio 0.344 puts the threshold near 1.04 V
-xrv1 VDD vdiv VSS rppd w=0.5u l=307.80u $ 157 kohm
-xrv2 vdiv VSS VSS rppd w=0.5u l=161.27u $ 83 kohm
+* SUPPLY SUPERVISOR
+* A Brokaw cell on a fraction of VDD, fed from VDD alone. At the trip point the collector currents
+* stand 8:1 in 16 against 64 npn13G2 in common centroid, so V_T ln32 sits across R1 and sv rises
+* once k VDD > V_BE + G V_T ln32. G is about 2.5, which leaves the trip falling with temperature
+* by about 0.7 mV/K, as the TFCS loop's own floor does.
+xrs1 VDD sb VSS rppd w=1u l=58.86u $ 15.2 kohm
+xrs2 sb VSS VSS rppd w=1u l=407.41u $ 104.8 kohm
 
-* pmos pair for the 0.35 V input level, tail half a PTAT unit
-xmvt vtail gp VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
-xmv1 kv vref vtail VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmv2 nv vdiv vtail VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmvd nv nv VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmvm kv nv VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 16 at the high current density
+xqs1 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs2 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs3 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs4 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs5 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs6 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs7 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs8 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs9 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs10 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs11 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs12 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs13 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs14 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs15 s1 sb se VSS npn13G2 Nx=1 selft=0
+xqs16 s1 sb se VSS npn13G2 Nx=1 selft=0
 
-* COARSE SUPPLY GUARD
-* Below the loops' headroom the reference above falls faster than VDD, so the fine detector reads
-* high there. This guard needs no loop current. It compares a fixed fraction of VDD with V_BE of
-* eight diodes in common centroid, so it follows the loops' headroom and an area error of one diode
-* moves it little. 20 kohm feeds the diodes, because 30 and 40 kohm left the eye or buffer
-* operating point unconverged at fast_hot.
-xrga VDD na VSS rppd w=1u l=76.92u $ 20 kohm
-* self-heating off, a few uW a diode
-xqg1 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg2 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg3 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg4 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg5 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg6 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg7 na na VSS VSS npn13G2 Nx=1 selft=0
-xqg8 na na VSS VSS npn13G2 Nx=1 selft=0
-xrg1 VDD ng VSS rppd w=1u l=223.85u $ 58.2 kohm
-xrg2 ng VSS VSS rppd w=1u l=545.38u $ 141.8 kohm
+* 64 around them
+xqt1 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt2 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt3 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt4 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt5 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt6 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt7 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt8 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt9 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt10 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt11 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt12 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt13 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt14 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt15 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt16 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt17 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt18 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt19 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt20 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt21 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt22 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt23 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt24 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt25 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt26 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt27 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt28 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt29 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt30 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt31 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt32 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt33 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt34 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt35 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt36 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt37 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt38 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt39 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt40 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt41 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt42 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt43 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt44 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt45 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt46 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt47 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt48 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt49 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt50 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt51 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt52 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt53 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt54 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt55 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt56 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt57 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt58 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt59 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt60 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt61 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt62 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt63 s2 sb st VSS npn13G2 Nx=1 selft=0
+xqt64 s2 sb st VSS npn13G2 Nx=1 selft=0
+xrst st se VSS rppd w=1u l=234.30u $ 60.3 kohm, R1
+xrse se VSS VSS rppd w=1u l=64.69u $ 16.7 kohm, R2
 
-* comparator biased from a resistor, so it runs before the loops do
-xrgt VDD gb VSS rppd w=0.5u l=192u $ 100 kohm
-xmgb gb gb VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgt gtail gb VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmg1 gm ng gtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmg2 kg na gtail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmgd gm gm VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmgm kg gm VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Each collector set has its own PMOS diode, so neither set saturates and loads sb with base
+* current, which had left the trip bistable. sv compares an eighth of the 16's current with that
+* of the 64. Every unit is 12u/2u at 1.5 uA over 0.1 V of source resistor, which sets the ratios.
+xrsa VDD sd VSS rppd w=1u l=32.13u $ 8.3 kohm
+xmsa s1 s1 sd VDD sg13_lv_pmos w=96u l=2u ng=8 as=20.40p ad=16.32p ps=123.40u pd=98.72u
+xrsb VDD sf VSS rppd w=1u l=259.20u $ 66.7 kohm
+xmsb s2 s2 sf VDD sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* output
+xrso VDD so VSS rppd w=1u l=259.20u $ 66.7 kohm
+xmso sv s1 so VDD sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xrsc VDD sc VSS rppd w=1u l=259.20u $ 66.7 kohm
+xmsc sn s2 sc VDD sg13_lv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmsn sn sn sm VSS sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xrsm sm VSS VSS rppd w=1u l=259.20u $ 66.7 kohm
+xmsv sv sn sw VSS sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xrsw sw VSS VSS rppd w=1u l=259.20u $ 66.7 kohm
 
 * BIAS_OK LOGIC
 xmap1 ok_n kt VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmap2 ok_n kp VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmap3 ok_n kv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmap3 ok_n sv VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xman1 ok_n kt an1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xman2 an1 kp an2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xman3 an2 kv an3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xman3 an2 sv VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmop BIAS_OK ok_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmap4 ok_n kg VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xman4 an3 kg VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmon BIAS_OK ok_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRING
