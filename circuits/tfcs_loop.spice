@@ -235,7 +235,7 @@ xml2 vo x VDD VDD sg13_lv_pmos w=60u l=2u ng=6 as=13.60p ad=10.20p ps=82.72u pd=
 xrz vo VPT VSS rppd w=2u l=1.28u $ 200 ohm, pole far above crossover
 
 * dominant pole with the branch gates
-xcc VPT VDD cap_cmim w=20u l=20u
+xcc VPT VDD cap_cmim w=28u l=28u
 
 * START-UP
 * Release reads the loop's own diode current through a replica of the eight npn at va. In the dead
