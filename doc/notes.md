@@ -89,19 +89,37 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Tried and dropped: a DC reference in which bench sinks on VPP and VPT were swept down to zero. It put I_P at 4.3 to 4.5 uA against 8.1 uA in slow_cold samples 1 and 3, because DC continuation lands the npn13G2 model on a false solution (a lone diode swept down from 40 uA reads 0.6268 V at 0.11 uA, where op and transient both give 0.6010 V). The slow_ramp reference is therefore a 20 us transient of the same circuit in the same session, started by 4 and 8 uA sinks that fade out by 10 us.
 - Tried and dropped: a 1 ms supply ramp. It showed the typical stall as well, but it stopped with "timestep too small" at the PTAT diode near VDD = 0.4 V, where the PTAT start-up nodes toggle.
 
-### BIAS_OK threshold in mismatch (open)
+### BIAS_OK threshold in mismatch
 
 - What failed: the slow ramp of the law bench gave BIAS_OK at 0.98 to 1.20 V over 20 typical samples and at 1.03 to 1.17 V at slow_cold, where two samples with a running TFCS loop never raised it up to 1.32 V.
 - Cause: the coarse guard was one npn13G2 against one, about 50 mV of spread, and the fine detector sits 40 to 60 mV under the lowest supply.
 - Fix, in part: the guard is now a comparator of a fixed fraction of VDD against the V_BE of eight npn13G2 in common centroid, fed through 20 kOhm. It spreads by about 2.5 mV (0.944 to 0.954 V at typical, 1.004 to 1.014 V at slow_cold, against 0.84 to 1.09 V and 0.90 to 1.17 V before).
 - Still open: the fine detector follows I_TF at code 28 sample by sample (one sigma about 2.5%, 26 mV), so 4 of 19 typical samples and 2 of 14 slow_cold samples still rise above 1.07 V. It cannot move lower, because the TFCS loop loses regulation below about 1.045 V at ss and 0 C, where the amplifier's output device leaves saturation.
 - Tried and dropped: a 30 or 40 kOhm guard feed left the eye bench's operating point unconverged at fast_hot. Cascoded TFCS branches took the supply error at fast_hot to +0.16% but stalled the loop at slow_cold in the slow sweep and left 0.3 to 2% of step residual. Branches and copies at L = 4u gave +0.6% and 0.9% of residual. Narrower amplifier pairs moved the slow_cold limit to about 0.98 V but stalled the loop and left 0.26 to 0.38% of residual.
+- Closed: the supply supervisor below replaced both the fine detector and the guard.
 
 ### BIAS_OK low on a cold die
 
 - What failed: the review of the second cut found bias_ok low at 0 C and code 32 at tt with 1.32 V, at ff with 1.2 and 1.32 V and at ss with 1.32 V, so such a die would never calibrate. It is the same fault as the crossing ff, wcs, 0 C, 1.32 V without bias_ok, and as the two slow_cold samples (9 and 15) in which bias_ok never rose.
 - Cause: the PTAT detector compared a PTAT unit, about 8.1 uA at 0 C, with 7.5 uA from a TFCS copy plus about 0.6 uA of its weak pull-down at 1.32 V, so kp sat balanced between 0.49 and 0.75 V.
 - Fix: the threshold is 5 uA (its NMOS copy 2 um in place of 3 um). A scratch transient of the loops, bias chain, sink and bias sink at 0 C and code 32 (tt, ff with bcs and wcs, ss with bcs and wcs, at 1.08 and 1.32 V) now gives kp of 1.00 to 1.25 V and bias_ok high in every case, where five of the ten stayed low before. In the law bench (single runs of `signoff sim` at each corner, schematics) bias_ok rises at 1.043, 1.035 and 1.050 V, the supply trim error is 0.32, -0.44 and 0.67%, and at slow_cold bias_ok now rises in all 20 samples, between 1.027 and 1.089 V, samples 9 and 15 at 1.075 and 1.051 V. The fine detector still sets the level, so the typical samples read 0.985 to 1.094 V as before.
+
+### Supply supervisor on npn13G2 matching
+
+- What failed: the fine detector's trip followed I_TF at the trim code, 0.985 to 1.094 V over 20 typical samples (law bench, single run of `signoff sim ... law --samples 20` before this change, schematics). The V_BE guard spreads little, but its trip falls by about 2 mV/K: 1.013, 0.954 and 0.872 V at 0, 30 and 70 C on tt, and 1.020 and 0.866 V at slow_cold and fast_hot (law decks of each corner, schematics), a span of 150 mV against a window of 120 mV.
+- Fix: both are replaced by a Brokaw cell on 0.873 of VDD, fed from VDD alone. 16 npn13G2 against 64 with collector currents of 8:1 at the trip put V_T ln32 across R1 (60.3 kOhm), and R2 (16.7 kOhm) sets the trip at V_BE + 2.5 V_T ln32 at the bases, about 0.89 V. This is less than a full bandgap, so the trip falls by about 0.7 mV/K, which suits the TFCS loop, whose floor is highest at ss and 0 C. Each collector set has its own PMOS diode, and an eighth of the 16's current meets that of the 64 in a node of its own, through 12u/2u units at 1.5 uA over 0.1 V of source resistor.
+- Figures (single runs of `signoff sim signoff/watdrive.toml law`, schematics): bias_ok rises at 1.023, 1.045 and 0.993 V at typical, slow_cold and fast_hot, with a supply trim error of 0.32, 0.07 and 0.61%. Over 20 samples it rises at 1.019 to 1.031 V (sigma 4.3 mV) at typical and 1.043 to 1.053 V (sigma 3.7 mV) at slow_cold. bias_ok stays high from the trip up to the corner supply.
+- Tried on the way: a weak pull-down on sv (0.15/40 um), as on the other detector nodes, sank a good part of the 1.5 uA that the comparison works with and put the trip at 1.111, 1.155 and 1.053 V. None is needed, because the 64 carry more than an eighth of the 16's current at every supply below the trip.
+- Tried on the way: with the 64 driving the output node, they saturated while the output was low and their base current pulled sb down, so the trip was bistable. Typical sample 10 rose at 1.223 V, and the same deck with a 0 V ammeter in that collector found the high state at 1.10 V.
+- Tried on the way: 8 against 64 with currents of 4:1, 4u/1u mirror units and 0.08 V of source resistor spread the trip by 8.2 mV (sigma) at typical and slow_cold. A sweep deck with the MOS mismatch alone gave 6.6 mV, with the HBT mismatch alone 4.1 mV.
+
+### TFCS regulation floor and I_TF spread
+
+- What failed: at slow_cold the TFCS current fell 0.8% under its 1.08 V value below about 1.025 V (law bench, schematics), because the amplifier's input device on the output side had 0.11 V of V_DS against a V_DS,sat of 0.16 V at 1.0 V. I_TF at code 28 spread by 2.47% (sigma) over 20 typical samples, which the trim turns into 7.7% of Imod at 0 C. Sweep decks with one kind of mismatch at a time gave 1.89% from the npn13G2 alone, 0.81% from the MOS devices and 0.23% from the resistors.
+- Cause: the floor is the branch's V_SG, plus the pair's V_DS,sat, plus va less the pair's V_GS, so va counts in full. The branch devices cannot be widened, because the bias chain's copies take their ratio from them. For the spread, the single diode's 10% area sigma is 2.6 mV against V_T ln8.
+- Fix: eight diodes against 128 (V_T ln16) in common centroid, a start-up replica of the eight, R_A and R_B scaled by 1.0054 and 1.143 (every array still a copy of the PTAT array) and a 24u/3u pair in place of 16u/2u. va falls by about 45 mV, and the floor at slow_cold is now about 0.985 V (I_TF 0.3% low at 1.0 V). I_TF reads 22.475, 22.506 and 22.515 uA at 0, 30 and 70 C at typical (22.476, 22.506 and 22.515 before) and spreads by 0.88% at typical and 0.84% at slow_cold (law bench, 20 samples). The proxy of the calibrated Imod spread, idiff_imod_0c_ma x 22.5 / itf_corner_ua, fell from 7.72% to 5.50% at typical, where I_P's own spread is now the larger part.
+- Tried: one against eight, four against 32, four against 64 and eight against 64 gave 2.47, 1.92, 1.19 and 1.68% (sweep decks, 20 typical samples). A 32u/4u pair gave 0.56% from the MOS devices against 0.72%, but 42.6 degrees of margin and 0.31% of step residual at typical, and a 30 um capacitor only took it to 47.5 degrees, because the branch gates and not xcc set the crossover.
+- With the supervisor in place of the old detectors and a 20 um capacitor, the loop crossed at 16.5 to 16.7 MHz and the step residual read 0.093, 0.092 and 0.061% at typical, slow_cold and fast_hot (loop bench, single runs of `signoff sim`). Capacitors of 16, 24 and 28 um gave 0.084, 0.085 and 0.056%, 0.095, 0.075 and 0.066%, and 0.088, 0.039 and 0.069%, so the capacitor is 28 um. The loop then crosses at 14.7 to 15.0 MHz with 53.6, 51.7 and 56.3 degrees of margin. The start-up, slow_ramp and loop rows are met at the three corners, and the slow_ramp mismatch rows in every sample at typical and slow_cold.
 
 ### TFCS step residual after the PTAT detector change
 
@@ -220,6 +238,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **ngspice 45 measures failed on `find v(a,b)` and `i(isource)`.** Cause: neither is a vector in the .control plot. Fix: a `let` difference vector, and a 0 V source in series with the current source as ammeter.
 
 - **Calibration time 2.05 us at slow_cold (stretch row, open).** The slow_cold search deck of the clean-clone run of 4d2c141, rerun with bias_ok and VDD saved, shows bias_ok rising at 1.023 us, after VDD has reached 1.08 V at the end of its 1 us ramp (it passes the supply detector's 1.04 V at 0.963 us). The synchroniser takes bias_ok on the clock edge at 1.05 us, the search starts at 1.35 us, and DONE rises at 2.55 us, 2.05 us after RST_N. At typical bias_ok is taken one edge earlier. DONE within 2 us at slow_cold needs bias_ok before the edge at 0.95 us, where VDD is only 1.026 V, so it would take fewer synchroniser clocks in cal_sar than the two of the plan, or a lower supply detector, which the supply trim rows forbid. No change was made.
+- **Calibration time 2.15 us at slow_cold after the supervisor change (stretch row, open).** A single run of `signoff sim signoff/watdrive.toml cal --corner slow_cold` gave cal_time 2.15 us (2.05 before), with imod_rise 1.829 mA and tfcs_trim -0.004%. In the startup deck of slow_cold with the detector nodes saved, sv rises at 1.076 us and kt, the TFCS detector, at 1.132 us, so bias_ok is taken one clock later than before. With the TFCS capacitor at 20 um kt rises at 1.075 us and at 10 um at 1.031 us, but sv alone already misses the 1.05 us edge, about 110 ns after VDD passes its trip, because the supervisor's mirror gates are large for matching. No change was made for the stretch row.
 
 ## Real-number model
 
@@ -307,6 +326,7 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - **Calibration bench rewrote the sign-off deck.** The held-code operating points were made by regular expressions on signoff's own deck. The cal bench is now one command bench, `benches/cal.py`, that writes its search and its held-code operating points as two decks on the sign-off header and netlist. Both decks take `benches/cal_circuit.spice` first, so every device that draws mismatch comes before the search's own clock, reset and logic. The held deck must deliver the same TFCS copy at the found code as the end of the search, within 0.2%, or the bench fails.
 - **Law bench at 0 C.** The temperature sweep found its 0 C operating point from nothing and failed in a typical mismatch sample, and at slow_cold it gave I_P(30 C) of 4.99 uA and a negative Imod rise through a false solution of the npn13G2 model. The sweep now runs from 70 C down to 0 C, so each point starts from a running loop.
 - **Operating points on the edge of convergence.** The operating points of the eye, buffer and ripple benches went from converging to failing with small changes in the bias chain (the guard's feed resistor, for one), always through the transient fallback. Any change to the bias chain needs those benches rerun at every corner.
+- **Spread row could not read bias_ok_vdd.** The own row bias_ok_level_sigma (one sigma over 20 samples) gave no value, because the law deck prints bias_ok_vdd twice, once from its measure and once from its echo, and a statistic takes one value a sample. The row reads bias_ok_src, the sweep source at the same crossing, which sits about 0.3 mV above VDD behind the 0.5 Ohm feed. It can move to bias_ok_vdd once the deck prints that once.
 
 ## Crossings
 
