@@ -326,7 +326,7 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - **Calibration bench rewrote the sign-off deck.** The held-code operating points were made by regular expressions on signoff's own deck. The cal bench is now one command bench, `benches/cal.py`, that writes its search and its held-code operating points as two decks on the sign-off header and netlist. Both decks take `benches/cal_circuit.spice` first, so every device that draws mismatch comes before the search's own clock, reset and logic. The held deck must deliver the same TFCS copy at the found code as the end of the search, within 0.2%, or the bench fails.
 - **Law bench at 0 C.** The temperature sweep found its 0 C operating point from nothing and failed in a typical mismatch sample, and at slow_cold it gave I_P(30 C) of 4.99 uA and a negative Imod rise through a false solution of the npn13G2 model. The sweep now runs from 70 C down to 0 C, so each point starts from a running loop.
 - **Operating points on the edge of convergence.** The operating points of the eye, buffer and ripple benches went from converging to failing with small changes in the bias chain (the guard's feed resistor, for one), always through the transient fallback. Any change to the bias chain needs those benches rerun at every corner.
-- **Ripple bench at fast_hot after the TFCS change (open).** After the supervisor and the TFCS loop of eight against 128, the eye and buffer benches solve at fast_hot (single runs of `signoff sim ... --corner fast_hot --samples 0 -j 1`: eye 96.46%, 34.6 and 58.5 ps at code 47; buffer peaking 0 dB, damping 0.953), but the ripple bench did not finish in its 10 minutes. Its trim search fell to the transient operating point at every trial, and one trial stopped with "timestep too small" at the PTAT loop's diode xqa1. The same deck by hand (ngspice alone, no time-out) with the old TFCS loop and the new bias chain finished in about 6 minutes with 0.38% (code 39), and with the new TFCS loop and the old bias chain in about 8 minutes with 0.53% (code 29), two aborted operating points and a code far from the 47 that the eye bench finds. So the TFCS loop's 144 extra npn13G2 make these operating points slower and less sure, and the trim search there reads failed points as decisions.
+- **Ripple bench at fast_hot after the TFCS change (open).** After the supervisor and the TFCS loop of eight against 128, the eye and buffer benches solve at fast_hot (single runs of `signoff sim ... --corner fast_hot --samples 0 -j 1`: eye 96.46%, 34.6 and 58.5 ps at code 47; buffer peaking 0 dB, damping 0.953), but the ripple bench did not finish in its 10 minutes. Its trim search fell to the transient operating point at every trial, and one trial stopped with "timestep too small" at the PTAT loop's diode xqa1. The same deck by hand (ngspice alone, no time-out) with the old TFCS loop and the new bias chain finished in about 6 minutes with 0.38% (code 39), and with the new TFCS loop and the old bias chain in about 8 minutes with 0.53% (code 29), two aborted operating points and a code far from the 47 that the eye bench finds. So the TFCS loop's 144 npn13G2 (ten before) make these operating points slower and less sure, and the trim search there reads failed points as decisions.
 - **Spread row could not read bias_ok_vdd.** The own row bias_ok_level_sigma (one sigma over 20 samples) gave no value, because the law deck prints bias_ok_vdd twice, once from its measure and once from its echo, and a statistic takes one value a sample. The row reads bias_ok_src, the sweep source at the same crossing, which sits about 0.3 mV above VDD behind the 0.5 Ohm feed. It can move to bias_ok_vdd once the deck prints that once.
 
 ## Crossings
