@@ -48,6 +48,9 @@ xcw_vcas vcas 0 cparasitic c=30f
 cpad out 0 200f
 lbond cathode out 1n
 xvcsel vddh cathode vcsel
+* The laser model defeats gmin stepping from its zero state, which sent every operating point to
+* the transient fallback. Its photon and carrier nodes start from their running levels.
+.nodeset v(xvcsel.photon)=3 v(xvcsel.carrier)=1
 
 .control
 ac dec 50 10meg 50g

@@ -55,6 +55,9 @@ itest 0 out dc 0 ac 1
 vbond out bond 0
 lbond cathode bond 1n
 xvcsel vddh cathode vcsel
+* The laser model defeats gmin stepping from its zero state, which sent every operating point to
+* the transient fallback. Its photon and carrier nodes start from their running levels.
+.nodeset v(xvcsel.photon)=3 v(xvcsel.carrier)=1
 
 .control
 save i(v.xvcsel.vj) v(vcas) v(out) i(vbond)

@@ -34,6 +34,9 @@ cpad out 0 200f
 vout_probe bond out 0
 lbond cathode bond 1n
 xvcsel vddh cathode vcsel
+* The laser model defeats gmin stepping from its zero state, which sent every operating point to
+* the transient fallback. Its photon and carrier nodes start from their running levels.
+.nodeset v(xvcsel.photon)=3 v(xvcsel.carrier)=1
 
 .control
 save i(vout_probe)

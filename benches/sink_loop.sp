@@ -37,6 +37,9 @@ xbias vddh 0 ibias_ref out bias_sink
 cpad out 0 200f
 lbond cathode out 1n
 xvcsel vddh cathode vcsel
+* The laser model defeats gmin stepping from its zero state, which sent every operating point to
+* the transient fallback. Its photon and carrier nodes start from their running levels.
+.nodeset v(xvcsel.photon)=3 v(xvcsel.carrier)=1
 
 * LOOP GAIN INJECTION
 * ac current into the sink gate line, read back across the 200 ohm at the amplifier output
