@@ -2,13 +2,15 @@
 
 * LOOP BRANCHES
 * unit 10 uA at 30 C, V_SD headroom about 0.3 V at 1.08 V and 0 C
-xmpa va VPP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u
+* The va branch runs at four units, which puts V_T ln32 across R_PTAT in place of V_T ln8 and
+* scales every offset of the loop by 0.6 with the same diodes. It costs 36 mV of headroom on va.
+xmpa va VPP VDD VDD sg13_lv_pmos w=80u l=2u ng=8 as=17.00p ad=13.60p ps=103.40u pd=82.72u
 xmpb vb VPP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u
 
 * DIODES
 * Self-heating is off because each diode dissipates under 10 uW (well under 0.1 K), and its thermal
 * node turned NaN from the zero start and stalled the operating point.
-* four diodes in common centroid with 32, the 8:1 of V_T ln8 at half the area mismatch of a 1:8 set
+* four diodes in common centroid with 32, at half the area mismatch of a 1:8 set
 xqa1 va va VSS VSS npn13G2 Nx=1 selft=0
 xqa2 va va VSS VSS npn13G2 Nx=1 selft=0
 xqa3 va va VSS VSS npn13G2 Nx=1 selft=0
@@ -49,22 +51,23 @@ xqb31 vb vb e8 VSS npn13G2 Nx=1 selft=0
 xqb32 vb vb e8 VSS npn13G2 Nx=1 selft=0
 
 * R_PTAT WITH TRIM
-* Every bit segment is made larger than its share so that its step is exact with the switch's 10 ohm across it.
+* Every bit segment is made larger than its share so that its step is exact with the switch's 17 ohm across it.
+* The whole array and its switches are 1.685 times the ln8 array, for V_T ln32 at the same current.
 * The fixed part carries the residue of the closed switches.
-xrpf e8 p5 VSS rppd w=1u l=17.978u $ 4691 ohm, fixed part
-xrp5 p5 p4 VSS rppd w=2u l=7.287u $ 974.2 ohm, bit 5
-xrp4 p4 p3 VSS rppd w=2u l=3.546u $ 492.0 ohm, bit 4
-xrp3 p3 p2 VSS rppd w=4u l=3.614u $ 250.7 ohm, bit 3
-xrp2 p2 p1 VSS rppd w=8u l=3.749u $ 129.8 ohm, bit 2
-xrp1 p1 p0 VSS rppd w=8u l=1.867u $ 69.0 ohm, bit 1
-xrp0 p0 VSS VSS rppd w=8u l=0.908u $ 38.1 ohm, bit 0
-* switches of about 10 ohm
-xsp5 p5 nb5 p4 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
-xsp4 p4 nb4 p3 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
-xsp3 p3 nb3 p2 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
-xsp2 p2 nb2 p1 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
-xsp1 p1 nb1 p0 VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
-xsp0 p0 nb0 VSS VSS sg13_lv_nmos w=59.00u l=0.13u ng=4 as=15.05p ad=10.03p ps=90.54u pd=60.36u
+xrpf e8 p5 VSS rppd w=1u l=30.479u $ 7904 ohm, fixed part
+xrp5 p5 p4 VSS rppd w=2u l=12.465u $ 1642 ohm, bit 5
+xrp4 p4 p3 VSS rppd w=2u l=6.161u $ 829.0 ohm, bit 4
+xrp3 p3 p2 VSS rppd w=4u l=6.275u $ 422.4 ohm, bit 3
+xrp2 p2 p1 VSS rppd w=8u l=6.503u $ 218.7 ohm, bit 2
+xrp1 p1 p0 VSS rppd w=8u l=3.331u $ 116.3 ohm, bit 1
+xrp0 p0 VSS VSS rppd w=8u l=1.716u $ 64.2 ohm, bit 0
+* switches of about 17 ohm
+xsp5 p5 nb5 p4 VSS sg13_lv_nmos w=35.01u l=0.13u ng=4 as=8.93p ad=5.95p ps=54.56u pd=36.37u
+xsp4 p4 nb4 p3 VSS sg13_lv_nmos w=35.01u l=0.13u ng=4 as=8.93p ad=5.95p ps=54.56u pd=36.37u
+xsp3 p3 nb3 p2 VSS sg13_lv_nmos w=35.01u l=0.13u ng=4 as=8.93p ad=5.95p ps=54.56u pd=36.37u
+xsp2 p2 nb2 p1 VSS sg13_lv_nmos w=35.01u l=0.13u ng=4 as=8.93p ad=5.95p ps=54.56u pd=36.37u
+xsp1 p1 nb1 p0 VSS sg13_lv_nmos w=35.01u l=0.13u ng=4 as=8.93p ad=5.95p ps=54.56u pd=36.37u
+xsp0 p0 nb0 VSS VSS sg13_lv_nmos w=35.01u l=0.13u ng=4 as=8.93p ad=5.95p ps=54.56u pd=36.37u
 
 * TRIM DECODE
 * a set bit opens its switch, so higher code means more resistance
@@ -88,11 +91,10 @@ xmnd nt nt VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=1
 xmnt tail nt VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 
 * vb on the mirror side makes vb the non-inverting input
-* narrow pair for a high V_GS, which keeps the tail out of triode near 1.0 V
-* Kept at 8/2 um although its offset goes straight into I_P, because a pair of 32 um2 or more
-* loads va and vb enough to take the phase margin under 47 degrees.
-xm1 x vb tail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm2 vo va tail VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 64 um2 a side for about 0.7 mV of offset, which goes straight into I_P. Its gate load on vb
+* is paid for by the larger capacitor below.
+xm1 x vb tail VSS sg13_lv_nmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
+xm2 vo va tail VSS sg13_lv_nmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 
 * load at the unit's current density
 xml1 x x VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.20p ad=6.80p ps=62.04u pd=41.36u
@@ -101,17 +103,24 @@ xml2 vo x VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.20p ad=6.80p ps=62.04u pd=4
 * The loop bench reads the loop current across this resistor, so keep it in series with the amplifier output.
 xrz vo VPP VSS rppd w=2u l=1.28u $ 200 ohm, pole far above crossover
 
-* dominant pole with the branch gates; 24 um square keeps the 16-code step of the TFCS loop
-* settled to 0.1% at 140 ns at every corner, and 55 degrees at fast_hot
-xcc VPP VDD cap_cmim w=24u l=24u
+* dominant pole with the branch gates
+* The 16-code step of the TFCS loop rings through zero as this changes: 48, 52, 56 and 60 um square
+* leave at most 0.163, 0.120, 0.087 and 0.096% at 140 ns over the corners.
+xcc VPP VDD cap_cmim w=56u l=56u
 
 * START-UP
-* sense copy against a weak pull-down, released once the loop carries a few uA
-xmss k VPP VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmsd k VDD VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xmsip kb k VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsin kb k VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmst VPP kb VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The pull on VPP is the threshold current less a copy of the loop's own diode current, read by a
+* replica npn at va. It fades out as the loop comes up and has no threshold to flip over, so where
+* the supply is too low for the loop to hold itself the start-up settles part way on instead of
+* relaxing. A copy of VPP cannot serve as the sense, because the pull itself turns it on.
+xqsense cr va VSS VSS npn13G2 Nx=1 selft=0 $ same device as a va diode
+xmsr cr cr VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u
+xmsc s cr VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u $ a quarter of the diode current
+xmsn s s VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsm n s VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsth n VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ threshold
+xmsg n n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmst VPP n VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times the difference
 
 * WIRING
 xcwa va VSS cparasitic c=5f
