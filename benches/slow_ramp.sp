@@ -59,10 +59,10 @@ set num_threads=1
 save i(vpd) i(vtd) v(vdd) v(bias_ok)
 
 * SLOW RISE
-* Each point starts from the one below, as in a slow supply ramp. The sweep starts at 0.8 V, above
-* the band (0.45 to 0.72 V at slow_cold) where the PTAT start-up relaxes and no point is stable;
-* there each point fell into gmin and source stepping, which lose the history anyway. Neither loop
-* is regulating at 0.8 V at slow_cold.
+* Each point starts from the one below, as in a slow supply ramp. The sweep starts at 0.8 V, where
+* neither loop is regulating at slow_cold. From 0 V the slow_cold sweep takes about 15 minutes,
+* because the TFCS loop has two operating points between 0.58 and 0.7 V and its start-up relaxes
+* near 0.85 V, so 20 or more points fall into gmin and source stepping.
 dc vsupply 0.8 $&vdd_corner 0.002
 let last = length(v(vdd)) - 1
 let ip_sweep = i(vpd)[last]
