@@ -51,8 +51,8 @@ xqb31 vb vb e8 VSS npn13G2 Nx=1 selft=0
 xqb32 vb vb e8 VSS npn13G2 Nx=1 selft=0
 
 * R_PTAT WITH TRIM
-* Every bit segment is made larger than its share so that its step is exact with the switch's 17 ohm across it.
-* The whole array and its switches are 1.685 times the ln8 array, for V_T ln32 at the same current.
+* Every bit segment is made larger than its share so that its step is exact with the switch's 10 ohm across it.
+* For V_T ln32 the whole array and its switches were then scaled by 1.685, so the switch is now 17 ohm.
 * The fixed part carries the residue of the closed switches.
 xrpf e8 p5 VSS rppd w=1u l=30.479u $ 7904 ohm, fixed part
 xrp5 p5 p4 VSS rppd w=2u l=12.465u $ 1642 ohm, bit 5
