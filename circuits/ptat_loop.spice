@@ -115,12 +115,12 @@ xcc VPP VDD cap_cmim w=56u l=56u
 * relaxing. A copy of VPP cannot serve as the sense, because the pull itself turns it on.
 xqsense cr va VSS VSS npn13G2 Nx=1 selft=0 $ same device as a va diode
 xmsr cr cr VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u
-xmsc s cr VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u $ a quarter of the diode current
+xmsc s cr VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.80p ad=3.40p ps=41.36u pd=20.68u $ the whole diode current
 xmsn s s VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsm n s VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsth n VSS VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ threshold
-xmsg n n VSS VSS sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmst VPP n VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four times the difference
+xmsth n VSS VDD VDD sg13_lv_pmos w=1.2u l=20u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ threshold
+xmsg n n VSS VSS sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so the pull device can stay small and leak little at 70 C
+xmst VPP n VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sixteen times the difference
 
 * WIRING
 xcwa va VSS cparasitic c=5f
