@@ -142,6 +142,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - What failed: see "Slow supply sweeps stalled the sign-off run". The start-up's sense copy hung on VPP, so its own pull turned it off wherever the loop could not hold itself.
 - Fix: the pull on VPP is now a threshold current less the loop's own diode current, read by a replica npn13G2 at va and folded through an NMOS mirror, and mirrored sixteen times onto VPP. There is no inverter and no hysteresis, so where the loop cannot hold itself the start-up settles part way on. Scratch transients of the slow_ramp circuit (ngspice on a copy of the signoff deck, schematics, no mismatch) show it. In a 100 us ramp from 0 V to the corner supply the pull comes on once, at 0.34 to 0.38 V, and fades out once, at 0.72, 0.63 and 0.53 V at slow_cold, typical and fast_hot. Held at 0.71 V for 30 us at slow_cold it stays part way on with I_P at 0.23 uA and nothing moving.
 - The first sizing (a quarter of the diode current against a 0.15/20 um threshold, pulled four times) let bias_ok rise only at 1.92 us in the cal bench's search at typical, so DONE missed its 3.2 us window. The threshold is now 1.2/20 um against the whole diode current, which lets bias_ok rise at 1.06 us and DONE at 2.65 us against 0.87 and 2.45 us with the old start-up (search deck of `signoff sim ... cal --corner typical`, rerun by hand). A 16/2 um pull device leaked enough at 70 C to lift the Imod rise at fast_hot to 2.346 mA against 2.313 mA, so the pull is 4/2 um against a 1/8 um diode.
+- With the final sizes (single runs of `signoff sim`, extracted core or sink): the startup rows hold at the three corners and in 20 typical samples (law_ratio 0.945 to 1.040, both current ratios 1.000); the cal bench at typical gives an Imod rise of 2.003 mA, a trim error of 0.024% and DONE 2.15 us after RST_N (the cal_time stretch row, 1.95 us before). At fast_hot the eye bench solves (96.46%, 34.6 and 58.5 ps, one of its eight operating points through the transient fallback) and the buffer bench solves through source stepping (0 dB of peaking), but the ripple bench finds no operating point: the transient fallback stops with "timestep too small" at the PTAT diode xqa1. With the first sizing it had solved through the fallback and read 0.260%.
 - Tried and dropped: a release on the replica's current through an inverter, as in the TFCS loop. In the same 100 us ramp it toggled seven times between 0.702 and 0.720 V, and at 0.71 V it relaxed every 0.57 us for as long as the supply was held, because the loop it releases cannot hold itself there. A release with hysteresis would only slow that cycle.
 - The slow sweeps still start at 0.8 V. Three attempts at a sweep from 0 V at slow_cold (same scratch deck, 2 mV steps) took far longer than the sign-off run can afford (under a minute a run). With the inverter release it took 372 s with 16 points through source stepping. With the present start-up it took 935 s with 27 such points, and with an NMOS diode added in series with the threshold to hold the start-up off below about 0.8 V, 984 s with 21. With the first sizing pulled sixteen times, the sweep had not finished after 10.5 minutes. In each run the points that failed lie where I_TF jumps from point to point (0.4 to 14 uA somewhere between 0.58 and 0.8 V, where the PTAT loop runs at 0.1 to 4 uA and the TFCS start-up is on) and near 0.85 V, where the TFCS start-up relaxes (next entry). Every sweep that finished ended at the forced reference, I_P 8.14 uA and I_TF 27.45 uA.
 
@@ -155,7 +156,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 - What failed: ip_30c_ua in the law bench spread by 3.69% one sigma over the 20 typical samples (9.165 to 10.561 uA), and the calibrated Imod proxy (idiff_imod_0c_ma x 22.5 / itf_corner_ua) by 7.72% (law bench, single run of `signoff sim ... law --samples 20`, loops on their schematics, sink extracted).
 - Cause: scratch DC decks of the PTAT loop alone at typical, 20 seeds, split the spread into the MOS devices 2.15% (input pair 1.7%, load pair 1.0%), the npn13G2 areas 1.99% and the resistors 0.30%.
-- Fix: the va branch runs at four units (80/2 um, eight fingers), so V_T ln32 stands across R_PTAT in place of V_T ln8 with the same diodes, and R_PTAT with its switches is 1.685 times larger (fixed part 7904 ohm, bit 5 1642 ohm, switches 35 um). The input pair is 32/2 um (four times the area) and the compensation capacitor 56 um square. In the law bench (20 typical samples, extracted sink) I_P spreads by 1.74% (9.538 to 10.154 uA) and the proxy by 4.50%. I_P at 30 C reads 9.815, 8.916 and 10.901 uA and the rise 2.031, 1.807 and 2.307 mA at typical, slow_cold and fast_hot, against 9.823, 8.910 and 10.914 uA and 2.044, 1.822 and 2.313 mA before (single runs of `signoff sim`). The loop bench gives PTAT margins of 59.8, 62.1 and 57.4 degrees and step residuals of 0.007, 0.087 and 0.084%.
+- Fix: the va branch runs at four units (80/2 um, eight fingers), so V_T ln32 stands across R_PTAT in place of V_T ln8 with the same diodes, and R_PTAT with its switches is 1.685 times larger (fixed part 7904 ohm, bit 5 1642 ohm, switches 35 um). The input pair is 32/2 um (four times the area) and the compensation capacitor 56 um square. In the law bench (20 typical samples, extracted sink, single run of `signoff sim`) 19 samples spread by 1.62% in I_P (9.539 to 10.098 uA) and by 4.35% in the proxy. Sample 3 started its temperature sweep on a false solution of the npn13G2 model at 70 C (I_P 19.1 uA there with va and vb balanced, 7.54 uA at 30 C, Imod rise 10.8 mA), found through gmin stepping after the supply sweep; rerun from the 70 C point alone it reads 10.15 uA at 30 C. With the first start-up sizing the same 20 samples all solved and spread by 1.74% (proxy 4.50%). I_P at 30 C reads 9.815, 8.916 and 10.901 uA and the rise 2.031, 1.807 and 2.307 mA at typical, slow_cold and fast_hot, against 9.823, 8.910 and 10.914 uA and 2.044, 1.822 and 2.313 mA before (single runs of `signoff sim`). The loop bench gives PTAT margins of 59.8, 62.1 and 57.4 degrees and step residuals of 0.007, 0.087 and 0.084%.
 - Tried: with the 8/2 pair, four units alone gave a loop margin of 56.4, 57.6 and 55.5 degrees and 0.035, 0.051 and 0.002% of step residual (loop bench, schematics). A 16/4 pair then took the margin to 37, 39 and 35 degrees and the residual to 1.8%, because its gates load vb (about 11.6 kOhm). A 16/2 pair with a 40 um capacitor gave 58.7, 60.4 and 56.9 degrees, residuals of 0.045, 0.013 and 0.027% and a spread of 1.96% (proxy 4.76%; law bench, 20 typical samples, schematics). The 32/2 pair rings more at 140 ns: 48, 52, 56 and 60 um capacitors left 0.163, 0.120, 0.087 and 0.096% at the worst corner.
 - Tried and dropped: the va branch at eight units (V_T ln64, R_PTAT 2.031 times) with the 16/2 pair and a 40 um capacitor. The loop was well damped (0.030, 0.002 and 0.028%), and 19 samples spread by 1.71%, but in sample 12 the temperature sweep started at 70 C on a false solution (I_P 8.61 uA at 30 C, Imod rise 16.2 mA).
 - Open: 1.5% is not reached. The npn13G2 areas of the four va diodes are now the largest term (about 1.2%), and more diodes would need a new diode-count fault patch.
