@@ -15,6 +15,9 @@ DELIVERED_SHARE = 0.75
 # The held deck must see the same mismatch draw as the search, so the copy it delivers at the
 # found code must match the one at the end of the search.
 DRAW_AGREEMENT_PCT = 0.2
+# The search reads the code and the delivered copy from 3.4 us on, 2.9 us after reset, so DONE must
+# have risen by then with the copy settled.
+LATEST_DONE_US = 2.8
 # the specified range of VDD
 SUPPLY_RANGE = (1.08, 1.32)
 
@@ -74,17 +77,17 @@ xlogic vdd 0 clk rst_n bias_ok cmp clkc done c0 c1 c2 c3 c4 c5 cal_logic
 
 .control
 save v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) {PROBE}
-tran 1n 3.2u 0 2n
+tran 1n 3.6u 0 2n
 meas tran done_at when v(done)=0.6 rise=1
 let done_us = (done_at - 0.5e-6) * 1e6
-meas tran bit0 find v(t0) at=3.1e-6
-meas tran bit1 find v(t1) at=3.1e-6
-meas tran bit2 find v(t2) at=3.1e-6
-meas tran bit3 find v(t3) at=3.1e-6
-meas tran bit4 find v(t4) at=3.1e-6
-meas tran bit5 find v(t5) at=3.1e-6
+meas tran bit0 find v(t0) at=3.5e-6
+meas tran bit1 find v(t1) at=3.5e-6
+meas tran bit2 find v(t2) at=3.5e-6
+meas tran bit3 find v(t3) at=3.5e-6
+meas tran bit4 find v(t4) at=3.5e-6
+meas tran bit5 find v(t5) at=3.5e-6
 let code = (bit0 gt 0.6) + 2 * (bit1 gt 0.6) + 4 * (bit2 gt 0.6) + 8 * (bit3 gt 0.6) + 16 * (bit4 gt 0.6) + 32 * (bit5 gt 0.6)
-meas tran itf avg {PROBE} from=3.0e-6 to=3.2e-6
+meas tran itf avg {PROBE} from=3.4e-6 to=3.6e-6
 let itf_ua = abs(itf) * 1e6
 wrdata search_code.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done)
 echo "done_us = $&done_us"
@@ -149,6 +152,14 @@ def printed(log, name):
         return float(values[-1])
     except ValueError:
         raise BenchError(f"the search printed a {name} that is no number: {values[-1]!r}") from None
+
+
+def search_done(log):
+    """DONE's time after reset, which must leave the read window settled."""
+    done_us = printed(log, "done_us")
+    if not 0 < done_us <= LATEST_DONE_US:
+        raise BenchError(f"DONE rose {done_us:.3g} us after reset, outside the search's read window")
+    return done_us
 
 
 def found_code(log):
@@ -242,7 +253,7 @@ def main():
     log = simulate(folder, "search", search_deck(root, header, netlist, stdcells))
     code = found_code(log)
     searched_ua = printed(log, "itf_ua")
-    print(f"done_us = {printed(log, 'done_us'):.6g}")
+    print(f"done_us = {search_done(log):.6g}")
     print(f"code = {code}")
 
     # The supply points serve a row without mismatch samples, so a sample's run leaves them out.

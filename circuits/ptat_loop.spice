@@ -104,9 +104,10 @@ xml2 vo x VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.20p ad=6.80p ps=62.04u pd=4
 xrz vo VPP VSS rppd w=2u l=1.28u $ 200 ohm, pole far above crossover
 
 * dominant pole with the branch gates
-* The 16-code step of the TFCS loop rings through zero as this changes: 48, 52, 56 and 60 um square
-* leave at most 0.163, 0.120, 0.087 and 0.096% at 140 ns over the corners.
-xcc VPP VDD cap_cmim w=56u l=56u
+* The 16-code step of the TFCS loop rings through zero as this changes. With the larger TFCS loop and
+* the cascode bias's PTAT copy on VPP, 44, 50, 56, 62 and 68 um square leave at most 0.234, 0.157,
+* 0.104, 0.074 and 0.056% at 140 ns over the corners; 62 um keeps the start-up quicker than 68 um.
+xcc VPP VDD cap_cmim w=62u l=62u
 
 * START-UP
 * The pull on VPP is the threshold current less a copy of the loop's own diode current, read by a
