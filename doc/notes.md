@@ -180,6 +180,12 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Open: 1.5% is not reached. The npn13G2 areas of the four va diodes are now the largest term (about 1.2%), and more diodes would need a new diode-count fault patch.
 - Note that the diode-count fault (4:16) now takes V_T ln32 to V_T ln16, a fifth of I_P where it took a third, so the fault is caught with less room: model_imod_rise reads 1.646 mA at typical with the fault against the 1.7 mA limit, and 2.022 mA without it (single runs of `signoff sim ... model`).
 
+### TFCS step residual with both loops enlarged
+
+- What failed: with the PTAT loop at V_T ln32 (56 um capacitor), the TFCS loop at 8 against 128 diodes (28 um capacitor) and the cascode bias's PTAT copy on VPP together, the loop bench gave a step residual of 0.103% at fast_hot (single run of `signoff sim ... loop`, schematics), where each change alone had given 0.085 and 0.069%.
+- Cause: the residual at fast_hot is the PTAT loop's slow tail. TFCS capacitors of 24, 26, 30 and 32 um left it at 0.101 to 0.105% at fast_hot.
+- Fix: the PTAT capacitor is 62 um square. PTAT capacitors of 44, 50, 56, 62 and 68 um gave at most 0.234, 0.157, 0.104, 0.074 and 0.056% over the three corners. With 62 um the margins are 64.1, 66.1 and 62.0 degrees and the residuals 0.050, 0.074 and 0.007% at typical, slow_cold and fast_hot. 68 um would settle better still but raises bias_ok later, and the calibration time is already over its stretch row.
+
 ### Bench run time
 
 - What failed: the clean-clone run took about 63 minutes on 8 cores against the 30 asked for, and the next one, with the slow sweeps mended, 35 minutes (2114 s): 4.4 minutes for `signoff/core.toml` and 30 minutes for `signoff/watdrive.toml`, whose runs kept the eight cores busy throughout (about 14,000 core-seconds, the calibration bench's 23 runs a third of it).
@@ -369,6 +375,7 @@ The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P 
 - **Ripple bench at fast_hot after the TFCS change (open).** After the supervisor and the TFCS loop of eight against 128, the eye and buffer benches solve at fast_hot (single runs of `signoff sim ... --corner fast_hot --samples 0 -j 1`: eye 96.46%, 34.6 and 58.5 ps at code 47; buffer peaking 0 dB, damping 0.953), but the ripple bench did not finish in its 10 minutes. Its trim search fell to the transient operating point at every trial, and one trial stopped with "timestep too small" at the PTAT loop's diode xqa1. The same deck by hand (ngspice alone, no time-out) with the old TFCS loop and the new bias chain finished in about 6 minutes with 0.38% (code 39), and with the new TFCS loop and the old bias chain in about 8 minutes with 0.53% (code 29), two aborted operating points and a code far from the 47 that the eye bench finds. So the TFCS loop's 144 npn13G2 (ten before) make these operating points slower and less sure, and the trim search there reads failed points as decisions.
 - **Spread row could not read bias_ok_vdd.** The own row bias_ok_level_sigma (one sigma over 20 samples) gave no value, because the law deck prints bias_ok_vdd twice, once from its measure and once from its echo, and a statistic takes one value a sample. The row reads bias_ok_src, the sweep source at the same crossing, which sits about 0.3 mV above VDD behind the 0.5 Ohm feed. It can move to bias_ok_vdd once the deck prints that once.
 
+- **Operating points and the laser model.** The eye, buffer, ripple, sink loop and cal benches found most operating points only through the transient fallback, and with the larger loops the ripple bench at fast_hot found none at all in ten minutes ("timestep too small" at the PTAT diodes), while the sink loop bench lost its operating point at fast_hot with each of three sizes of the drain-matching amplifier. Cause: the VCSEL model defeats gmin stepping from its zero state, as the startup bench had shown. Fix: every bench with the laser model sets its photon and carrier nodes to their running levels with `.nodeset`. The ripple bench at fast_hot then ran in 74 s (0.107%), the sink loop bench in 30 s (76.6 degrees), and every held-code point of the cal bench at fast_hot converged by dynamic gmin stepping (held deck 27 s against 108 s; single runs of `signoff sim`, extracted core).
 - **Held-code points failed at fast_hot.** The review saw 7 of 20 fast_hot samples without a held-code figure. With the temperatures run again in the other order, samples 1 and 4 of the first 11 still failed: in one order the 70 C point with data low failed after the 0 C points, in the other the 70 C point with data high failed after the one with data low, each through every fallback to "timestep too small" at the PTAT diodes. The same sample's deck with `reset` before every point converged at all four, each through the transient operating point, with the same delivered copy. Every held-code point is now found afresh, with its temperature, supply and data level set after the reset.
 - **Cost of a calibration sample.** The search deck held the whole extracted output stage, which loads the bias chain statically only. It now loads IMOD_REF with the sink's reference device alone and IBIAS_REF with the bias sink, and the held deck adds the output stage after the shared circuit, so the shared devices keep their draw (the held deck's delivered copy must still match the search's within 0.2%). At typical the search took 42 s against about 100 s, on a loaded machine. The supply points of the held deck (Imod at 1.08 and 1.32 V) serve a row without samples, so mismatch samples leave them out.
 - **Whole-circuit bench time.** The 10 MHz clock ran for the whole 15 us, and its edges, not the 1 ns largest step, set the time step. The clock now runs for 40 periods, which hold the search at every corner with a margin, and then stops with the code held. A single run at typical took 266 s against about 17 minutes, with Imod 6.036 mA, Imod over Ibias 6.012, law error 0.59% and 41.16 mW (6.033 mA, 6.01, 0.56% and 41.01 mW in the clean-clone run of 0522baf).
