@@ -65,19 +65,25 @@ The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS
 
 ## Changes from the plan
 
-These were made while designing, and each has its entry in `doc/notes.md`. The changes up to the first cut were reviewed with it (`doc/design_review.rst`, cases 12 to 18), and those made after that review, marked below, were reviewed in turn (cases 19 to 25). Two faults of that review are still open and listed in `signoff/pending`.
+These were made while designing, and each has its entry in `doc/notes.md`. The changes up to the first cut were reviewed with it (`doc/design_review.rst`, cases 12 to 18), and those made after that review, marked below, were reviewed in turn (cases 19 to 25). Two faults of that review are still open and listed in `signoff/pending`. A review of the drawn core, model and flow added cases 26 to 31; the changes marked "after the third review" answer cases 26, 27 and 31 and have not been reviewed yet.
 
-- The PTAT loop uses four diodes against 32 (still 8:1), because one npn13G2 against eight gave 4.2% of I_P in mismatch.
+- The PTAT loop uses four diodes against 32, because one npn13G2 against eight gave 4.2% of I_P in mismatch. Since the third review its va branch runs at four units, so V_T ln32 stands across R_PTAT.
 - The modulation sink holds its reference drain at the level of node P with a small amplifier, because node P moves from 0.19 to 0.44 V over the corners and the sink gains about 3% per 100 mV.
-- VCAS sits near 1.65 V rather than 1.45 V, so node C is near 0.42 V and the on switch leaves deep triode at the smallest input swing.
+- VCAS sits at 1.55 to 1.85 V rather than 1.45 V, so node C is near 0.45 V and the on switch leaves deep triode at the smallest input swing.
 - The bias sink's 180 kOhm, 10 pF gate filter is bypassed by a switch for the first 4 to 6.6 us after power-up, so Ibias settles within 0.4% 8 us after the ramp.
 - The self-heating of the loop diodes is off, because each runs at 10 uW or less and its thermal node stalled the operating point.
 - After the review: the TFCS start-up releases on the loop's own diode current through a replica npn13G2 with hysteresis, in place of PTAT injection.
 - After the review: the modulation sink holds its reference as a diode until VCAS passes two hv thresholds, so the laser sees no surge when VDDH arrives after VDD.
-- After the review: every copy of the difference in the bias chain is cascoded to one drain voltage, and the delivered TFCS copy is three quarters of a loop branch, which sets the rise from 0 to 70 C near 2 mA. The coarse supply guard compares a fraction of VDD with eight npn13G2 in common centroid.
+- After the review: every copy of the difference in the bias chain is cascoded to one drain voltage, and the delivered TFCS copy is three quarters of a loop branch, which sets the rise from 0 to 70 C near 2 mA. A coarse supply guard compared a fraction of VDD with eight npn13G2 in common centroid until the third review replaced it.
 - After the review: the output cascodes are 160 um instead of 250 um and the second buffer tail is mirrored 30:1 (7.2 mA by ratio, about 6 mA at typical at its low drain voltage), for a fall time under 50 ps on the schematic.
 - After the second review: the PTAT detector of bias_ok compares the PTAT unit with 5 uA instead of 7.5 uA, because it sat balanced at 0 C and held bias_ok low at 1.32 V, and the PTAT loop's compensation capacitor is 24 um square instead of 16 um, because the balanced detector had been adding to it.
 - After the review: the sink mirror is drawn in 20 um fingers (105 and a reference of two) with IMOD_REF twice the difference current, and the buffer's tails in 6 um fingers, which halves the extracted devices of the sink and with them the run time of every bench that holds it.
+
+- After the third review: the cascode bias replica takes four PTAT units from VPP, so it runs at the output cascode's current density over temperature and process, and its clamp diodes are long so that they take no part of that current. The current switch is 120 um instead of 100 um, which keeps node P at 0.2 V or more at ss and 70 C.
+- After the third review: the drain-matching amplifier of the sink has a 12u/3u pair over 4u/4u loads in place of 4u/1u over 2u/2u.
+- After the third review: the PTAT start-up is continuous, a threshold current less the loop's own diode current, so it never cycles at a low supply; its input pair is 32u/2u and its capacitor 62 um square.
+- After the third review: the TFCS loop has eight diodes against 128 (V_T ln16) and a 24u/3u pair, which lowers its regulation floor at ss and 0 C to about 0.985 V and the spread of I_TF from 2.5 to 0.9%.
+- After the third review: the fine supply detector and the V_BE guard of bias_ok are replaced by a supply supervisor, a Brokaw cell of 16 against 64 npn13G2 on a fraction of VDD, whose trip rests on npn13G2 matching and a resistor ratio.
 
 ## Use
 

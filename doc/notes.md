@@ -401,7 +401,7 @@ The four benches loaded the modulation sink through a 350 um hv device standing 
 | bias_ok_level (V) | 1.0426 to 1.0428 | 1.0347 to 1.0355 | 1.0504 to 1.0500 |
 
 - Imod 40 us after the ramp reads 5.919 to 5.913 mA, 4.576 to 4.577 mA and 7.922 to 7.873 mA at typical, slow_cold and fast_hot. The law bench's Imod rise from 0 to 70 C at IMOD_REF moves by 0.005 mA or less (2.044 to 2.046 mA at typical).
-- Node P, and with it IMOD_REF, now settles at 0.27 V at fast_hot against 0.56 V with the stand-in, because the 100 um switch now stands between the cascode and the sink. During the ramp IMOD_REF falls to 0.14 V and takes about 2 us to come back to its level, and Imod overshoots meanwhile. The peak over the settled Imod is 1.050, 1.006 and 1.158 at typical, slow_cold and fast_hot (1.093 at fast_hot with the stand-ins), read from copies of the sign-off decks with Imod saved. That is why startup_time at fast_hot rose from 1.9 to 3.1 us. It is under the 1.2 that the laser_surge row allows for the supply sequences, and no row limits it here.
+- Node P, and with it IMOD_REF, now settles at 0.27 V at fast_hot against 0.56 V with the stand-in, because the current switch (100 um in those runs) now stands between the cascode and the sink. During the ramp IMOD_REF falls to 0.14 V and takes about 2 us to come back to its level, and Imod overshoots meanwhile. The peak over the settled Imod is 1.050, 1.006 and 1.158 at typical, slow_cold and fast_hot (1.093 at fast_hot with the stand-ins), read from copies of the sign-off decks with Imod saved. That is why startup_time at fast_hot rose from 1.9 to 3.1 us. It is under the 1.2 that the laser_surge row allows for the supply sequences, and no row limits it here.
 - The buffer and the CML source now draw about 12 mA from VDD through the bench's 0.5 Ohm supply resistor, so VDD sits about 6 mV below the swept source. This moves the supply trim error by up to 0.02 points and the bias_ok level by up to 0.8 mV.
 - Mismatch, 20 samples at typical (`--samples 20 -j 2`): startup_law 0.8887 to 1.1062 (0.8855 worst in the clean-clone run of 0522baf), and startup_ip and startup_itf 1.000 in every sample. The slow_ramp ratios read 1.000 in all 20 samples at typical and at slow_cold. In the law bench bias_ok rises between 0.983 and 1.094 V at typical, 5 samples above 1.07 V, and between 1.026 and 1.089 V at slow_cold, samples 13, 9 and 17 at 1.089, 1.075 and 1.075 V, much as listed in `signoff/pending` before the change.
 - Run time grows. The table gives the wall time of `signoff sim ... --corner typical --samples 0 -j 1` before and after, and ngspice alone on the same decks. About 4 s of each wall time after the change is the extraction of the buffer and the switch, and the `itl2` option of the slow_ramp bench adds about 3% to it (24.6 against 23.9 s, ngspice alone, side by side).
