@@ -3,7 +3,7 @@ Design review
 
 The plan was broken by hand calculation against the requirements before any circuit was drawn.
 Each line gives the failing case, its severity, the fix, and the run or test that covers it.
-A second reading of the plan added the cases R1 to R4. A review of the first cut, with the circuit as it landed and its sign-off run, added the cases 12 to 18 at the end of the table. A review of the five changes made after that one (the TFCS start-up on a replica diode, the sink's hold until VCAS, the cascoded copies and the supply guard of the bias chain, the 160 um cascodes with the second buffer tail, and the sink in 20 um fingers) added the cases 19 to 25. It had the requirements, the plan, the earlier findings and the changed circuits, and showed each case by hand calculation or by scratch ngspice decks of its own with the kit's corner models, in which IMOD_REF came from a current source and the laser was a diode with 60 Ohm and 1 nH. It found no fault in the TFCS start-up or the 20 um sink.
+A second reading of the plan added the cases R1 to R4. A review of the first cut, with the circuit as it landed and its sign-off run, added the cases 12 to 18 at the end of the table. A review of the five changes made after that one (the TFCS start-up on a replica diode, the sink's hold until VCAS, the cascoded copies and the supply guard of the bias chain, the 160 um cascodes with the second buffer tail, and the sink in 20 um fingers) added the cases 19 to 25. It had the requirements, the plan, the earlier findings and the changed circuits, and showed each case by hand calculation or by scratch ngspice decks of its own with the kit's corner models, in which IMOD_REF came from a current source and the laser was a diode with 60 Ohm and 1 nH. It found no fault in the TFCS start-up or the 20 um sink. A review of the drawn core, the model and the flow, with the specification, the plan, the earlier cases and the project's own table, added the cases 26 to 31; it read every circuit, the RTL and the main benches, and ran scratch decks and a 20-sample calibration run at slow_cold through `signoff sim`. Cases 28 to 30 (power-on reset, FAULT output, `make` on a fresh clone) are not answered yet and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -159,3 +159,18 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - Low
      - As case 18.
      - Own row buffer_damping, listed in signoff/pending.
+   * - 26
+     - Cal bench at slow_cold, 20 samples, with the SAR and the extracted core: the Imod rise reads 1.639 to 1.917 mA (sample 14 under 1.7 mA) while every TFCS error stays within 0.9%. The cascode bias replica runs at about 8 uA/um against 29 to 37 uA/um in the 160 um cascode, so node P sits at 0.16 V at ss and 70 C and the sink is near triode, and the drain-matching amplifier's offset moves the rise by about 0.7% a millivolt.
+     - High
+     - The replica current is four PTAT units from VPP, at the cascode's density over temperature and process, and the clamp diodes no longer take part of it. The switch is 120 um, because at ss and 70 C it saturated at P 0.196 V. The amplifier pair is 12u/3u over 4u/4u loads.
+     - Own rows imod_rise_mismatch_cold, tfcs_trim_mismatch_cold, imod_rise_mismatch_hot, tfcs_trim_mismatch_hot and sink_headroom (cal bench).
+   * - 27
+     - Same run: Imod after calibration spreads by 7.8% (one sigma) at 0 C, -12.9% to +18.3% of the law; 8.8% at fast_hot in the 13 samples whose held-code deck solved; 7.3% at typical in the eye bench. The trim sets I_TF, not I_P/I_TF, and both loops' offsets and the copies' mismatch move that ratio, multiplied by about 1.4 in the subtraction.
+     - High
+     - The PTAT loop runs its va branch at four units (V_T ln32) with a 32u/2u pair, the TFCS loop has eight diodes against 128 (V_T ln16) with a 24u/3u pair, and every held-code point is found afresh so that every sample gives its figures. The one-sigma target of 3% is not reached; the rows stay listed with their figures.
+     - Own rows law_error_mismatch, law_error_mismatch_cold, law_error_mismatch_hot, imod_spread_cold and imod_spread_hot (cal bench, 20 samples).
+   * - 31
+     - At ff, 70 C the eye bench's calibrated Imod is 7.5% lower at 1.08 V than at 1.32 V, a loss in IMOD_REF that the trim, reading I_TF alone, cannot see.
+     - Medium
+     - No circuit change for this case alone. With the code found at the corner supply held, Imod at 1.08 V is 1.0% under its 1.32 V value at fast_hot, and within 0.4% at typical and 0.7% at slow_cold, with the larger loops and the new cascode bias. The eye bench's figure compared codes found at each supply with VDDH at 3.0 V, and that comparison was not rerun on the old circuit.
+     - Own row imod_line (cal bench, DC points at 1.08 and 1.32 V at every corner).
