@@ -19,8 +19,8 @@ CELSIUS = (0, 30, 70)
 BOLTZMANN_OVER_Q = 8.617333e-5
 KELVIN = 273.15
 REFERENCE_CELSIUS = 30.0
-# the TFCS loop's eight diodes against one
-TFCS_LN_RATIO = math.log(8)
+# the TFCS loop's 128 diodes against eight
+TFCS_LN_RATIO = math.log(16)
 # laser cathode about 1.9 V below VDDH with Imod and Ibias flowing
 CATHODE_DROP = 1.9
 
@@ -187,7 +187,7 @@ def fit_parameters(sweeps):
     vbe_c, vbe_b, vbe_a = np.polyfit([celsius - REFERENCE_CELSIUS for celsius in CELSIUS], vbe, 2)
     parameters["VBE_0"], parameters["VBE_1"], parameters["VBE_2"] = vbe_a, vbe_b, vbe_c
 
-    # TFCS loop, I_TF = V_BE / R_A + V_T ln8 / R_B, with R_A and R_B fixed multiples of R_P
+    # TFCS loop, I_TF = V_BE / R_A + V_T ln16 / R_B, with R_A and R_B fixed multiples of R_P
     rows = [[point["v_be"], thermal_voltage(celsius) * TFCS_LN_RATIO] for code, celsius, point in points]
     target = [point["i_tf"] * resistance(code, celsius) for code, celsius, point in points]
     (inverse_a, inverse_b), *_ = np.linalg.lstsq(np.array(rows), np.array(target), rcond=None)

@@ -5,7 +5,7 @@ package watdrive_physics;
     localparam real BOLTZMANN_OVER_Q = 8.617333e-5;  // V/K
     localparam real KELVIN = 273.15;
     localparam real REFERENCE_CELSIUS = 30.0;
-    localparam real TFCS_LN_RATIO = 2.0794415;       // ln 8, one diode against eight
+    localparam real TFCS_LN_RATIO = 2.7725887;       // ln 16, eight diodes against 128
     localparam int  MIDDLE_CODE = 32;
 
     function automatic real thermal_voltage(input real celsius);
@@ -69,8 +69,8 @@ endmodule
 
 
 // TFCS LOOP
-// I_TF = V_BE / R_A + (V_T ln8 + offset) / R_B, with R_A and R_B scaled copies of R_P.
-// The diodes carry (V_T ln8) / R_B, so V_BE moves by V_T ln(R_B(32) / R_B) away from the middle code.
+// I_TF = V_BE / R_A + (V_T ln16 + offset) / R_B, with R_A and R_B scaled copies of R_P.
+// The diodes carry (V_T ln16) / R_B, so V_BE moves by V_T ln(R_B(32) / R_B) away from the middle code.
 module tfcs_loop_model import watdrive_physics::*; #(
     parameter real R_P_FIXED = 4746.0,
     parameter real R_P_STEP = 30.24,

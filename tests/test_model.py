@@ -23,7 +23,7 @@ def synthetic_point(code, celsius):
     thermal = model.thermal_voltage(celsius)
     i_p = (thermal * KNOWN["PTAT_LN_RATIO"] + KNOWN["PTAT_OFFSET"]) / resistance
     v_be = 0.72 - 1.1e-3 * offset - thermal * math.log((KNOWN["R_P_FIXED"] + KNOWN["R_P_STEP"] * code) / (KNOWN["R_P_FIXED"] + 32 * KNOWN["R_P_STEP"]))
-    i_tf = v_be / (KNOWN["R_A_RATIO"] * resistance) + thermal * math.log(8) / (KNOWN["R_B_RATIO"] * resistance)
+    i_tf = v_be / (KNOWN["R_A_RATIO"] * resistance) + thermal * math.log(16) / (KNOWN["R_B_RATIO"] * resistance)
     copy_p = KNOWN["GAIN_P"] * (1 + KNOWN["GAIN_P_TC"] * offset) * i_p
     copy_tf = KNOWN["GAIN_TF"] * i_tf
     difference = copy_p - copy_tf

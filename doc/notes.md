@@ -288,7 +288,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 ## Real-number model
 
-The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P = (V_T ln N + V_OS) / R_P(code, T); the TFCS loop, I_TF = V_BE(T) / R_A + V_T ln8 / R_B, with R_A and R_B fixed multiples of R_P and V_BE moved by V_T ln of the resistance away from the middle code; the bias chain, Imod = M (G_P I_P - G_TF I_TF) and Ibias = Imod / ratio; the comparator, the compared copy and IREF on their loads, decided on the strobe's rising edge; and the input buffer as a second-order step response that steers the switch. `rtl/cal_sar.sv` runs the calibration. The model bench (`benches/model.py`) takes every parameter from one deck of the blocks at its corner (loops, bias chain, comparator, cascode bias, extracted core and bias sink, OUT held at VDDH - 1.9 V) at codes 0, 32 and 63 and at 0, 30 and 70 C, and from an AC run of the buffer fitted by `benches/damping_fit.py`. It trims the transistors by the SAR's rule on the comparator's preamplifier at the operating point, and compares the model's Imod at 0, 30 and 70 C with the held-code deck of the cal bench (VCSEL model, extracted core) at that code. The clocked search with the logic on transistors stays the cal bench's.
+The model (`model/watdrive_model.sv`) is one module a block: the PTAT loop, I_P = (V_T ln N + V_OS) / R_P(code, T); the TFCS loop, I_TF = V_BE(T) / R_A + V_T ln16 / R_B, with R_A and R_B fixed multiples of R_P and V_BE moved by V_T ln of the resistance away from the middle code; the bias chain, Imod = M (G_P I_P - G_TF I_TF) and Ibias = Imod / ratio; the comparator, the compared copy and IREF on their loads, decided on the strobe's rising edge; and the input buffer as a second-order step response that steers the switch. `rtl/cal_sar.sv` runs the calibration. The model bench (`benches/model.py`) takes every parameter from one deck of the blocks at its corner (loops, bias chain, comparator, cascode bias, extracted core and bias sink, OUT held at VDDH - 1.9 V) at codes 0, 32 and 63 and at 0, 30 and 70 C, and from an AC run of the buffer fitted by `benches/damping_fit.py`. It trims the transistors by the SAR's rule on the comparator's preamplifier at the operating point, and compares the model's Imod at 0, 30 and 70 C with the held-code deck of the cal bench (VCSEL model, extracted core) at that code. The clocked search with the logic on transistors stays the cal bench's.
 
 - Figures (clean-clone run of 0522baf, model against the extracted core with schematic loops): Imod error 0.17, 1.59 and 0.27% and the model's rise 2.034, 1.970 and 2.087 mA at typical, slow_cold and fast_hot. Model and transistors found the same code at each corner (28, 12 and 47). The planted diode-count fault (16 diodes in place of 32) gave a model rise of 1.405, 1.360 and 1.445 mA in single runs of `signoff sim` at the three corners (af6b80e and 0522baf), with the model still within 0.5% of the faulty transistors.
 - The block deck stands a voltage source at VDDH - 1.9 V in for the laser and holds the data inputs at static CML levels through 50 Ohm, because it extracts DC gains and the buffer's small-signal response. The figure the model is judged on comes from the held-code deck, which carries the VCSEL model, the bond wire and the pad.
