@@ -27,10 +27,12 @@ package watdrive_draws;
     // rppd sheet resistance from bcs to wcs, 234 to 286 Ohm against 260
     localparam real SPREAD_LOW = 0.9;
     localparam real SPREAD_HIGH = 1.1;
-    // Pair offsets, one sigma, scaled from the comparator's 0.9 mV at 40 um2 a side: PTAT pair
-    // 16 um2, TFCS pair 32 um2. The comparator's own figure is the compare bench's 1.48 mV.
-    localparam real PTAT_OFFSET_SIGMA = 1.42e-3;
-    localparam real TFCS_OFFSET_SIGMA = 1.0e-3;
+    // Loop offsets, one sigma, from the transistors' mismatch: in the law bench's 20 typical samples
+    // at code 28 I_P spreads by 1.75% and I_TF by 1.18%, taken here as one offset beside V_T ln N of
+    // each loop (the PTAT one carries all of I_P, the TFCS one 41% of I_TF). They lump every device
+    // of each loop, diodes and resistors too. The comparator's figure is the compare bench's 1.48 mV.
+    localparam real PTAT_OFFSET_SIGMA = 1.71e-3;
+    localparam real TFCS_OFFSET_SIGMA = 2.10e-3;
     localparam real COMPARATOR_OFFSET_SIGMA = 1.48e-3;
 
     task automatic draw_conditions(inout int seed, output real spread, output real ptat_offset, output real tfcs_offset,
