@@ -35,6 +35,8 @@ xmclamp1 VCAS VCAS nclamp VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2
 xmclamp2 nclamp nclamp VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * DECOUPLING
-* 10 pF holds VCAS within about 10 mV of a 0.1 pC kick from the cascodes
-xcdecouple VCAS VSS cap_cmim w=81.6u l=81.6u
+* 30 pF, three times the 10 pF that holds VCAS against the cascodes' kicks, because the replica's
+* 34 to 44 uA charged 10 pF fast enough for the sink's hold to let go before node P reached its level
+* when VDDH returned, and the laser peaked at 1.25 times its settled current.
+xcdecouple VCAS VSS cap_cmim w=141.3u l=141.3u
 .ends cascode_bias
