@@ -104,6 +104,15 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause: the PTAT detector compared a PTAT unit, about 8.1 uA at 0 C, with 7.5 uA from a TFCS copy plus about 0.6 uA of its weak pull-down at 1.32 V, so kp sat balanced between 0.49 and 0.75 V.
 - Fix: the threshold is 5 uA (its NMOS copy 2 um in place of 3 um). A scratch transient of the loops, bias chain, sink and bias sink at 0 C and code 32 (tt, ff with bcs and wcs, ss with bcs and wcs, at 1.08 and 1.32 V) now gives kp of 1.00 to 1.25 V and bias_ok high in every case, where five of the ten stayed low before. In the law bench (single runs of `signoff sim` at each corner, schematics) bias_ok rises at 1.043, 1.035 and 1.050 V, the supply trim error is 0.32, -0.44 and 0.67%, and at slow_cold bias_ok now rises in all 20 samples, between 1.027 and 1.089 V, samples 9 and 15 at 1.075 and 1.051 V. The fine detector still sets the level, so the typical samples read 0.985 to 1.094 V as before.
 
+### Imod spread after calibration (open)
+
+- What failed: the review's cal bench run at slow_cold (20 samples) gave Imod at 0 C after calibration from -12.9% to +18.3% of the law, 7.8% one sigma, and 8.8% at fast_hot. The own rows imod_spread_cold and imod_spread_hot ask for 3%.
+- Cause: the trim sets I_TF, not the ratio I_P/I_TF that Imod follows. In the law bench at code 28 (20 typical samples, schematics) I_P spread by 3.69% and I_TF by 2.47%, and the subtraction multiplies both by about 1.5; a proxy of the calibrated Imod (idiff_imod_0c_ma x 22.5 / itf_corner_ua) spread by 7.72%.
+- Attempt 1, the PTAT loop: V_T ln32 across R_PTAT and a 32u/2u pair ("PTAT current spread, third pass"). I_P 1.62%, proxy 4.35%.
+- Attempt 2, the TFCS loop: eight diodes against 128 and a 24u/3u pair ("TFCS regulation floor and I_TF spread"). I_TF 0.88%, proxy 5.50% with the old PTAT loop.
+- Attempt 3, both loops together with the sink's headroom and amplifier mended ("Node P low at ss and 70 C", "Drain-matching amplifier offset"): in the law bench I_P 1.75%, I_TF 1.18% and the proxy 3.77%; in the cal bench (single runs of `signoff sim ... cal --samples 20`, extracted core) Imod at 0 C spreads by 3.78% at slow_cold and 3.74% at fast_hot, from -4.8% to +8.0% and from -3.0% to +9.1% of the law, while every Imod rise (1.89 to 2.17 mA), TFCS error (-0.85 to +1.05%) and law error stays inside its limit.
+- Still open, and listed. The largest terms left are the npn13G2 areas of the PTAT loop's four va diodes (about 1.2% of I_P) and the TFCS loop's own spread. Eight against 64 PTAT diodes, the next step, needs a new diode-count fault and lands on false npn13G2 solutions in the law bench's temperature sweep (sample 12 with eight units).
+
 ### Supply supervisor on npn13G2 matching
 
 - What failed: the fine detector's trip followed I_TF at the trim code, 0.985 to 1.094 V over 20 typical samples (law bench, single run of `signoff sim ... law --samples 20` before this change, schematics). The V_BE guard spreads little, but its trip falls by about 2 mV/K: 1.013, 0.954 and 0.872 V at 0, 30 and 70 C on tt, and 1.020 and 0.866 V at slow_cold and fast_hot (law decks of each corner, schematics), a span of 150 mV against a window of 120 mV.
