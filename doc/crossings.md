@@ -36,9 +36,9 @@ compare fast_hot vdd=1.08: supply=1.08, pin_v=0.48988..0.48988, supply_current=-
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner fast_hot --at vdd=1.08 --at vdd33=3.0  --samples 0 --schematic -j 1
-startup fast_hot vdd=1.08 vdd33=3.0: ip_op=1.2345e-05, itf_op=3.2933e-05, law_op=0.0071479, imod_40=0.0077946, ip_41=1.2345e-05, itf_41=3.2933e-05, settle_time=3.6812e-06, law_ratio=1.0905, settle_us=3.6812, ip_ratio=1, itf_ratio=1, imod_ma=7.7946
+startup fast_hot vdd=1.08 vdd33=3.0: ip_op=1.2345e-05, itf_op=3.2933e-05, law_op=0.0071479, imod_40=0.0077946, ip_41=1.2345e-05, itf_41=3.2933e-05, settle_time=4.1515e-06, law_ratio=1.0905, settle_us=4.1514, ip_ratio=1, itf_ratio=1, imod_ma=7.7946
 row startup_law, met on the schematic: 1.09047 (at least 0.8, at most 1.2) at fast_hot vdd=1.08 vdd33=3.0
-row startup_time, met on the schematic: 3.68118 us (at least 0.5, at most 20) at fast_hot vdd=1.08 vdd33=3.0
+row startup_time, met on the schematic: 4.15145 us (at least 0.5, at most 20) at fast_hot vdd=1.08 vdd33=3.0
 row startup_ip, met on the schematic: 0.999997 (at least 0.97, at most 1.03) at fast_hot vdd=1.08 vdd33=3.0
 row startup_itf, met on the schematic: 0.999998 (at least 0.97, at most 1.03) at fast_hot vdd=1.08 vdd33=3.0
 ```
@@ -88,7 +88,9 @@ row ibias_ripple, met on the schematic: 0.509297 % (at least 0, at most 2) at fa
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner fast_hot --at vdd=1.08 --at vdd33=3.0  --samples 0 --schematic -j 1
-(no output: the run did not finish)
+sequence fast_hot vdd=1.08 vdd33=3.0: vcas_vddh_only_v=0.0087472, stress_vddh_only_v=0.00072061, stress_vdd_only_v=0.96055, lv_stress_v=1.0636, laser_arrival_peak=0.011748, laser_arrival_settled=0.010837, laser_return_peak=0.011851, laser_return_settled=0.010835, laser_arrival_ratio=1.0841, laser_return_ratio=1.0937, laser_peak_ratio=1.0937, laser_settled_ma=10.837, ibias_final=0.0014983, ibias_restart_last=7.3466e-05, ibias_restart_settle_us=11.466
+row lv_stress, met on the schematic: 1.06361 V (at least 0.1, at most 1.32) at fast_hot vdd=1.08 vdd33=3.0
+row laser_surge, met on the schematic: 1.09374 (at least 0.9, at most 1.2) at fast_hot vdd=1.08 vdd33=3.0
 ```
 
 ## ss, 0 C, 1.08 and 3.0 V, passives bcs
@@ -123,9 +125,9 @@ compare ss_bcs temp=0.0: supply=1.08, pin_v=0.48396..0.48396, supply_current=-1.
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner ss_bcs --at temp=0  --samples 0 --schematic -j 1
-startup ss_bcs temp=0.0: ip_op=9.8917e-06, itf_op=3.3107e-05, law_op=0.005139, imod_40=0.0056, ip_41=9.8917e-06, itf_41=3.3107e-05, settle_time=1.4999e-06, law_ratio=1.0897, settle_us=1.4999, ip_ratio=1, itf_ratio=1, imod_ma=5.5999
+startup ss_bcs temp=0.0: ip_op=9.8917e-06, itf_op=3.3107e-05, law_op=0.005139, imod_40=0.0056, ip_41=9.8917e-06, itf_41=3.3107e-05, settle_time=2.4044e-06, law_ratio=1.0897, settle_us=2.4044, ip_ratio=1, itf_ratio=1, imod_ma=5.5999
 row startup_law, met on the schematic: 1.08969 (at least 0.8, at most 1.2) at ss_bcs temp=0.0
-row startup_time, met on the schematic: 1.49993 us (at least 0.5, at most 20) at ss_bcs temp=0.0
+row startup_time, met on the schematic: 2.4044 us (at least 0.5, at most 20) at ss_bcs temp=0.0
 row startup_ip, met on the schematic: 1 (at least 0.97, at most 1.03) at ss_bcs temp=0.0
 row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at ss_bcs temp=0.0
 ```
@@ -176,7 +178,9 @@ row ibias_ripple, met on the schematic: 0.0597126 % (at least 0, at most 2) at s
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner ss_bcs --at temp=0  --samples 0 --schematic -j 1
-(no output: the run did not finish)
+sequence ss_bcs temp=0.0: vcas_vddh_only_v=0.0077683, stress_vddh_only_v=0.0021848, stress_vdd_only_v=1.0216, lv_stress_v=1.1194, laser_arrival_peak=0.007839, laser_arrival_settled=0.007839, laser_return_peak=0.0078382, laser_return_settled=0.007838, laser_arrival_ratio=1, laser_return_ratio=1, laser_peak_ratio=1, laser_settled_ma=7.839, ibias_final=0.0010914, ibias_restart_last=7.371e-05, ibias_restart_settle_us=11.71
+row lv_stress, met on the schematic: 1.11935 V (at least 0.1, at most 1.32) at ss_bcs temp=0.0
+row laser_surge, met on the schematic: 1.00003 (at least 0.9, at most 1.2) at ss_bcs temp=0.0
 ```
 
 ## ss, 70 C, 1.08 and 3.0 V, passives bcs
@@ -211,9 +215,9 @@ compare ss_bcs temp=70.0: supply=1.08, pin_v=0.48988..0.48988, supply_current=-1
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner ss_bcs --at temp=70  --samples 0 --schematic -j 1
-startup ss_bcs temp=70.0: ip_op=1.2287e-05, itf_op=3.2833e-05, law_op=0.0071479, imod_40=0.0076614, ip_41=1.2287e-05, itf_41=3.2833e-05, settle_time=1.4853e-06, law_ratio=1.0718, settle_us=1.4852, ip_ratio=1, itf_ratio=1, imod_ma=7.6615
+startup ss_bcs temp=70.0: ip_op=1.2287e-05, itf_op=3.2833e-05, law_op=0.0071479, imod_40=0.0076614, ip_41=1.2287e-05, itf_41=3.2833e-05, settle_time=4.4903e-06, law_ratio=1.0718, settle_us=4.4903, ip_ratio=1, itf_ratio=1, imod_ma=7.6615
 row startup_law, met on the schematic: 1.07184 (at least 0.8, at most 1.2) at ss_bcs temp=70.0
-row startup_time, met on the schematic: 1.48525 us (at least 0.5, at most 20) at ss_bcs temp=70.0
+row startup_time, met on the schematic: 4.49027 us (at least 0.5, at most 20) at ss_bcs temp=70.0
 row startup_ip, met on the schematic: 0.999998 (at least 0.97, at most 1.03) at ss_bcs temp=70.0
 row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at ss_bcs temp=70.0
 ```
@@ -264,7 +268,9 @@ row ibias_ripple, met on the schematic: 1.67811 % (at least 0, at most 2) at ss_
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner ss_bcs --at temp=70  --samples 0 --schematic -j 1
-(no output: the run did not finish)
+sequence ss_bcs temp=70.0: vcas_vddh_only_v=0.0082481, stress_vddh_only_v=0.0020199, stress_vdd_only_v=0.99497, lv_stress_v=1.0905, laser_arrival_peak=0.010628, laser_arrival_settled=0.010488, laser_return_peak=0.010554, laser_return_settled=0.010488, laser_arrival_ratio=1.0134, laser_return_ratio=1.0063, laser_peak_ratio=1.0134, laser_settled_ma=10.488, ibias_final=0.0014197, ibias_restart_last=7.3735e-05, ibias_restart_settle_us=11.735
+row lv_stress, met on the schematic: 1.09054 V (at least 0.1, at most 1.32) at ss_bcs temp=70.0
+row laser_surge, met on the schematic: 1.01337 (at least 0.9, at most 1.2) at ss_bcs temp=70.0
 ```
 
 ## ff, 0 C, 1.32 and 3.6 V, passives wcs
@@ -299,9 +305,9 @@ compare ff_wcs temp=0.0: supply=1.32, pin_v=0.59124..0.59124, supply_current=-2.
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner ff_wcs --at temp=0  --samples 0 --schematic -j 1
-startup ff_wcs temp=0.0: ip_op=8.1082e-06, itf_op=2.7322e-05, law_op=0.005139, imod_40=0.0046089, ip_41=8.1082e-06, itf_41=2.7322e-05, settle_time=1.6545e-06, law_ratio=0.89684, settle_us=1.6545, ip_ratio=1, itf_ratio=1, imod_ma=4.6089
+startup ff_wcs temp=0.0: ip_op=8.1082e-06, itf_op=2.7322e-05, law_op=0.005139, imod_40=0.0046089, ip_41=8.1082e-06, itf_41=2.7322e-05, settle_time=2.6008e-06, law_ratio=0.89684, settle_us=2.6008, ip_ratio=1, itf_ratio=1, imod_ma=4.6089
 row startup_law, met on the schematic: 0.896835 (at least 0.8, at most 1.2) at ff_wcs temp=0.0
-row startup_time, met on the schematic: 1.65454 us (at least 0.5, at most 20) at ff_wcs temp=0.0
+row startup_time, met on the schematic: 2.60076 us (at least 0.5, at most 20) at ff_wcs temp=0.0
 row startup_ip, met on the schematic: 1 (at least 0.97, at most 1.03) at ff_wcs temp=0.0
 row startup_itf, met on the schematic: 0.999999 (at least 0.97, at most 1.03) at ff_wcs temp=0.0
 ```
@@ -352,7 +358,9 @@ row ibias_ripple, met on the schematic: 0.022044 % (at least 0, at most 2) at ff
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner ff_wcs --at temp=0  --samples 0 --schematic -j 1
-(no output: the run did not finish)
+sequence ff_wcs temp=0.0: vcas_vddh_only_v=0.0081749, stress_vddh_only_v=0.0017756, stress_vdd_only_v=1.1165, lv_stress_v=1.1178, laser_arrival_peak=0.0065094, laser_arrival_settled=0.0065094, laser_return_peak=0.006509, laser_return_settled=0.0065089, laser_arrival_ratio=1, laser_return_ratio=1, laser_peak_ratio=1, laser_settled_ma=6.5094, ibias_final=0.00092698, ibias_restart_last=7.6141e-05, ibias_restart_settle_us=14.141
+row lv_stress, met on the schematic: 1.11784 V (at least 0.1, at most 1.32) at ff_wcs temp=0.0
+row laser_surge, met on the schematic: 1.00001 (at least 0.9, at most 1.2) at ff_wcs temp=0.0
 ```
 
 ## ff, 70 C, 1.32 and 3.6 V, passives wcs
@@ -387,9 +395,9 @@ compare ff_wcs temp=70.0: supply=1.32, pin_v=0.59849..0.59849, supply_current=-2
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner ff_wcs --at temp=70  --samples 0 --schematic -j 1
-startup ff_wcs temp=70.0: ip_op=1.0123e-05, itf_op=2.7207e-05, law_op=0.0071479, imod_40=0.0064587, ip_41=1.0123e-05, itf_41=2.7207e-05, settle_time=2.3984e-06, law_ratio=0.90357, settle_us=2.3984, ip_ratio=1, itf_ratio=1, imod_ma=6.4587
+startup ff_wcs temp=70.0: ip_op=1.0123e-05, itf_op=2.7207e-05, law_op=0.0071479, imod_40=0.0064587, ip_41=1.0123e-05, itf_41=2.7207e-05, settle_time=3.1711e-06, law_ratio=0.90357, settle_us=3.1711, ip_ratio=1, itf_ratio=1, imod_ma=6.4587
 row startup_law, met on the schematic: 0.903573 (at least 0.8, at most 1.2) at ff_wcs temp=70.0
-row startup_time, met on the schematic: 2.39839 us (at least 0.5, at most 20) at ff_wcs temp=70.0
+row startup_time, met on the schematic: 3.17113 us (at least 0.5, at most 20) at ff_wcs temp=70.0
 row startup_ip, met on the schematic: 1 (at least 0.97, at most 1.03) at ff_wcs temp=70.0
 row startup_itf, met on the schematic: 0.999998 (at least 0.97, at most 1.03) at ff_wcs temp=70.0
 ```
@@ -440,7 +448,9 @@ row ibias_ripple, met on the schematic: 0.0535053 % (at least 0, at most 2) at f
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner ff_wcs --at temp=70  --samples 0 --schematic -j 1
-(no output: the run did not finish)
+sequence ff_wcs temp=70.0: vcas_vddh_only_v=0.0085754, stress_vddh_only_v=0.00084799, stress_vdd_only_v=1.0634, lv_stress_v=1.1723, laser_arrival_peak=0.010347, laser_arrival_settled=0.0090858, laser_return_peak=0.010666, laser_return_settled=0.0090843, laser_arrival_ratio=1.1387, laser_return_ratio=1.1741, laser_peak_ratio=1.1741, laser_settled_ma=9.0858, ibias_final=0.0012895, ibias_restart_last=7.6189e-05, ibias_restart_settle_us=14.189
+row lv_stress, met on the schematic: 1.17233 V (at least 0.1, at most 1.32) at ff_wcs temp=70.0
+row laser_surge, met on the schematic: 1.17412 (at least 0.9, at most 1.2) at ff_wcs temp=70.0
 ```
 
 ## ss, 0 C, 1.32 and 3.6 V, passives wcs
@@ -475,9 +485,9 @@ compare slow_cold vdd=1.32: supply=1.32, pin_v=0.59125, supply_current=-1.9469e-
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner slow_cold --at vdd=1.32 --at vdd33=3.6  --samples 0 --schematic -j 1
-startup slow_cold vdd=1.32 vdd33=3.6: ip_op=8.0908e-06, itf_op=2.7289e-05, law_op=0.005139, imod_40=0.0046221, ip_41=8.0908e-06, itf_41=2.7289e-05, settle_time=1.8496e-06, law_ratio=0.89941, settle_us=1.8496, ip_ratio=1, itf_ratio=1, imod_ma=4.6221
+startup slow_cold vdd=1.32 vdd33=3.6: ip_op=8.0908e-06, itf_op=2.7289e-05, law_op=0.005139, imod_40=0.0046221, ip_41=8.0908e-06, itf_41=2.7289e-05, settle_time=2.9592e-06, law_ratio=0.89941, settle_us=2.9592, ip_ratio=1, itf_ratio=1, imod_ma=4.6221
 row startup_law, met on the schematic: 0.899412 (at least 0.8, at most 1.2) at slow_cold vdd=1.32 vdd33=3.6
-row startup_time, met on the schematic: 1.84962 us (at least 0.5, at most 20) at slow_cold vdd=1.32 vdd33=3.6
+row startup_time, met on the schematic: 2.95921 us (at least 0.5, at most 20) at slow_cold vdd=1.32 vdd33=3.6
 row startup_ip, met on the schematic: 1 (at least 0.97, at most 1.03) at slow_cold vdd=1.32 vdd33=3.6
 row startup_itf, met on the schematic: 0.999999 (at least 0.97, at most 1.03) at slow_cold vdd=1.32 vdd33=3.6
 ```
@@ -527,6 +537,8 @@ row ibias_ripple, met on the schematic: 0.0244809 % (at least 0, at most 2) at s
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner slow_cold --at vdd=1.32 --at vdd33=3.6  --samples 0 --schematic -j 1
-(no output: the run did not finish)
+sequence slow_cold vdd=1.32 vdd33=3.6: vcas_vddh_only_v=0.0077454, stress_vddh_only_v=0.0021873, stress_vdd_only_v=1.2252, lv_stress_v=1.2999, laser_arrival_peak=0.0065159, laser_arrival_settled=0.0065159, laser_return_peak=0.0065152, laser_return_settled=0.0065151, laser_arrival_ratio=1, laser_return_ratio=1, laser_peak_ratio=1, laser_settled_ma=6.5159, ibias_final=0.00092365, ibias_restart_last=7.6295e-05, ibias_restart_settle_us=14.295
+row lv_stress, met on the schematic: 1.29994 V (at least 0.1, at most 1.32) at slow_cold vdd=1.32 vdd33=3.6
+row laser_surge, met on the schematic: 1.00002 (at least 0.9, at most 1.2) at slow_cold vdd=1.32 vdd33=3.6
 ```
 
