@@ -279,6 +279,12 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Figures, cal bench (single runs of `signoff sim ... cal --samples 0`, extracted core): node P at 70 C with data high 0.312, 0.224 and 0.347 V, Imod rise 2.035, 1.953 and 2.080 mA at typical, slow_cold and fast_hot (2.016, 1.827 and 2.057 mA before). Eye bench (same kind of runs): fall time 60.3, 63.8 and 60.6 ps (58.6, 61.2 and 58.4 ps before) and 66.9 ps at ff, 70 C, 1.08 and 3.0 V, the cost of the wider switch.
 - Tried and dropped: the replica current from a short-channel PTAT copy (20u/0.5u) carried 19 uA at ss against 28 uA elsewhere.
 
+### Laser surge after the cascode bias change
+
+- What failed: with the replica fed from the PTAT copy the sequence bench gave laser_surge 1.245 at typical and 1.268 at fast_hot against at most 1.2 (1.000 at slow_cold; single runs of `signoff sim ... sequence`, extracted core), where the clean-clone run of 0522baf had 1.03, 1.00 and 1.06, and the crossings up to 1.271 (ff, wcs, 70 C).
+- Cause: the replica's 34 to 44 uA charged the 10 pF on VCAS about three times faster than the 14 uA before, so after a VDDH dropout the sink's hold let go on VCAS well before node P reached its level (case 21). A scratch deck of the output path alone (loops and bias chain at code 28, cascode bias, core, bias sink and laser, VDDH arriving after VDD and returning after a 4 us dropout, schematics) gave a return peak of 1.129 at typical and 1.285 at fast_hot with the new cascode bias, 1.000 and 1.115 with the old one, and 1.117 at typical with the old drain-matching amplifier, so the amplifier was not the cause.
+- Fix: 30 pF on VCAS in place of 10 pF, which charges at the old rate. The scratch deck then gave 1.000 and 1.162 (20 pF: 1.000 and 1.175), and the sequence bench 1.036, 1.000 and 1.182 at typical, slow_cold and fast_hot; the crossings read 1.000 to 1.174. The margin at fast_hot is thin. Releasing the hold on node P itself, the fix of case 21, is not built yet.
+
 ### Drain-matching amplifier offset
 
 - What failed: the review found that the amplifier's offset moved the Imod rise by about 0.7% a millivolt, 14.6 mV in the worst of ten samples.
