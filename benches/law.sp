@@ -63,8 +63,8 @@ save v(vdd) v(bias_ok) i(vpd) i(vimod) i(vibias) @n.xchain.xmtd.nsg13_lv_pmos[id
 
 * SLOW SUPPLY RAMP
 * Each point starts from the one below, as in a slow ramp, so the sweep must start with the loops
-* off. It starts at 0.8 V, for the reason given in slow_ramp.sp.
-dc vsupply 0.8 1.32 0.002
+* off. It starts at 0.9 V, for the reason given in slow_ramp.sp.
+dc vsupply 0.9 1.32 0.002
 let itf_ua = abs(@n.xchain.xmtd.nsg13_lv_pmos[ids]) * 1e6
 let ok_level = v(bias_ok) - 0.5 * v(vdd)
 meas dc bias_ok_src when ok_level=0 rise=1

@@ -19,6 +19,8 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
+The table below has not been regenerated since the run of commit 0522baf, so it predates the changes of the third review (listed under "Changes from the plan"). The clean-clone run of 21f3ea8, which carries those changes, took 4261 s and ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF FAIL on `signoff/watdrive.toml`: the slow_cold mismatch samples of the slow_ramp and law benches (5 of 20 each) found no operating point or timed out in their supply sweeps, and every other row was met or on the pending list. The sweeps now start at 0.9 V, and those benches pass at slow_cold in 20 samples in single runs, but the whole run has not been repeated. `doc/notes.md` holds the figures of the third review's changes, each with its run.
+
 The figures come from the last run of `.ci/run` on a clean clone of commit 0522baf with an empty HOME and a copy of the shared specification beside it on 2026-12-22 (`signoff run` on both configurations, side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold.
 
 That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): every row that failed is on the pending list, and the three planted faults of that configuration were caught. `make check` took 1577 s (26.3 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1199 s of it and its fault runs 370 s, the longest the diode-count fault through the model bench at three corners.

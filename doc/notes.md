@@ -164,6 +164,12 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Open: the relaxation of the PTAT start-up below 0.72 V itself. It stops once VDD passes the band, and it draws well under 1 uA, but a start-up that cannot settle at a low supply is a finding for the next review, listed in `signoff/pending` under ptat-startup-relaxation.
 - The relaxation itself is mended (see "PTAT start-up relaxed below 0.72 V"), but the sweeps still start at 0.8 V.
 
+### Slow sweeps from 0.8 V failed at slow_cold with both larger loops
+
+- What failed: the clean-clone run of 21f3ea8 (`.ci/run`, 4261 s, exit 2) lost 5 of 20 slow_cold samples of the slow_ramp bench ("timestep too small" in the transient operating point of a sweep point; sample 20 still running after 27 minutes) and 5 of 20 of the law bench (not finished in 10 minutes), where each loop change alone had passed those samples.
+- Cause, likely: the TFCS start-up relaxes near 0.86 V at slow_cold with the TFCS loop of 8 against 128 diodes ("TFCS start-up relaxes in a slow ramp"), inside the swept range, and points there fall through every fallback.
+- Fix: both sweeps start at 0.9 V, still below the TFCS loop's floor at slow_cold (about 0.985 V). All 20 slow_cold samples of both benches then passed (single runs of `signoff sim ... --corner slow_cold --samples 20`, about 5 and 3 minutes on four cores: slow_sweep ratios 1.000, bias_ok 1.040 to 1.055 V, sigma 3.6 mV), and the nominal runs at typical and fast_hot as well. The whole of `.ci/run` was not rerun after this change.
+
 ### PTAT start-up relaxed below 0.72 V
 
 - What failed: see "Slow supply sweeps stalled the sign-off run". The start-up's sense copy hung on VPP, so its own pull turned it off wherever the loop could not hold itself.
