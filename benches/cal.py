@@ -15,9 +15,12 @@ DELIVERED_SHARE = 0.75
 # The held deck must see the same mismatch draw as the search, so the copy it delivers at the
 # found code must match the one at the end of the search.
 DRAW_AGREEMENT_PCT = 0.2
-# The search reads the code and the delivered copy from 3.4 us on, 2.9 us after reset, so DONE must
-# have risen by then with the copy settled.
-LATEST_DONE_US = 2.8
+# The search reads the code and the delivered copy from 3.25 us on, 2.75 us after reset, so DONE must
+# have risen 0.1 us before that with the copy settled.
+LATEST_DONE_US = 2.65
+# data low to high in eight steps of the CML source's level
+DATA_STEP = 0.125
+DATA_POINTS = 9
 # the specified range of VDD
 SUPPLY_RANGE = (1.08, 1.32)
 
@@ -52,6 +55,10 @@ def search_deck(root, header, netlist, stdcells):
 {includes(root, header, netlist, stdcells)}
 .param hold=0 held0=0 held1=0 held2=0 held3=0 held4=0 held5=0
 
+* The search only has to find the code, which the held deck then solves at 1e-4. At 1e-3 it takes
+* half the Newton iterations and found the same code and delivered copy in the samples compared.
+.option reltol=1e-3
+
 * REFERENCE SIDE OF THE OUTPUT STAGE
 * The search reads the compared copy alone and the copies of the difference are cascoded, so the
 * output stage loads the chain here by its static levels only. The held deck carries all of it.
@@ -77,17 +84,17 @@ xlogic vdd 0 clk rst_n bias_ok cmp clkc done c0 c1 c2 c3 c4 c5 cal_logic
 
 .control
 save v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) {PROBE}
-tran 1n 3.6u 0 2n
+tran 1n 3.4u 0 10n
 meas tran done_at when v(done)=0.6 rise=1
 let done_us = (done_at - 0.5e-6) * 1e6
-meas tran bit0 find v(t0) at=3.5e-6
-meas tran bit1 find v(t1) at=3.5e-6
-meas tran bit2 find v(t2) at=3.5e-6
-meas tran bit3 find v(t3) at=3.5e-6
-meas tran bit4 find v(t4) at=3.5e-6
-meas tran bit5 find v(t5) at=3.5e-6
+meas tran bit0 find v(t0) at=3.35e-6
+meas tran bit1 find v(t1) at=3.35e-6
+meas tran bit2 find v(t2) at=3.35e-6
+meas tran bit3 find v(t3) at=3.35e-6
+meas tran bit4 find v(t4) at=3.35e-6
+meas tran bit5 find v(t5) at=3.35e-6
 let code = (bit0 gt 0.6) + 2 * (bit1 gt 0.6) + 4 * (bit2 gt 0.6) + 8 * (bit3 gt 0.6) + 16 * (bit4 gt 0.6) + 32 * (bit5 gt 0.6)
-meas tran itf avg {PROBE} from=3.4e-6 to=3.6e-6
+meas tran itf avg {PROBE} from=3.25e-6 to=3.4e-6
 let itf_ua = abs(itf) * 1e6
 wrdata search_code.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done)
 echo "done_us = $&done_us"
@@ -107,18 +114,23 @@ def held_deck(root, header, netlist, stdcells, code, corner, celsius_points=None
     bits = [code >> bit & 1 for bit in range(6)]
     held = " ".join(f"held{bit}={value}" for bit, value in enumerate(bits))
 
-    # Each point is found from nothing. At fast_hot a point found from the one before failed through
-    # every fallback in 2 of 11 samples, while the same point found afresh converged. reset keeps the
-    # sample's draw but takes back every alter and the temperature, so they follow it.
+    # Each temperature and supply is found from nothing. At fast_hot a point found from the one before
+    # failed through every fallback in 2 of 11 samples, while the same point found afresh converged.
+    # reset keeps the sample's draw but takes back every alter and the temperature, so they follow it.
+    # Data high is then reached by a DC sweep from data low, which costs a few Newton steps where a
+    # second operating point from nothing took as long as the first.
     def both_levels(tag, where, celsius, volts=None):
-        lines = []
-        for level in (0, 1):
-            lines += ["reset", f"option temp={celsius}"]
-            if volts is not None:
-                lines += [f"alter vdd dc = {volts}", f"alter vhold dc = {volts}"]
-                lines += [f"alter vheld{bit} dc = {value * volts}" for bit, value in enumerate(bits)]
-            lines += [f"alter vdata dc = {level}", "op", "let out_current = i(vout_probe)", f"let held_copy = {PROBE}",
-                      "let node_p = v(xcore.p)", f'echo "{tag} {where} {level} $&out_current $&held_copy $&node_p"']
+        lines = ["reset", f"option temp={celsius}"]
+        if volts is not None:
+            lines += [f"alter vdd dc = {volts}", f"alter vhold dc = {volts}"]
+            lines += [f"alter vheld{bit} dc = {value * volts}" for bit, value in enumerate(bits)]
+        lines += [f"dc vdata 0 1 {DATA_STEP}", "let out_current = i(vout_probe)", "let node_p = v(xcore.p)",
+                  f"let held_copy = {PROBE}"]
+        # The kit's OSDI devices keep the parameters of the sweep's last point only, so the chain's copy
+        # is read at data high and stands for both levels. The data level does not reach it.
+        for level, index in ((0, 0), (1, DATA_POINTS - 1)):
+            lines += [f"let out_level = out_current[{index}]", f"let p_level = node_p[{index}]",
+                      f'echo "{tag} {where} {level} $&out_level $&held_copy $&p_level"']
         return "\n".join(lines)
 
     # The code sources follow the supply, as the logic's outputs would.

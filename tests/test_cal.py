@@ -29,7 +29,7 @@ def test_code_missing_or_garbled_fails(log):
         cal.found_code(log)
 
 
-@pytest.mark.parametrize("done, ok", [("2.35", True), ("2.8", True), ("2.85", False), ("-0.1", False), ("", False)])
+@pytest.mark.parametrize("done, ok", [("2.35", True), ("2.65", True), ("2.7", False), ("-0.1", False), ("", False)])
 def test_done_must_leave_the_read_window_settled(done, ok):
     log = f"done_us = {done}\n" if done else "code = 3\n"
     if ok:
@@ -44,7 +44,7 @@ def test_search_deck_runs_the_logic_on_the_signoff_netlist():
     deck = cal.search_deck(ROOT, HEADER, NETLIST, STDCELLS)
     assert f".include {HEADER}" in deck and f".include {NETLIST}" in deck
     assert "d_cosim" in deck and 'sim_args=["./cal_sar.vvp"]' in deck
-    assert ".param hold=0" in deck and "tran 1n 3.6u" in deck
+    assert ".param hold=0" in deck and "tran 1n 3.4u" in deck
 
 
 def test_search_deck_loads_the_chain_with_the_reference_side_alone():
@@ -193,9 +193,17 @@ def test_supply_point_missing_or_garbled_fails():
 def test_every_held_point_is_found_afresh_at_its_own_temperature():
     deck = cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 5, 70, supplies=(1.08,))
     body = deck[deck.index(".control"):]
-    blocks = body.split("\nop\n")[:-1]
-    assert len(blocks) == 4  # two in the temperature loop, two at the supply
+    blocks = body.split("\ndc vdata 0 1 ")[:-1]
+    assert len(blocks) == 2  # one in the temperature loop, one at the supply
     for block in blocks:
         tail = block[block.rindex("reset"):]
-        assert tail.startswith("reset\noption temp=") and "alter vdata dc = " in tail
+        assert tail.startswith("reset\noption temp=") and "\nop\n" not in tail
     assert "option temp=70\nalter vdd dc = 1.08" in body
+
+
+def test_data_high_is_the_last_point_of_the_data_sweep():
+    deck = cal.held_deck(ROOT, HEADER, NETLIST, STDCELLS, 5, 70)
+    steps = round(1 / cal.DATA_STEP)
+    assert cal.DATA_POINTS == steps + 1
+    assert "let out_level = out_current[0]" in deck and f"let out_level = out_current[{steps}]" in deck
+    assert deck.index("out_current[0]") < deck.index(f"out_current[{steps}]")
