@@ -27,7 +27,8 @@ xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 * COMPARATOR IDLE AS THE LOAD OF THE COMPARED COPY
 iref 0 iref_pin 30u
 cref_pin iref_pin 0 0.5p
-xcomparator vdd 0 itf_cal iref_pin 0 cmp comparator
+vitf_probe itf_cal itf_in 0
+xcomparator vdd 0 itf_in iref_pin 0 cmp comparator
 
 * SOURCE, 50 OHM A SIDE
 vcm cm 0 {vdd - cm_drop}

@@ -20,9 +20,9 @@ watdrive eye bench
 .csparam bitrate={bitrate}
 .csparam start={start}
 .csparam stop={start + 157/bitrate}
-* 2 ps steps, a fifteenth of the fastest 20-80% edge; 1 ps gave the same opening and edges
-* within 0.1 ps at typical in twice the time
-.tran 2p {start + 157/bitrate}
+* 4 ps steps, about an eighth of the fastest 20-80% edge. Against 2 ps the opening moved by
+* 0.03 points and the edges by at most 0.24 ps at typical, in less than half the time.
+.tran 4p {start + 157/bitrate}
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -36,7 +36,8 @@ xchain vdd 0 vpp vpt imod_ref ibias_ref itf_cal bias_ok bias_chain
 * COMPARATOR IDLE AS THE LOAD OF THE COMPARED COPY
 iref 0 iref_pin 30u
 cref_pin iref_pin 0 0.5p
-xcomparator vdd 0 itf_cal iref_pin 0 cmp comparator
+vitf_probe itf_cal itf_in 0
+xcomparator vdd 0 itf_in iref_pin 0 cmp comparator
 
 * DATA
 xprbs prbs prbs7 rate={bitrate} start={start} edge=50p
