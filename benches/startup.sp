@@ -86,7 +86,7 @@ save i(vimod) i(vpd) i(vtd) v(vpp) v(vpt) v(bias_ok) v(law) v(vdd)
 * kept as variables because the next transient opens a new plot
 alterparam force_on=1
 reset
-tran 10n 20u
+tran 10n 20u 0 100n
 meas tran ip_op find i(vpd) at=20u
 meas tran itf_op find i(vtd) at=20u
 meas tran law_op find v(law) at=20u
@@ -99,7 +99,9 @@ alterparam force_on=0
 * alterparam and reset keep the mismatch sample and take the forcing away
 alterparam ramp_from=0
 reset
-tran 10n 41u 0 20n
+* The step grows to 100 ns once the loops are quiet. Against 20 ns the settling time moved from
+* 2.686 to 2.702 us at typical, and every ratio stayed the same.
+tran 10n 41u 0 100n
 meas tran imod_40 find i(vimod) at=40u
 meas tran ip_41 find i(vpd) at=41u
 meas tran itf_41 find i(vtd) at=41u

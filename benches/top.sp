@@ -47,7 +47,9 @@ rlaw law 0 1meg
 
 .control
 save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vout_probe) i(vdd) i(vddh) v(vdd) v(vddh) v(law)
-tran 1n 15.031u 0 1n
+* Up to 10 ns a step once the clock has stopped. Against 1 ns the figures at typical agreed to
+* four digits.
+tran 1n 15.031u 0 10n
 
 * CALIBRATION DONE
 meas tran done_at when v(done)=0.6 rise=1
