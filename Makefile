@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all top test check layout layout-png crossings
 
-all: rtl top
+all: rtl layout
 
 include rtl/rtl.mk
 include model/model.mk

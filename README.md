@@ -93,7 +93,8 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 | Command | Does |
 |---|---|
-| `make` | builds the calibration logic and runs the whole-circuit bench at the typical corner |
+| `make` | builds the calibration logic and draws the core, the views that every bench takes |
+| `make top` | runs the whole-circuit bench at the typical corner |
 | `make layout` | draws the core (`layout/core.py` in KLayout) into `build/layout/` |
 | `make layout-png` | redraws the pictures of the core in `doc/` |
 | `make check` | runs the tests, draws the core, and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
@@ -103,7 +104,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 | `make flow` | runs the kit's stock OpenROAD flow on `cal_sar` (`flow/run.sh`, 10 MHz clock, 5% derate, slow and fast Liberty) into `build/flow/`, then times the routed block one corner at a time and prints violations, derate and slack |
 | `make datasheet` | writes `doc/datasheet.md`, its plots and the table above from the last sign-off run in `build/signoff` |
 
-`make check` is the test command that CI runs. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+`make` is the main command and `make check` the test command, and CI runs both in that order. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 The last run of `.ci/run` on a clean clone (commit 0522baf) took 1577 s (26.3 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). The runs before the model, flow and datasheet came in took 1421 s (commit 4d2c141), 1269 s (3d38eff) and 1126 s (fe9d437), so the wall time moves by about 10% from run to run on this machine, and the margin to 30 minutes is now about 12%.
 
