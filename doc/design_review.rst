@@ -3,7 +3,7 @@ Design review
 
 The plan was broken by hand calculation against the requirements before any circuit was drawn.
 Each line gives the failing case, its severity, the fix, and the run or test that covers it.
-A second reading of the plan added the cases R1 to R4. A review of the first cut, with the circuit as it landed and its sign-off run, added the cases 12 to 18 at the end of the table. A review of the five changes made after that one (the TFCS start-up on a replica diode, the sink's hold until VCAS, the cascoded copies and the supply guard of the bias chain, the 160 um cascodes with the second buffer tail, and the sink in 20 um fingers) added the cases 19 to 25. It had the requirements, the plan, the earlier findings and the changed circuits, and showed each case by hand calculation or by scratch ngspice decks of its own with the kit's corner models, in which IMOD_REF came from a current source and the laser was a diode with 60 Ohm and 1 nH. It found no fault in the TFCS start-up or the 20 um sink. A review of the drawn core, the model and the flow, with the specification, the plan, the earlier cases and the project's own table, added the cases 26 to 31; it read every circuit, the RTL and the main benches, and ran scratch decks and a 20-sample calibration run at slow_cold through `signoff sim`. Cases 28 to 30 (power-on reset, FAULT output, `make` on a fresh clone) are not answered yet and are not in this table.
+A second reading of the plan added the cases R1 to R4. A review of the first cut, with the circuit as it landed and its sign-off run, added the cases 12 to 18 at the end of the table. A review of the five changes made after that one (the TFCS start-up on a replica diode, the sink's hold until VCAS, the cascoded copies and the supply guard of the bias chain, the 160 um cascodes with the second buffer tail, and the sink in 20 um fingers) added the cases 19 to 25. It had the requirements, the plan, the earlier findings and the changed circuits, and showed each case by hand calculation or by scratch ngspice decks of its own with the kit's corner models, in which IMOD_REF came from a current source and the laser was a diode with 60 Ohm and 1 nH. It found no fault in the TFCS start-up or the 20 um sink. A review of the drawn core, the model and the flow, with the specification, the plan, the earlier cases and the project's own table, added the cases 26 to 31; it read every circuit, the RTL and the main benches, and ran scratch decks and a 20-sample calibration run at slow_cold through `signoff sim`. Cases 28 to 30 (power-on reset, FAULT output, `make` on a fresh clone) are not answered yet and are not in this table. A review of the changes made for cases 26, 27 and 31 (the cascode bias fed from a PTAT copy, the 120 um switch, the larger drain-matching amplifier, the continuous PTAT start-up at V_T ln32, the TFCS loop of eight against 128 diodes, the supply supervisor, the laser-model nodesets and the two decks of the cal bench) added the cases 32 to 36. It read the changed circuits and benches, and showed each case with scratch ngspice decks of its own on the kit's corner models and the project's schematics with the VCSEL model, or with copies of the sign-off decks. Every figure in those cases is from schematics.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +174,28 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - Medium
      - No circuit change for this case alone. With the code found at the corner supply held, Imod at 1.08 V is 1.0% under its 1.32 V value at fast_hot, and within 0.4% at typical and 0.7% at slow_cold, with the larger loops and the new cascode bias. The eye bench's figure compared codes found at each supply with VDDH at 3.0 V, and that comparison was not rerun on the old circuit.
      - Own row imod_line (cal bench, DC points at 1.08 and 1.32 V at every corner).
+   * - 32
+     - The slow-ramp rows no longer follow a ramp through the band where case 12's stall lies. Their DC sweep starts at 0.9 V from an operating point that dynamic gmin stepping finds (every slow_cold sample of `signoff sim ... slow_ramp --corner slow_cold --samples 20`). With the first-cut TFCS loop put into copies of the present slow_cold decks, seeds 1 to 20, the sweep from 0.8 V ended in the stall for 8 seeds (TFCS ratio 0.363 to 0.418) and found no operating point for 4 more, while from 0.9 V all 20 ended at 1.000. A 100 us ramp transient from 0 V (loops, bias chain, cascode bias, core, bias sink and laser at ss, wcs, 0 C, 1.08 V, code 32) caught the same fault in 6 of the 7 seeds that finished, with the delivered TFCS copy at 7.4 to 8.1 uA against 20.2 uA and the laser at 6.66 to 7.15 mA against 5.58 mA in the seventh.
+     - Medium
+     - Not fixed yet. Suggested: run the slow-ramp rows as a ramp transient from 0 V, or start the sweep from the end of such a ramp, and check again that the first-cut start-up fails them. A 100 us ramp took 30 to 60 s a seed in the scratch deck. With the present loops it ended running in 19 of 20 slow_cold seeds (delivered copy 19.6 to 20.4 uA), with bias_ok rising once in each at 1.042 to 1.058 V, and one stopped with "timestep too small" at the PTAT diodes near 0.82 V.
+     - None below 0.9 V. Own rows slow_sweep_ip and slow_sweep_itf with their mismatch rows once they ramp from 0 V. The law bench's bias_ok sweep starts at 0.9 V as well.
+   * - 33
+     - With data low the OUT-side switch sees 0.31 to 0.35 V of V_GS at ss, bcs passives, 70 C and 1.08 V, because node P follows VDD through the on switch's gate while the buffer's low level stays near 0.55 V. Under the 30 mV tone P moves between 0.206 and 0.237 V and the switch leaks 10 to 31 uA into OUT, which is nearly all of the 1.64% that the ripple bench reads there (copy of the deck of `signoff sim crossings/crossings.toml ripple --corner ss_bcs --at temp=70`). The same deck with the 100 um switch of the second cut reads 2.34%, against 2%. With static data the leak takes about 0.6% off Imod at this crossing (20 to 24 uA at each data level, scratch operating points), which the trim cannot see. At ss, wcs, 70 C, where the cal bench's 70 C point runs, it is about 4 uA and the ripple reads 0.33% (`signoff sim ... ripple --corner slow_cold --at temp=70`).
+     - Medium
+     - Not fixed yet. Suggested: set the buffer's low output level, or node P, from a reference rather than from VDD, so that the off switch stays under about 0.2 V of V_GS at 1.08 V and 70 C.
+     - Row ibias_ripple at the three corners only. The crossing runs (`make crossings`, 1.678% at ss, bcs, 70 C, outside CI) read it without mismatch, and no row reads the off-side current.
+   * - 34
+     - The supply supervisor has no hysteresis. In 100 us VDD ramps of 20 mismatch draws at slow_cold (scratch deck as in case 32) bias_ok rose at 1.042 to 1.058 V. The draw that trips at 1.058 V, held at 1.08 V behind 0.5 Ohm with the 30 mV, 1 MHz tone of the ripple row, dropped bias_ok on every cycle, 20 edges in 10 us, falling at 1.045 V and rising at 1.074 V. cal_sar reads bias_ok only while it waits to start, so the search still runs, but the supervisor cannot serve as the power-on reset that case 28 asks for.
+     - Low
+     - Not fixed yet. Suggested: 20 to 40 mV of hysteresis before any reset is taken from sv, for example a second unit of the 64's mirror switched in while sv is high.
+     - None. The law bench reads the first rise of a DC sweep without the tone, and the ripple bench does not read bias_ok.
+   * - 35
+     - The PTAT-fed replica makes VCAS rise with temperature, so it now spans 1.51 V (ff, 0 C, 1.08 V) to 1.94 V (ss, 70 C, 1.32 V), against 1.45 to 1.85 V in case 24. The off-side drain of the switch reaches 1.352 V at ss, wcs, 70 C, 1.32 and 3.6 V. At ss, wcs, 70 C and 1.08 V VCAS stands 0.77 V above VDD, so the pull-down meant for an absent VDD (xmpull) conducts 4.3 uA of the replica's 42.5 uA in operation. VCAS is then 53 mV and node P 6 mV lower than with that device off, at the crossing where P is least (0.220 V, the sink about 15 mV under its V_DSsat of 0.235 V). Figures from scratch operating points of the loops, bias chain, cascode bias, core and laser with static data at codes 12, 28 and 47.
+     - Low
+     - Not fixed yet. Suggested: turn the pull-down on from a VDD-absent flag rather than from VDD alone, and bring the top of VCAS back to about 1.85 V, which also answers case 24.
+     - Own row sink_headroom reads P at this crossing (cal bench at slow_cold, 70 C point) against 0.2 V, which is below the sink's own V_DSsat. No row reads the off-side drain at ss and 1.32 V.
+   * - 36
+     - Case 21 on the third cut. With VDD up and VDDH ramped from 0 V in 10 us the laser peaks at 1.45 times its settled current at tt, 30 C (code 28), 1.34 at ff, bcs, 70 C (code 47) and 1.35 at ss, wcs, 0 C, 3.0 V (code 12). In a 100 us ramp it peaks at 1.25 at tt and 1.06 at ff. In the 10 us ramp at tt the hold lets go at VDDH 1.56 V (VCAS 1.40 V), and the peak comes at VDDH 2.77 V with P still at 0.19 V. Scratch transients of the loops, bias chain, cascode bias, core, bias sink and laser. The 30 pF on VCAS brought only the 1 us case of the sequence bench under 1.2.
+     - Medium
+     - Not fixed yet. Suggested: as in case 21, release the hold on node P itself rather than on VCAS, and add 10 us and 100 us VDDH ramps to the sequence bench.
+     - Own row laser_surge covers 1 us edges only. Listed in signoff/pending under second-cut-findings with the figures of the second cut.
