@@ -3,7 +3,7 @@ Design review
 
 The plan was broken by hand calculation against the requirements before any circuit was drawn.
 Each line gives the failing case, its severity, the fix, and the run or test that covers it.
-A second reading of the plan added the cases R1 to R4. A review of the first cut, with the circuit as it landed and its sign-off run, added the cases 12 to 18 at the end of the table. A review of the five changes made after that one (the TFCS start-up on a replica diode, the sink's hold until VCAS, the cascoded copies and the supply guard of the bias chain, the 160 um cascodes with the second buffer tail, and the sink in 20 um fingers) added the cases 19 to 25. It had the requirements, the plan, the earlier findings and the changed circuits, and showed each case by hand calculation or by scratch ngspice decks of its own with the kit's corner models, in which IMOD_REF came from a current source and the laser was a diode with 60 Ohm and 1 nH. It found no fault in the TFCS start-up or the 20 um sink. A review of the drawn core, the model and the flow, with the specification, the plan, the earlier cases and the project's own table, added the cases 26 to 31; it read every circuit, the RTL and the main benches, and ran scratch decks and a 20-sample calibration run at slow_cold through `signoff sim`. Cases 28 to 30 (power-on reset, FAULT output, `make` on a fresh clone) are not answered yet and are not in this table. A review of the changes made for cases 26, 27 and 31 (the cascode bias fed from a PTAT copy, the 120 um switch, the larger drain-matching amplifier, the continuous PTAT start-up at V_T ln32, the TFCS loop of eight against 128 diodes, the supply supervisor, the laser-model nodesets and the two decks of the cal bench) added the cases 32 to 36. It read the changed circuits and benches, and showed each case with scratch ngspice decks of its own on the kit's corner models and the project's schematics with the VCSEL model, or with copies of the sign-off decks. Every figure in those cases is from schematics.
+A second reading of the plan added the cases R1 to R4. A review of the first cut, with the circuit as it landed and its sign-off run, added the cases 12 to 18 at the end of the table. A review of the five changes made after that one (the TFCS start-up on a replica diode, the sink's hold until VCAS, the cascoded copies and the supply guard of the bias chain, the 160 um cascodes with the second buffer tail, and the sink in 20 um fingers) added the cases 19 to 25. It had the requirements, the plan, the earlier findings and the changed circuits, and showed each case by hand calculation or by scratch ngspice decks of its own with the kit's corner models, in which IMOD_REF came from a current source and the laser was a diode with 60 Ohm and 1 nH. It found no fault in the TFCS start-up or the 20 um sink. A review of the drawn core, the model and the flow, with the specification, the plan, the earlier cases and the project's own table, added the cases 26 to 31; it read every circuit, the RTL and the main benches, and ran scratch decks and a 20-sample calibration run at slow_cold through `signoff sim`. Cases 28 to 30 (power-on reset, FAULT output, `make` on a fresh clone) are not answered yet and are not in this table. A review of the changes made for cases 26, 27 and 31 (the cascode bias fed from a PTAT copy, the 120 um switch, the larger drain-matching amplifier, the continuous PTAT start-up at V_T ln32, the TFCS loop of eight against 128 diodes, the supply supervisor, the laser-model nodesets and the two decks of the cal bench) added the cases 32 to 37. It read the changed circuits and benches, and showed each case with scratch ngspice decks of its own on the kit's corner models and the project's schematics with the VCSEL model, or with copies of the sign-off decks. Every figure in those cases is from schematics.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +199,8 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - Medium
      - Not fixed yet. Suggested: as in case 21, release the hold on node P itself rather than on VCAS, and add 10 us and 100 us VDDH ramps to the sequence bench.
      - Own row laser_surge covers 1 us edges only. Listed in signoff/pending under second-cut-findings with the figures of the second cut.
+   * - 37
+     - Imod over Ibias has no row in mismatch, and the trim sees neither current's mirror. In 20 mismatch draws at typical (scratch operating points of the loops, bias chain, cascode bias, core, bias sink and laser at code 28, data high, Imod at the core's OUT pin over the bias sink's current) it reads 5.89 to 6.21, mean 6.07 and one sigma 1.36%. With the hv devices drawing alone it spreads by 0.79%, so the bias sink's hv mirror is about a third of the variance. Three sigma reaches the 6.3 limit of the bias_ratio row.
+     - Low
+     - Not fixed yet. Suggested: read Imod over Ibias in the 20 samples of a bench that already holds the output stage (the cal bench's held deck has both currents at its operating points), and enlarge the bias sink's 4u hv mirror and 1u diode if it misses.
+     - Row bias_ratio at the three corners only (top bench, no samples).
