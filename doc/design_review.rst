@@ -185,7 +185,7 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - Not fixed yet. Suggested: set the buffer's low output level, or node P, from a reference rather than from VDD, so that the off switch stays under about 0.2 V of V_GS at 1.08 V and 70 C.
      - Row ibias_ripple at the three corners only. The crossing runs (`make crossings`, 1.678% at ss, bcs, 70 C, outside CI) read it without mismatch, and no row reads the off-side current.
    * - 34
-     - The supply supervisor has no hysteresis. In 100 us VDD ramps of 20 mismatch draws at slow_cold (scratch deck as in case 32) bias_ok rose at 1.042 to 1.058 V. The draw that trips at 1.058 V, held at 1.08 V behind 0.5 Ohm with the 30 mV, 1 MHz tone of the ripple row, dropped bias_ok on every cycle, 20 edges in 10 us, falling at 1.045 V and rising at 1.074 V. cal_sar reads bias_ok only while it waits to start, so the search still runs, but the supervisor cannot serve as the power-on reset that case 28 asks for.
+     - The supply supervisor has no hysteresis. In 100 us VDD ramps of 19 mismatch draws at slow_cold (the scratch deck of case 32) bias_ok rose once in each, at 1.042 to 1.058 V. The draw that trips at 1.058 V, held at 1.08 V behind 0.5 Ohm with the 30 mV, 1 MHz tone of the ripple row, dropped bias_ok on every cycle, 20 edges in 10 us, falling at 1.045 V and rising at 1.074 V. cal_sar reads bias_ok only while it waits to start, so the search still runs, but the supervisor cannot serve as the power-on reset that case 28 asks for.
      - Low
      - Not fixed yet. Suggested: 20 to 40 mV of hysteresis before any reset is taken from sv, for example a second unit of the 64's mirror switched in while sv is high.
      - None. The law bench reads the first rise of a DC sweep without the tone, and the ripple bench does not read bias_ok.
@@ -200,7 +200,7 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - Not fixed yet. Suggested: as in case 21, release the hold on node P itself rather than on VCAS, and add 10 us and 100 us VDDH ramps to the sequence bench.
      - Own row laser_surge covers 1 us edges only. Listed in signoff/pending under second-cut-findings with the figures of the second cut.
    * - 37
-     - Imod over Ibias has no row in mismatch, and the trim sees neither current's mirror. In 20 mismatch draws at typical (scratch operating points of the loops, bias chain, cascode bias, core, bias sink and laser at code 28, data high, Imod at the core's OUT pin over the bias sink's current) it reads 5.89 to 6.21, mean 6.07 and one sigma 1.36%. With the hv devices drawing alone it spreads by 0.79%, so the bias sink's hv mirror is about a third of the variance. Three sigma reaches the 6.3 limit of the bias_ratio row.
+     - Imod over Ibias has no row in mismatch, and the trim sees neither current's mirror. In 20 mismatch draws at typical (scratch operating points of the loops, bias chain, cascode bias, core, bias sink and laser at code 28, data high, Imod at the core's OUT pin over the bias sink's current) it reads 5.89 to 6.21, mean 6.07 and one sigma 1.36%. With only the hv devices drawing it spreads by 0.79%, so the hv devices, whose mirrors sit in the bias sink, give about a third of the variance. Three sigma reaches the 6.3 limit of the bias_ratio row.
      - Low
      - Not fixed yet. Suggested: read Imod over Ibias in the 20 samples of a bench that already holds the output stage (the cal bench's held deck has both currents at its operating points), and enlarge the bias sink's 4u hv mirror and 1u diode if it misses.
      - Row bias_ratio at the three corners only (top bench, no samples).
