@@ -210,6 +210,17 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Fix: the sink mirror is drawn in 20 um fingers, 105 for the sink and two for the reference (5 rows of three groups of 7, the two reference fingers a third and two thirds along the middle row and dummies in the same places in the other rows), and the bias chain's modulation copy is twice its diode, so IMOD_REF is twice the difference and Imod is unchanged (5.919 against 5.915 mA in the startup bench at typical, extracted sink, single runs of `signoff sim`, sample 0). The buffer's tails and their bias device share a 6 um finger (15, 30 and 1 fingers). The extracted sink has 158 devices and the buffer 81. At typical the startup bench takes 21 s against 83 s and the cal bench 118 s against 150 s (single runs of `signoff sim`, extracted core, sample 0). With the new operating points the eye and sink loop benches lost their operating point at fast_hot in the trim search, through every fallback, at the sink's rppd segment nodes; the 1 TOhm shunt now stands in both (fast_hot eye 96.46%, 34.7 and 58.4 ps; sink loop margin 86.1, 86.8 and 87.5 degrees; single runs of `signoff sim` from copies of the tree, extracted core). The clean-clone run that followed took 1126 s of wall time (`make check` 1123 s, the specification rows of `signoff/watdrive.toml` 1094 s), against 1884 s for the run before, and the next, with the sink's P tracks widened from 1.0 to 1.02 um, 1269 s (`make check` 1266 s; the same figures but for mismatch draws that moved with the extracted netlist: imod_rise up to 2.12 mA and startup_law 0.89 to 1.11 in 20 samples), and a run of 4d2c141, the same circuits, 1421 s with the same figures. Against the 1884 s run the 5 Gb/s edges moved by at most 0.25 ps, the 10 Gb/s eye by at most 0.7 points, Imod's rise by at most 0.02 mA (1.83 mA at slow_cold) and its law error by 0.03 points; the sink amplifier's margin rose to 86.1 to 87.5 degrees (83.6 to 85.5) and the start-up settling at fast_hot fell to 1.92 us (2.07).
 - With the model bench (three corners), the flow bench, the comparator's noise estimate and the diode-count fault (the model bench again at three corners, after the specification rows), the clean-clone run of 0522baf took 1577 s of wall time: 1199 s for the specification rows of `signoff/watdrive.toml` and 370 s for its fault runs. The model bench takes 90 to 110 s a corner, most of it in its six held-code operating points.
 
+### Bench run time, second pass
+
+- What failed: the clean-clone run of 9cdceec passed in 2333 s, over the 30 minutes asked for. From the run folders of the clean-clone run of 21f3ea8 (same circuits), the calibration bench's 63 runs took about 7,500 core-seconds, the eye bench's seven about 2,550, the startup bench's 23 about 1,300 and the whole-circuit bench's three about 1,100, out of about 17,000 for a run that passes.
+- Cause, calibration bench: the search transient spends 80% of its time loading devices, 30,000 Newton iterations over 7,200 time points for a sample at slow_cold. Around every clock edge the step falls to a few picoseconds, and between edges the 2 ns largest step held it. The held deck found each of its four operating points from nothing, each through dynamic gmin stepping, about 12 s each.
+- Cause, data-path benches: the trim search of the eye, buffer, ripple and sink loop benches found six operating points from nothing, again through gmin stepping, before the bench's own analysis. In the eye bench that was about 250 s of a 450 s run.
+- Fixes, each checked against the clean-clone run of 21f3ea8 with the same seeds: the search deck runs at a relative tolerance of 1e-3 (half the iterations) with a 10 ns largest step and ends at 3.4 us, and the held deck reaches data high by a DC sweep of the data level from data low. Every figure of the 20 slow_cold and 20 fast_hot samples came out the same to the printed digits (code, Imod at 0 and 70 C, rise, law error, node P), at 63 to 78 s a sample on a loaded machine against about 100 to 130 s (single runs of `signoff sim ... cal --samples 20 -j 2`, extracted core). DONE must now rise by 2.65 us after reset (2.45 us at most in those samples).
+- The trim search of the data-path benches is one DC sweep of the code over all 64 values, each point from the one before, and keeps a bit where the compared copy at ITF_CAL is above 30 uA. The kit's OSDI devices keep only the last point's parameters in a DC sweep, so the delivered copy inside the bias chain cannot be read there. At slow_cold the code moves from 12 to 11, because code 12 sits within 0.03% of the threshold in both readings (delivered copy 22.5008 uA against 22.5, compared copy 29.9925 uA against 30). Typical (28) and fast_hot (47, and 48 at 1.08 and 3.0 V) are unchanged. The eye bench at typical gave the same opening and edges as before (95.589%, 30.563 and 60.139 ps).
+- The eye bench steps at 4 ps in place of 2 ps (95.558%, 30.80 and 60.03 ps at typical against 95.589%, 30.56 and 60.14 ps, single runs of `signoff sim ... eye --corner typical`, extracted core), about 2.5 minutes against 6 on the same loaded machine.
+- The startup bench steps up to 100 ns (settling 2.702 us against 2.686 us at typical, every ratio the same), 41 s against 65 s, and the whole-circuit bench up to 10 ns once its clock has stopped (every figure the same to four digits at typical), 320 s against 360 s.
+- Tried and not kept: a relative tolerance of 1e-3 for every bench. The startup bench was no faster (65 s against 53 s), because its step is set by the largest step, not by the tolerance.
+
 ## Data path and VCSEL bench model
 
 - **VCSEL model stalled at zero bias.** The first model held the junction voltage as a function of the carrier density. With VDDH ramping and no current, the junction source became stiff enough to stall the time step ("timestep too small" at the junction). We moved to the current form: recombination and carrier storage are a diode whose transit time is the carrier lifetime (2.5 ns), and the carrier density is read from the junction voltage.
