@@ -213,6 +213,10 @@ def figures(points, corner, searched_ua):
         raise BenchError(f"the held deck delivers {held_ua:.3f} uA against {searched_ua:.3f} uA after the search,"
                          " so the two decks did not draw the same devices")
     errors = [100 * (imod[celsius] * 1e3 - law_ma(celsius)) / law_ma(celsius) for celsius in (0, 70)]
+    # Ibias is what OUT takes with data low, at the corner temperature
+    ibias = points[round(corner), 0][0]
+    if not ibias > 0:
+        raise BenchError(f"the held deck gave an Ibias of {ibias:.4g} A at the corner temperature")
     result = {
         "tf_error_pct": 100 * (searched_ua * 1e-6 / DELIVERED_SHARE - IREF) / IREF,
         "imod_0c_ma": imod[0] * 1e3,
@@ -220,6 +224,7 @@ def figures(points, corner, searched_ua):
         "imod_rise_ma": (imod[70] - imod[0]) * 1e3,
         "law_error_pct": max(errors, key=abs),
         "itf_held_ua": held_ua,
+        "bias_ratio": imod[round(corner)] / ibias,
     }
     if points[70, 1][2] is not None:
         result["p_70c_v"] = points[70, 1][2]

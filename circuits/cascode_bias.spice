@@ -25,7 +25,8 @@ xmcas VCAS VCAS nc VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmnode nc nc VSS VSS sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * PULL-DOWN WITHOUT VDD
-* hv PMOS with its gate on VDD conducts only when VDD is below VCAS - |V_th|
+* hv PMOS with its gate on VDD, on when VDD is below VCAS - |V_th|. At ss, 70 C and 1.08 V VCAS stands
+* about 0.77 V above VDD, and it takes about 4 uA of the replica's current in normal operation.
 xmpull VSS VDD VCAS VCAS sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CLAMP

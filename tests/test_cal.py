@@ -207,3 +207,24 @@ def test_data_high_is_the_last_point_of_the_data_sweep():
     assert cal.DATA_POINTS == steps + 1
     assert "let out_level = out_current[0]" in deck and f"let out_level = out_current[{steps}]" in deck
     assert deck.index("out_current[0]") < deck.index(f"out_current[{steps}]")
+
+
+# IMOD OVER IBIAS
+def test_bias_ratio_is_imod_over_the_data_low_current_at_the_corner():
+    log = log_of(lambda celsius: 6e-3 + 1e-3 * (celsius - 30) / 40, ibias=1e-3)
+    assert cal.figures(cal.read_points(log), 30, 22.5)["bias_ratio"] == pytest.approx(6.0)
+    log = log_of(lambda celsius: 6e-3, ibias=2e-3)
+    assert cal.figures(cal.read_points(log), 30, 22.5)["bias_ratio"] == pytest.approx(3.0)
+    log = log_of(lambda celsius: 6e-3 + 1e-3 * (celsius - 30) / 40, ibias=1e-3, corner=70)
+    assert cal.figures(cal.read_points(log), 70, 22.5)["bias_ratio"] == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("ibias", [0.0, -1e-3])
+def test_bias_ratio_without_a_positive_ibias_fails(ibias):
+    with pytest.raises(cal.BenchError):
+        cal.figures(cal.read_points(log_of(lambda celsius: 6e-3, ibias=ibias)), 30, 22.5)
+
+
+def test_bias_ratio_of_swapped_data_levels_is_negative():
+    log = log_of(lambda celsius: 6e-3).replace(" 0 1.0", " X").replace(" 1 7.0", " 0 7.0").replace(" X", " 1 1.0")
+    assert cal.figures(cal.read_points(log), 30, 22.5)["bias_ratio"] == pytest.approx(-6.0 / 7.0)

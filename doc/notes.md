@@ -160,7 +160,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - What failed: the clean-clone run timed out in the law bench at slow_cold and in four slow_cold samples of the slow_ramp bench (over 15 minutes each), while the same decks at other corners and seeds took under a minute.
 - Cause: between about 0.45 and 0.72 V (slow_cold) the PTAT start-up relaxes. The loop cannot hold itself at that supply, so the start-up pulls VPP down, the sense copy releases it, the loop current collapses and the start-up pulls again, about every 0.6 us at 0.5 V (a 100 us ramp transient of the slow_ramp deck shows kb toggling, then stops with "timestep too small" at the PTAT diode). No point of a DC sweep is stable there, so each one fell through dynamic gmin, true gmin and source stepping, which can take minutes and which restart from the junction guesses, so the history that the sweep is meant to carry is lost anyway. Operating points found afresh at 0.45 to 0.7 V land on a balanced state (kb 0.22 to 0.36 V, I_P 0.1 to 0.4 uA) that the 0.5 V transient does not hold; at 0.75 V the loop runs.
 - Tried and dropped: 1 TOhm from every node to ground (rshunt), gmin of 1e-10, a 5 mV step, a larger DC iteration limit, one source step, and a 100 us or 1 ms ramp transient (with gmin and abstol raised). Each helped some seeds and stalled others.
-- Fix: the slow_ramp and law sweeps start at 0.8 V, above the band, where neither loop regulates at slow_cold. A run of the six decks at the three corners now takes 82 s on six cores. With the first-cut TFCS loop put back into the present slow_cold decks (the rest of the circuit as now), the sweep from 0.8 V still ends in the stall for samples 7, 11 and 14 (I_TF 11.1, 13.9 and 15.6 uA against about 27 uA) and not for sample 2, so the rows still catch the fault they were made for; samples 1 and 9 had not finished after 2.5 minutes and were stopped.
+- Fix: the slow_ramp and law sweeps start at 0.8 V, above the band, where neither loop regulates at slow_cold. A run of the six decks at the three corners now takes 82 s on six cores. With the first-cut TFCS loop put back into the present slow_cold decks (the rest of the circuit as now), the sweep from 0.8 V still ends in the stall for samples 7, 11 and 14 (I_TF 11.1, 13.9 and 15.6 uA against about 27 uA) and not for sample 2, so the rows still catch the fault they were made for; samples 1 and 9 had not finished after 2.5 minutes and were stopped. From 0.9 V, where the sweeps later started, they no longer catch it (review case 32: all 20 first-cut samples read 1.000).
 - Open: the relaxation of the PTAT start-up below 0.72 V itself. It stops once VDD passes the band, and it draws well under 1 uA, but a start-up that cannot settle at a low supply is a finding for the next review, listed in `signoff/pending` under ptat-startup-relaxation.
 - The relaxation itself is mended (see "PTAT start-up relaxed below 0.72 V"), but the sweeps still start at 0.8 V.
 
@@ -233,7 +233,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Fall time set by node C.** After the switch turns off, the cascode keeps conducting from OUT until its source (about 0.75 pF) has risen by 0.3 V, which leaves a tail on the junction current. The fall time is 60 ps against 42 ps for the rise at typical. Not fixed in this cut. A 1 mA standing current at node C gave 53 ps, and a 250u cascode gave 55 ps at the cost of 2.5% of Imod.
 - **OUT capacitance read 1.39 pF.** The eye bench first raised the bond wire to 1 H before its AC point. The new operating point then landed on a false state (OUT at 0.14 V, 19 uA in the laser). The AC point now keeps the circuit as it is and subtracts the bond-wire current, which gives 0.416 pF.
 - **Sequence bench could not run two transients.** The co-simulated SAR refuses a second run in one session ("This VVP simulation has already run"). Both supply orders now share one 24 us transient.
-- **Off switch conducting at 70 C.** With the smallest CML input the buffer gave 0.45 V of swing, while the on switch needed 0.8 to 0.88 V of V_GS because node C (0.35 V) held it deep in triode. The off switch sat near 0.4 V of V_GS and carried 3.5% of Imod at typical and 6% at fast_hot, 70 C, so the data-low current rose with Imod and the data-high current lost the same. VCAS is now about 1.6 V (node C near 0.5 V), which lowers the on V_GS by about 0.1 V, and the buffer's second stage has 120 Ohm loads and 2.4 kOhm feedback (14 dB). The off-side leakage is now at most 0.27% of Imod from 0 to 70 C at every corner at the lowest input common mode.
+- **Off switch conducting at 70 C.** With the smallest CML input the buffer gave 0.45 V of swing, while the on switch needed 0.8 to 0.88 V of V_GS because node C (0.35 V) held it deep in triode. The off switch sat near 0.4 V of V_GS and carried 3.5% of Imod at typical and 6% at fast_hot, 70 C, so the data-low current rose with Imod and the data-high current lost the same. VCAS is now about 1.6 V (node C near 0.5 V), which lowers the on V_GS by about 0.1 V, and the buffer's second stage has 120 Ohm loads and 2.4 kOhm feedback (14 dB). The off-side leakage is now at most 0.27% of Imod from 0 to 70 C at every corner at the lowest input common mode (the third-cut review later read 0.33% at ss, bcs passives, 70 C and 1.08 V, case 33).
 - **Modulation sink ratio set by node P.** Node P ranged from 0.19 to 0.46 V over corners and temperature, against a reference diode at 0.33 to 0.42 V, and the sink moves about 3% for 100 mV of drain. The ratio went from +5% (fast, 0 C) to -6% (slow, 70 C), and the 110-unit count only fitted typical. A PMOS-input amplifier now holds the reference drain at the filtered level of P and drives the common gate, and the count is back to 105. Its loop gain is 56 to 57 dB with a crossover of 1.6 to 2.3 MHz and 87 to 88 degrees of margin. The current at OUT is now within -0.15 to -1.7% of 105 times IMOD_REF from 0 to 70 C at every corner, at both ends of the input common mode.
 - **Amplifier too slow at power-up.** With its 1.3 uA tail the amplifier took about 6 us to charge the 30 pF sink gate. A diode from IMOD_REF to the gate now carries the reference current until the reference drain is within a threshold of the gate, and Imod is within 0.5% of its final value 5 us after the ramp at every corner.
 - **Bias sink count trimmed for one corner.** The hv PMOS copy ran at about 1 V of drain against 2 V on its input, and the hv NMOS diode at its own V_GS against OUT. Each device is now a long lower device under a short upper one on the same gate, the sink has 105 fingers, and Imod over Ibias from an ideal reference reads 5.93 to 6.02 from 0 to 70 C at every corner.
