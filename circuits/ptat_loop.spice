@@ -106,8 +106,9 @@ xrz vo VPP VSS rppd w=2u l=1.28u $ 200 ohm, pole far above crossover
 * dominant pole with the branch gates
 * The 16-code step of the TFCS loop rings through zero as this changes. With the larger TFCS loop and
 * the cascode bias's PTAT copy on VPP, 44, 50, 56, 62 and 68 um square leave at most 0.234, 0.157,
-* 0.104, 0.074 and 0.056% at 140 ns over the corners; 62 um keeps the start-up quicker than 68 um.
-xcc VPP VDD cap_cmim w=62u l=62u
+* 0.104, 0.074 and 0.056% at 140 ns over the corners. 62 um left 0.177% at ff, wcs passives and 70 C,
+* so it is 70 um.
+xcc VPP VDD cap_cmim w=70u l=70u
 
 * START-UP
 * The pull on VPP is the threshold current less a copy of the loop's own diode current, read by a
