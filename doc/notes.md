@@ -201,6 +201,12 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause: the residual at fast_hot is the PTAT loop's slow tail. TFCS capacitors of 24, 26, 30 and 32 um left it at 0.101 to 0.105% at fast_hot.
 - Fix: the PTAT capacitor is 62 um square. PTAT capacitors of 44, 50, 56, 62 and 68 um gave at most 0.234, 0.157, 0.104, 0.074 and 0.056% over the three corners. With 62 um the margins are 64.1, 66.1 and 62.0 degrees and the residuals 0.050, 0.074 and 0.007% at typical, slow_cold and fast_hot. 68 um would settle better still but raises bias_ok later, and the calibration time is already over its stretch row.
 
+### TFCS step residual at ff, wcs passives, 70 C
+
+- What failed: the crossing runs after the third review (`make crossings`, schematics) gave a step residual of 0.177% at ff, wcs passives, 70 C, 1.32 and 3.6 V, against at most 0.1%, with the PTAT capacitor at 62 um.
+- Cause: the PTAT loop's slow tail, as at fast_hot before, is largest with fast devices and high sheet resistance.
+- Fix: the PTAT capacitor is 70 um square. The residual reads 0.090% at that crossing and 0.024, 0.063 and 0.061% at typical, slow_cold and fast_hot, with PTAT margins of 67.7, 67.8, 69.7 and 65.8 degrees (single runs of `signoff sim ... loop` and of `signoff sim crossings/crossings.toml loop --corner ff_wcs --at temp=70`, schematics). The calibration time, a stretch row, was the reason for 62 um.
+
 ### Bench run time
 
 - What failed: the clean-clone run took about 63 minutes on 8 cores against the 30 asked for, and the next one, with the slow sweeps mended, 35 minutes (2114 s): 4.4 minutes for `signoff/core.toml` and 30 minutes for `signoff/watdrive.toml`, whose runs kept the eight cores busy throughout (about 14,000 core-seconds, the calibration bench's 23 runs a third of it).
