@@ -67,7 +67,7 @@ The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS
 
 ## Changes from the plan
 
-These were made while designing, and each has its entry in `doc/notes.md`. The changes up to the first cut were reviewed with it (`doc/design_review.rst`, cases 12 to 18), and those made after that review, marked below, were reviewed in turn (cases 19 to 25). Two faults of that review are still open and listed in `signoff/pending`. A review of the drawn core, model and flow added cases 26 to 31; the changes marked "after the third review" answer cases 26, 27 and 31 and have not been reviewed yet.
+These were made while designing, and each has its entry in `doc/notes.md`. The changes up to the first cut were reviewed with it (`doc/design_review.rst`, cases 12 to 18), and those made after that review, marked below, were reviewed in turn (cases 19 to 25). Two faults of that review are still open and listed in `signoff/pending`. A review of the drawn core, model and flow added cases 26 to 31; the changes marked "after the third review" answer cases 26, 27 and 31, and a review of them added cases 32 to 37, whose open faults are listed in `signoff/pending`.
 
 - The PTAT loop uses four diodes against 32, because one npn13G2 against eight gave 4.2% of I_P in mismatch. Since the third review its va branch runs at four units, so V_T ln32 stands across R_PTAT.
 - The modulation sink holds its reference drain at the level of node P with a small amplifier, because node P moves from 0.19 to 0.44 V over the corners and the sink gains about 3% per 100 mV.
@@ -83,7 +83,7 @@ These were made while designing, and each has its entry in `doc/notes.md`. The c
 
 - After the third review: the cascode bias replica takes four PTAT units from VPP, so it runs at the output cascode's current density over temperature and process, and its clamp diodes are long so that they take no part of that current. The current switch is 120 um instead of 100 um, which keeps node P at 0.2 V or more at ss and 70 C.
 - After the third review: the drain-matching amplifier of the sink has a 12u/3u pair over 4u/4u loads in place of 4u/1u over 2u/2u.
-- After the third review: the PTAT start-up is continuous, a threshold current less the loop's own diode current, so it never cycles at a low supply; its input pair is 32u/2u and its capacitor 62 um square.
+- After the third review: the PTAT start-up is continuous, a threshold current less the loop's own diode current, so it never cycles at a low supply; its input pair is 32u/2u and its capacitor 70 um square, which holds the TFCS step residual under 0.1% at ff, wcs passives and 70 C.
 - After the third review: the TFCS loop has eight diodes against 128 (V_T ln16) and a 24u/3u pair, which lowers its regulation floor at ss and 0 C to about 0.985 V and the spread of I_TF from 2.5 to 0.9%.
 - After the third review: the fine supply detector and the V_BE guard of bias_ok are replaced by a supply supervisor, a Brokaw cell of 16 against 64 npn13G2 on a fraction of VDD, whose trip rests on npn13G2 matching and a resistor ratio.
 
