@@ -238,9 +238,11 @@ xrz vo VPT VSS rppd w=2u l=1.28u $ 200 ohm, pole far above crossover
 xcc VPT VDD cap_cmim w=28u l=28u
 
 * START-UP
-* Release reads the loop's own diode current through a replica of the eight npn at va. In the dead
-* band R_A takes the whole branch current and the diodes carry almost nothing (va near 0.4 V in the
-* stalls of the first cut). Nothing is injected into va or vb, so the replica sees the loop alone.
+* The pull on VPT is a PTAT threshold less half the loop's own diode current, read by a replica of
+* the eight npn at va. It fades out as the loop comes up and has no decision to flip, so below the
+* regulation floor it settles part way on instead of relaxing. In the dead band R_A takes the whole
+* branch current and the replica reads almost nothing. The amplifier is dead while both nodes sit
+* below its input range, so the pull acts on VPT and nothing is injected into va or vb.
 xqsense1 cr va VSS VSS npn13G2 Nx=1 selft=0
 xqsense2 cr va VSS VSS npn13G2 Nx=1 selft=0
 xqsense3 cr va VSS VSS npn13G2 Nx=1 selft=0
@@ -250,19 +252,13 @@ xqsense6 cr va VSS VSS npn13G2 Nx=1 selft=0
 xqsense7 cr va VSS VSS npn13G2 Nx=1 selft=0
 xqsense8 cr va VSS VSS npn13G2 Nx=1 selft=0
 xmsr cr cr VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.40p ad=3.40p ps=20.68u pd=20.68u $ wide, holds cr at 0.55 V or more, out of saturation
-xmsc d cr VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u $ half the diode current
-xmdn d nt VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ PTAT sink, 0.34 to 0.75 uA
-
-* A second sink acts only while the start-up is on. The start-up lets go at 1.4 to 3 uA of diode
-* current and comes back below half of that, and the decision has no stable state in between.
-xmdh d nt dh VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xmdn
-xmdhs dh start VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
-xmstp start d VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum inverter
-xmstn start d VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* The amplifier is dead while both nodes sit below its input range, so a PTAT unit pulls VPT down until release.
-xmpu VPT start pu VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
-xmpl pu nt VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 8 uA
+xmsc s cr VDD VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u $ half the diode current
+xmsn s s VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ weak inversion, so n falls to about 16 mV
+xmsm n s VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsth n VPP VDD VDD sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ threshold, 1.3 to 2 uA against 4.6 to 7.4 uA of sense
+xmsg n n VSS VSS sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so the pull device can stay small
+* At 5u/4u the pull device leaked 45 nA at fast_hot with n at 32 mV, which moved I_TF by 0.08%.
+xmst VPT n VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four times the difference
 
 * WIRING
 xcwa va VSS cparasitic c=8f
