@@ -1,4 +1,4 @@
-watdrive start-up of both bandgap loops in a slow DC sweep of VDD from 0.9 V, against the same loops forced into their running state
+watdrive start-up of both bandgap loops in a slow DC sweep of VDD from 0 V, against the same loops forced into their running state
 
 .include ../circuits/ptat_loop.spice
 .include ../circuits/tfcs_loop.spice
@@ -77,13 +77,8 @@ set num_threads=1
 save i(vpd) i(vtd) v(vdd) v(bias_ok)
 
 * SLOW RISE
-* Each point starts from the one below, as in a slow supply ramp. The sweep starts at 0.9 V, where
-* neither loop is regulating at slow_cold (the TFCS floor is about 0.985 V there). From 0.8 V, 5 of 20
-* slow_cold samples failed or ran past 10 minutes with the larger loops, because the TFCS start-up
-* relaxes near 0.86 V. From 0 V the slow_cold sweep takes about 15 minutes,
-* because the TFCS loop has two operating points between 0.58 and 0.7 V and its start-up relaxes
-* near 0.85 V, so 20 or more points fall into gmin and source stepping.
-dc vsupply 0.9 $&vdd_corner 0.002
+* Each point starts from the one below, as in a slow supply ramp.
+dc vsupply 0 $&vdd_corner 0.002
 let last = length(v(vdd)) - 1
 let ip_sweep = i(vpd)[last]
 let itf_sweep = i(vtd)[last]
@@ -95,7 +90,9 @@ set ok_sweep_value = $&ok_sweep
 * FORCED REFERENCE
 alterparam force_on=1
 reset
-tran 10n 20u
+* The reference starts from zero with uic, as a power-up with the forcing on. Its operating point at
+* slow_cold took four minutes, with 85k fill-ins in the solver's pivot order against about 3k.
+tran 50n 20u uic
 meas tran ip_forced find i(vpd) at=20u
 meas tran itf_forced find i(vtd) at=20u
 set ip_forced_value = $&ip_forced
