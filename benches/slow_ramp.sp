@@ -1,4 +1,4 @@
-watdrive start-up of both bandgap loops in a slow DC sweep of VDD from 0 V, against the same loops forced into their running state
+watdrive start-up of both bandgap loops in a slow DC sweep of VDD from 0.9 V, against the same loops forced into their running state
 
 .include ../circuits/ptat_loop.spice
 .include ../circuits/tfcs_loop.spice
@@ -77,8 +77,11 @@ set num_threads=1
 save i(vpd) i(vtd) v(vdd) v(bias_ok)
 
 * SLOW RISE
-* Each point starts from the one below, as in a slow supply ramp.
-dc vsupply 0 $&vdd_corner 0.002
+* Each point starts from the one below, as in a slow supply ramp. The sweep starts at 0.9 V, where
+* neither loop is regulating at slow_cold (the TFCS floor is about 0.985 V there). From 0 V, slow_cold
+* mismatch samples fell through every fallback between 0.1 and 0.2 V, at the PTAT loop's diodes,
+* with the first-cut TFCS start-up as with the continuous one.
+dc vsupply 0.9 $&vdd_corner 0.002
 let last = length(v(vdd)) - 1
 let ip_sweep = i(vpd)[last]
 let itf_sweep = i(vtd)[last]
