@@ -79,8 +79,8 @@ save i(vpd) i(vtd) v(vdd) v(bias_ok)
 * SLOW RISE
 * Each point starts from the one below, as in a slow supply ramp. The sweep starts at 0.9 V, where
 * neither loop is regulating at slow_cold (the TFCS floor is about 0.985 V there). From 0 V, slow_cold
-* mismatch samples fell through every fallback between 0.1 and 0.2 V, at the PTAT loop's diodes,
-* with the first-cut TFCS start-up as with the continuous one.
+* sample 2 fell through every fallback at 0.178 V, at the PTAT loop's diodes, and sample 1 took
+* minutes in gmin and source stepping.
 dc vsupply 0.9 $&vdd_corner 0.002
 let last = length(v(vdd)) - 1
 let ip_sweep = i(vpd)[last]
