@@ -179,11 +179,28 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Tried and dropped: a release on the replica's current through an inverter, as in the TFCS loop. In the same 100 us ramp it toggled seven times between 0.702 and 0.720 V, and at 0.71 V it relaxed every 0.57 us for as long as the supply was held, because the loop it releases cannot hold itself there. A release with hysteresis would only slow that cycle.
 - The slow sweeps still start at 0.8 V. Three attempts at a sweep from 0 V at slow_cold (same scratch deck, 2 mV steps) took far longer than the sign-off run can afford (under a minute a run). With the inverter release it took 372 s with 16 points through source stepping. With the present start-up it took 935 s with 27 such points, and with an NMOS diode added in series with the threshold to hold the start-up off below about 0.8 V, 984 s with 21. With the first sizing pulled sixteen times, the sweep had not finished after 10.5 minutes. In each run the points that failed lie where I_TF jumps from point to point (0.4 to 14 uA somewhere between 0.58 and 0.8 V, where the PTAT loop runs at 0.1 to 4 uA and the TFCS start-up is on) and near 0.85 V, where the TFCS start-up relaxes (next entry). Every sweep that finished ended at the forced reference, I_P 8.14 uA and I_TF 27.45 uA.
 
-### TFCS start-up relaxes in a slow ramp (open)
+### TFCS start-up relaxed in a slow ramp
 
 - What failed: in the 100 us scratch ramps above the TFCS start-up toggled ten times between 0.846 and 0.853 V at slow_cold with either PTAT start-up, and with the final PTAT loop eight times between 0.861 and 0.867 V, seven times between 0.805 and 0.810 V at typical and five times between 0.727 and 0.732 V at fast_hot. Held at 0.85 V for 30 us at slow_cold it toggled 374 times (about every 0.16 us) with I_TF moving between 17.9 and 20.1 uA.
-- Cause, likely: the release with hysteresis lets go at a diode current that the Banba loop reaches at that supply while the start-up pulls, but the loop cannot yet hold it alone, so it falls back below the lower threshold. This is the cycle the PTAT start-up showed, in a narrower band.
-- Not mended here. It needs the TFCS release to stay on until the loop can hold itself, or a continuous pull like the PTAT one, and it keeps the slow sweeps at 0.8 V.
+- Cause: the release with hysteresis lets go at a diode current that the Banba loop reaches at that supply while the start-up pulls, but below its regulation floor the loop cannot hold it alone, so it falls back below the lower threshold. This is the cycle the PTAT start-up showed, in a narrower band.
+- Fix: the start-up is continuous, as in the PTAT loop. Half the replica's current (the eight npn at va, unchanged) is taken from a PTAT threshold of 1.3 to 2 uA (a 3u/2u copy of VPP), and what is left runs in a 1u/16u diode that the 1u/4u pull device on VPT copies four times. There is no inverter and no second sink. In operation the sense carries 4.7, 5.8 and 7.5 uA (slow_cold, typical, fast_hot), 3.6 to 3.8 times the threshold, so the 8u/1u sense mirror holds the pull gate at 15 to 16 mV and the pull device leaks 4.4 nA at most.
+- Scratch runs of the slow_ramp circuit (ngspice on a copy of the sign-off deck, schematic loops, extracted core) show no decision to flip. In 100 us ramps of VDD from 0 V the pull gate rises once and fades once, above 0.1 V from 0.52 to 0.84 V at slow_cold, 0.44 to 0.78 V at typical and 0.38 to 0.69 V at fast_hot, and it follows the PTAT loop's partial start on the way. Held at 0.85 V at slow_cold, I_TF stays at 19.434 uA and the pull gate at 46.5 mV from 3 to 31 us. At slow_cold the loop lags the ramp near 0.61 V and rings once (I_TF 5.6 to 10.9 uA, gone by 0.64 V), with the pull gate steady at 0.33 to 0.34 V, and the start-up with hysteresis does the same in that deck. There it released only once in each ramp (0.816, 0.755 and 0.669 V) and held at 0.85 V, so the toggling above came from an earlier deck, but its release is still a decision that the loop may undo.
+- Nothing is injected once the loop regulates. I_TF at code 28 in the law bench reads 22.508 uA at typical before and after (single runs of `signoff sim ... law --corner typical`, schematics), and an operating point of the slow_ramp circuit at code 32 gives 29.8371 against 29.8369 uA at typical and 32.8241 against 32.8220 uA at fast_hot.
+- Rows with the continuous start-up (single runs of `signoff sim ... --samples 0`, schematic loops, extracted core or sink), typical, slow_cold and fast_hot: startup_law 0.984, 0.893 and 1.103, startup_time 2.69, 3.07 and 2.88 us (2.46, 2.96 and 3.14 us before), startup_ip and startup_itf 1.000; TFCS margin 53.9, 51.9 and 56.7 degrees and step residual 0.051, 0.072 and 0.003%; bias_ok at 1.023, 1.045 and 0.992 V with a supply trim error of 0.31, 0.05 and 0.60%. In 20 samples (`--samples 20 -j 2`) startup_law reads 0.950 to 1.040 at typical with both current ratios at 1.000, the slow sweep ratios read 1.000 at typical and at slow_cold, and bias_ok rises at 1.036 to 1.049 V at slow_cold (sigma 4.0 mV). The slow_ramp and law sets at slow_cold took 270 and 188 s of wall time for 21 runs two at a time, about 25 and 18 s a sample.
+- Tried and dropped: a 5u/4u pull device on a 1u/4u diode leaked 45 nA at fast_hot with its gate at 32 mV, which raised I_TF by 0.08%. A threshold from a 1.2u/20u PMOS with its gate on VSS, as in the PTAT loop, conducts at any supply, and a sweep from 0 V at slow_cold stopped at 0.114 V with "timestep too small" at the PTAT diode xqa1.
+
+### Slow sweeps from 0 V (open)
+
+- What failed: with the continuous TFCS start-up, the slow_ramp sweep from 0 V ran at the three corners in 42, 34 and 35 s with both ratios at 1.000 (single runs of `signoff sim ... slow_ramp --samples 0`, schematics), but in the slow_cold mismatch set sample 2 fell through dynamic gmin, true gmin and source stepping to the transient operating point, which stopped at 0.178 V with "timestep too small" at the PTAT diode xqa1, and sample 1 was still in gmin and source stepping after several minutes. The law sweep from 0 V at typical fell to the transient operating point at several points and had not finished after three minutes.
+- Cause, slow_ramp: the PTAT start-up's threshold conducts at any supply and pulls VPP to ground, so between 0.1 and 0.2 V the PTAT branch holds va within a millivolt of VDD while its diodes carry femtoamperes. The same sample with the TFCS start-up with hysteresis put back (scratch copy of its deck) also fell to the transient operating point, so the TFCS start-up is not the cause.
+- Cause, law: the I_P probe's drain is held at 0.72 V by a source. Below 0.72 V of supply that drain sits above the probe's source and well, so the probe conducts backwards into VDD through its channel and its drain junction. A scratch copy of the slow_ramp deck with the probe at 0.72 V fell to the transient operating point in the same way, and with the drain at min(0.72 V, VDD) from a B source it swept from 0 V at typical in 16 s with one point through gmin stepping.
+- Both sweeps therefore still start at 0.9 V. A law sweep from 0 V needs the probe's drain to follow VDD below 0.72 V, and a slow_ramp sweep from 0 V needs the PTAT start-up, or its threshold, to stay off while the supply is too low for any loop to run.
+
+### Forced reference of the slow_ramp bench
+
+- What failed: with the continuous TFCS start-up, the forced reference transient of the slow_ramp bench took 248 s at slow_cold against 35 s before, with the same 2014 time points and the same figures.
+- Cause: the operating point at full supply left the solver's pivot order with 85,110 fill-ins against about 3,200, and every factorisation cost ten times as much. The count moves with the corner and the mismatch sample. Forced 0.2 us decks gave 3,200 to 61,000 fill-ins with the start-up with hysteresis and 4,000 to 85,000 with the continuous one over six corners and samples, so the old circuit drew the same lottery.
+- Fix: the reference starts from zero with `uic`, as a power-up with the forcing on, and steps at 50 ns. The transient then orders the matrix with the capacitors in it, with about 3,100 fill-ins, and the slow_cold reference takes 13.8 s with I_P and I_TF within 1 in 10^6 of the old figures.
 
 ### PTAT current spread, third pass
 
