@@ -185,8 +185,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause: the release with hysteresis lets go at a diode current that the Banba loop reaches at that supply while the start-up pulls, but below its regulation floor the loop cannot hold it alone, so it falls back below the lower threshold. This is the cycle the PTAT start-up showed, in a narrower band.
 - Fix: the start-up is continuous, as in the PTAT loop. Half the replica's current (the eight npn at va, unchanged) is taken from a PTAT threshold of 1.3 to 2 uA (a 3u/2u copy of VPP), and what is left runs in a 1u/16u diode that the 1u/4u pull device on VPT copies four times. There is no inverter and no second sink. In operation the sense carries 4.7, 5.8 and 7.5 uA (slow_cold, typical, fast_hot), 3.6 to 3.8 times the threshold, so the 8u/1u sense mirror holds the pull gate at 15 to 16 mV and the pull device leaks 4.4 nA at most.
 - Scratch runs of the slow_ramp circuit (ngspice on a copy of the sign-off deck, schematic loops, extracted core) show no decision to flip. In 100 us ramps of VDD from 0 V the pull gate rises once and fades once, above 0.1 V from 0.52 to 0.84 V at slow_cold, 0.44 to 0.78 V at typical and 0.38 to 0.69 V at fast_hot, and it follows the PTAT loop's partial start on the way. Held at 0.85 V at slow_cold, I_TF stays at 19.434 uA and the pull gate at 46.5 mV from 3 to 31 us. At slow_cold the loop lags the ramp near 0.61 V and rings once (I_TF 5.6 to 10.9 uA, gone by 0.64 V), with the pull gate steady at 0.33 to 0.34 V, and the start-up with hysteresis does the same in that deck. There it released only once in each ramp (0.816, 0.755 and 0.669 V) and held at 0.85 V, so the toggling above came from an earlier deck, but its release is still a decision that the loop may undo.
-- Nothing is injected once the loop regulates. I_TF at code 28 in the law bench reads 22.508 uA at typical before and after (single runs of `signoff sim ... law --corner typical`, schematics), and an operating point of the slow_ramp circuit at code 32 gives 29.8371 against 29.8369 uA at typical and 32.8241 against 32.8220 uA at fast_hot.
-- Rows with the continuous start-up (single runs of `signoff sim ... --samples 0`, schematic loops, extracted core or sink), typical, slow_cold and fast_hot: startup_law 0.984, 0.893 and 1.103, startup_time 2.69, 3.07 and 2.88 us (2.46, 2.96 and 3.14 us before), startup_ip and startup_itf 1.000; TFCS margin 53.9, 51.9 and 56.7 degrees and step residual 0.051, 0.072 and 0.003%; bias_ok at 1.023, 1.045 and 0.992 V with a supply trim error of 0.31, 0.05 and 0.60%. In 20 samples (`--samples 20 -j 2`) startup_law reads 0.950 to 1.040 at typical with both current ratios at 1.000, the slow sweep ratios read 1.000 at typical and at slow_cold, and bias_ok rises at 1.036 to 1.049 V at slow_cold (sigma 4.0 mV). The slow_ramp and law sets at slow_cold took 270 and 188 s of wall time for 21 runs two at a time, about 25 and 18 s a sample.
+- Nothing is injected once the loop regulates. I_TF at code 28 in the law bench reads 22.5077 uA at typical before and 22.5078 uA after (single runs of `signoff sim ... law --corner typical`, schematics), and an operating point of the slow_ramp circuit at code 32 gives 29.8371 against 29.8369 uA at typical and 32.8241 against 32.8220 uA at fast_hot.
+- Rows with the continuous start-up (single runs of `signoff sim ... --samples 0`, schematic loops, extracted core or sink), typical, slow_cold and fast_hot: startup_law 0.984, 0.893 and 1.103, startup_time 2.69, 3.07 and 2.88 us (2.69 us at typical with the start-up with hysteresis, 60 s a run either way), startup_ip and startup_itf 1.000; TFCS margin 53.9, 51.9 and 56.7 degrees and step residual 0.051, 0.072 and 0.003%; bias_ok at 1.023, 1.045 and 0.992 V with a supply trim error of 0.31, 0.05 and 0.60%. In 20 samples (`--samples 20 -j 2`) startup_law reads 0.950 to 1.040 at typical with both current ratios at 1.000, the slow sweep ratios read 1.000 at typical and at slow_cold, and bias_ok rises at 1.013 to 1.027 V at typical (sigma 4.1 mV) and 1.036 to 1.049 V at slow_cold (sigma 4.0 mV). The slow_ramp and law sets at slow_cold took 270 and 188 s of wall time for 21 runs two at a time, about 25 and 18 s a sample.
+- The planted fault startup_wrong_node patches the old start-up and no longer applies. The same fault on the new one, the pull device draining va in place of VPT, gives startup_law 0.0011, 0.00004 and 0.054 at typical, slow_cold and fast_hot (single runs of `signoff sim ... startup` on a patched copy of the tree).
 - Tried and dropped: a 5u/4u pull device on a 1u/4u diode leaked 45 nA at fast_hot with its gate at 32 mV, which raised I_TF by 0.08%. A threshold from a 1.2u/20u PMOS with its gate on VSS, as in the PTAT loop, conducts at any supply, and a sweep from 0 V at slow_cold stopped at 0.114 V with "timestep too small" at the PTAT diode xqa1.
 
 ### Slow sweeps from 0 V (open)
