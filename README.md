@@ -74,7 +74,7 @@ These were made while designing, and each has its entry in `doc/notes.md`. The c
 - VCAS sits at 1.55 to 1.85 V rather than 1.45 V, so node C is near 0.45 V and the on switch leaves deep triode at the smallest input swing.
 - The bias sink's 180 kOhm, 10 pF gate filter is bypassed by a switch for the first 4 to 6.6 us after power-up, so Ibias settles within 0.4% 8 us after the ramp.
 - The self-heating of the loop diodes is off, because each runs at 10 uW or less and its thermal node stalled the operating point.
-- After the review: the TFCS start-up releases on the loop's own diode current through a replica npn13G2 with hysteresis, in place of PTAT injection.
+- After the review: the TFCS start-up releases on the loop's own diode current through a replica npn13G2, in place of PTAT injection. Since the third review its pull on VPT is continuous, a PTAT threshold less half that diode current, so it has no decision that can toggle at a low supply.
 - After the review: the modulation sink holds its reference as a diode until VCAS passes two hv thresholds, so the laser sees no surge when VDDH arrives after VDD.
 - After the review: every copy of the difference in the bias chain is cascoded to one drain voltage, and the delivered TFCS copy is three quarters of a loop branch, which sets the rise from 0 to 70 C near 2 mA. A coarse supply guard compared a fraction of VDD with eight npn13G2 in common centroid until the third review replaced it.
 - After the review: the output cascodes are 160 um instead of 250 um and the second buffer tail is mirrored 30:1 (7.2 mA by ratio, about 6 mA at typical at its low drain voltage), for a fall time under 50 ps on the schematic.

@@ -196,6 +196,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause, slow_ramp: the PTAT start-up's threshold conducts at any supply and pulls VPP to ground, so between 0.1 and 0.2 V the PTAT branch holds va within a millivolt of VDD while its diodes carry femtoamperes. The same sample with the TFCS start-up with hysteresis put back (scratch copy of its deck) also fell to the transient operating point, so the TFCS start-up is not the cause.
 - Cause, law: the I_P probe's drain is held at 0.72 V by a source. Below 0.72 V of supply that drain sits above the probe's source and well, so the probe conducts backwards into VDD through its channel and its drain junction. A scratch copy of the slow_ramp deck with the probe at 0.72 V fell to the transient operating point in the same way, and with the drain at min(0.72 V, VDD) from a B source it swept from 0 V at typical in 16 s with one point through gmin stepping.
 - Both sweeps therefore still start at 0.9 V. A law sweep from 0 V needs the probe's drain to follow VDD below 0.72 V, and a slow_ramp sweep from 0 V needs the PTAT start-up, or its threshold, to stay off while the supply is too low for any loop to run.
+- A slow_ramp sweep from 0.3 V, above the band where the PTAT diodes were lost, passed in all 20 typical samples (24 to 85 s a sample, seven runs side by side), but at slow_cold samples 16 and 18 took 160 and 132 s and sample 4 had not finished after 8 minutes (`signoff sim ... slow_ramp --samples 20`, schematics). The sign-off run cannot afford that, so the sweep stays at 0.9 V.
 
 ### Forced reference of the slow_ramp bench
 
