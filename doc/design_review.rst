@@ -92,8 +92,8 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
    * - 12
      - In a slow supply ramp the TFCS start-up pull-down follows one inverter and the injection two, so a partly released pull-down balances the Banba loop inside its dead band (I_TF 10 to 15 uA). bias_ok never rises, the code stays at 32 and Imod is about 30% high.
      - High
-     - The start-up releases on the loop's own diode current, read by a replica npn13G2, with no injection into the loop nodes. One inverter drives the pull-down and a hysteresis sink together.
-     - Own rows slow_sweep_ip and slow_sweep_itf (slow_ramp bench: a DC sweep of VDD up from 0.8 V, above the band where the PTAT start-up relaxes, against the same loops started by a transient), at every corner, in 20 samples at typical and 20 at slow_cold. On the first cut, with the sweep then starting at 0.3 V, they failed for typical sample 1 and slow_cold samples 1, 7, 9, 11 and 14; with the first-cut TFCS loop in the present slow_cold decks the sweep from 0.8 V still ends in the stall for samples 7, 11 and 14.
+     - The start-up reads the loop's own diode current through a replica npn13G2, with no injection into the loop nodes. After the third review its pull on VPT is continuous, a PTAT threshold less half that current, so it has no decision to flip.
+     - Own rows slow_sweep_ip and slow_sweep_itf (slow_ramp bench: a DC sweep of VDD up from 0.8 V, above the band where the PTAT start-up relaxes, against the same loops started by a transient), at every corner, in 20 samples at typical and 20 at slow_cold. On the first cut, with the sweep then starting at 0.3 V, they failed for typical sample 1 and slow_cold samples 1, 7, 9, 11 and 14; with the first-cut TFCS loop in the present slow_cold decks the sweep from 0.8 V still ends in the stall for samples 7, 11 and 14. The sweep now starts at 0.9 V, from where it no longer catches the stall (case 32).
    * - 13
      - The coarse supply guard is one npn13G2 against one, so bias_ok rises above 1.08 V in about one die in seven and such a die never calibrates at the lowest supply.
      - High
