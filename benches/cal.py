@@ -15,9 +15,9 @@ DELIVERED_SHARE = 0.75
 # The held deck must see the same mismatch draw as the search, so the copy it delivers at the
 # found code must match the one at the end of the search.
 DRAW_AGREEMENT_PCT = 0.2
-# The search reads the code and the delivered copy from 3.25 us on, 2.75 us after reset, so DONE must
+# The search reads the code and the delivered copy from 3.45 us on, 2.95 us after reset, so DONE must
 # have risen 0.1 us before that with the copy settled.
-LATEST_DONE_US = 2.65
+LATEST_DONE_US = 2.85
 # data low to high in eight steps of the CML source's level
 DATA_STEP = 0.125
 DATA_POINTS = 9
@@ -84,17 +84,17 @@ xlogic vdd 0 clk rst_n bias_ok cmp clkc done c0 c1 c2 c3 c4 c5 cal_logic
 
 .control
 save v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) {PROBE}
-tran 1n 3.4u 0 10n
+tran 1n 3.6u 0 10n
 meas tran done_at when v(done)=0.6 rise=1
 let done_us = (done_at - 0.5e-6) * 1e6
-meas tran bit0 find v(t0) at=3.35e-6
-meas tran bit1 find v(t1) at=3.35e-6
-meas tran bit2 find v(t2) at=3.35e-6
-meas tran bit3 find v(t3) at=3.35e-6
-meas tran bit4 find v(t4) at=3.35e-6
-meas tran bit5 find v(t5) at=3.35e-6
+meas tran bit0 find v(t0) at=3.55e-6
+meas tran bit1 find v(t1) at=3.55e-6
+meas tran bit2 find v(t2) at=3.55e-6
+meas tran bit3 find v(t3) at=3.55e-6
+meas tran bit4 find v(t4) at=3.55e-6
+meas tran bit5 find v(t5) at=3.55e-6
 let code = (bit0 gt 0.6) + 2 * (bit1 gt 0.6) + 4 * (bit2 gt 0.6) + 8 * (bit3 gt 0.6) + 16 * (bit4 gt 0.6) + 32 * (bit5 gt 0.6)
-meas tran itf avg {PROBE} from=3.25e-6 to=3.4e-6
+meas tran itf avg {PROBE} from=3.45e-6 to=3.6e-6
 let itf_ua = abs(itf) * 1e6
 wrdata search_code.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done)
 echo "done_us = $&done_us"

@@ -29,7 +29,7 @@ def test_code_missing_or_garbled_fails(log):
         cal.found_code(log)
 
 
-@pytest.mark.parametrize("done, ok", [("2.35", True), ("2.65", True), ("2.7", False), ("-0.1", False), ("", False)])
+@pytest.mark.parametrize("done, ok", [("2.35", True), ("2.85", True), ("2.9", False), ("-0.1", False), ("", False)])
 def test_done_must_leave_the_read_window_settled(done, ok):
     log = f"done_us = {done}\n" if done else "code = 3\n"
     if ok:
@@ -44,7 +44,7 @@ def test_search_deck_runs_the_logic_on_the_signoff_netlist():
     deck = cal.search_deck(ROOT, HEADER, NETLIST, STDCELLS)
     assert f".include {HEADER}" in deck and f".include {NETLIST}" in deck
     assert "d_cosim" in deck and 'sim_args=["./cal_sar.vvp"]' in deck
-    assert ".param hold=0" in deck and "tran 1n 3.4u" in deck
+    assert ".param hold=0" in deck and "tran 1n 3.6u" in deck
 
 
 def test_search_deck_loads_the_chain_with_the_reference_side_alone():

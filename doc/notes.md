@@ -240,7 +240,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - What failed: the clean-clone run of 9cdceec passed in 2333 s, over the 30 minutes asked for. From the run folders of the clean-clone run of 21f3ea8 (same circuits), the calibration bench's 63 runs took about 7,500 core-seconds, the eye bench's seven about 2,550, the startup bench's 23 about 1,300 and the whole-circuit bench's three about 1,100, out of about 17,000 for a run that passes.
 - Cause, calibration bench: the search transient spends 80% of its time loading devices, 30,000 Newton iterations over 7,200 time points for a sample at slow_cold. Around every clock edge the step falls to a few picoseconds, and between edges the 2 ns largest step held it. The held deck found each of its four operating points from nothing, each through dynamic gmin stepping, about 12 s each.
 - Cause, data-path benches: the trim search of the eye, buffer, ripple and sink loop benches found six operating points from nothing, again through gmin stepping, before the bench's own analysis. In the eye bench that was about 250 s of a 450 s run.
-- Fixes, each checked against the clean-clone run of 21f3ea8 with the same seeds: the search deck runs at a relative tolerance of 1e-3 (half the iterations) with a 10 ns largest step and ends at 3.4 us, and the held deck reaches data high by a DC sweep of the data level from data low. Every figure of the 20 slow_cold and 20 fast_hot samples came out the same to the printed digits (code, Imod at 0 and 70 C, rise, law error, node P), at 63 to 78 s a sample on a loaded machine against about 100 to 130 s (single runs of `signoff sim ... cal --samples 20 -j 2`, extracted core). DONE must now rise by 2.65 us after reset (2.45 us at most in those samples).
+- Fixes, each checked against the clean-clone run of 21f3ea8 with the same seeds: the search deck runs at a relative tolerance of 1e-3 (half the iterations) with a 10 ns largest step, and the held deck reaches data high by a DC sweep of the data level from data low. Every figure of the 20 slow_cold and 20 fast_hot samples came out the same to the printed digits (code, Imod at 0 and 70 C, rise, law error, node P), at 63 to 78 s a sample on a loaded machine against about 100 to 130 s (single runs of `signoff sim ... cal --samples 20 -j 2`, extracted core). Those checks ended the search at 3.3 and 3.4 us. It ends at 3.6 us again, and DONE must rise by 2.85 us after reset (2.8 us before), because with the 70 um PTAT capacitor and the continuous TFCS start-up DONE came at 2.55 us at slow_cold against 2.45 us.
 - The trim search of the data-path benches is one DC sweep of the code over all 64 values, each point from the one before, and keeps a bit where the compared copy at ITF_CAL is above 30 uA. The kit's OSDI devices keep only the last point's parameters in a DC sweep, so the delivered copy inside the bias chain cannot be read there. At slow_cold the code moves from 12 to 11, because code 12 sits within 0.03% of the threshold in both readings (delivered copy 22.5008 uA against 22.5, compared copy 29.9925 uA against 30). Typical (28) and fast_hot (47, and 48 at 1.08 and 3.0 V) are unchanged. The eye bench at typical gave the same opening and edges as before (95.589%, 30.563 and 60.139 ps).
 - The eye bench steps at 4 ps in place of 2 ps (95.558%, 30.80 and 60.03 ps at typical against 95.589%, 30.56 and 60.14 ps, single runs of `signoff sim ... eye --corner typical`, extracted core), about 2.5 minutes against 6 on the same loaded machine.
 - The startup bench steps up to 100 ns (settling 2.702 us against 2.686 us at typical, every ratio the same), 41 s against 65 s, and the whole-circuit bench up to 10 ns once its clock has stopped (every figure the same to four digits at typical), 320 s against 360 s.
