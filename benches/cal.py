@@ -74,7 +74,8 @@ brst rst_level 0 v = v(rst_src) * v(vdd)
 xrstbuf rst_n rst_level vdd 0 sg13g2_buf_1
 
 * 10 MHZ CLOCK THROUGH A KIT CELL
-vclk clk_src 0 pulse(0 1 50n 0.3n 0.3n 49.7n 100n)
+* 33 periods, to 3.35 us, by when DONE must have risen. The read window after it is then quiet.
+vclk clk_src 0 pulse(0 1 50n 0.3n 0.3n 49.7n 100n 33)
 bclk clk_level 0 v = v(clk_src) * v(vdd)
 xclkbuf clk clk_level vdd 0 sg13g2_buf_2
 
@@ -138,6 +139,10 @@ def held_deck(root, header, netlist, stdcells, code, corner, celsius_points=None
     return f"""watdrive calibration at the held code
 {includes(root, header, netlist, stdcells, output_stage=True)}
 .param hold=1 {held}
+
+* Operating points converge far inside the tolerance, and at 1e-3 they took a third less time with
+* every printed digit the same.
+.option reltol=1e-3
 
 * STEADY SUPPLIES, LOGIC OUTPUTS TIED LOW
 vdd vdd 0 {{vdd}}

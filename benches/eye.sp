@@ -3,6 +3,9 @@ watdrive eye bench
 * the extracted segments of the sink's long rppd resistors go singular in Newton steps, and at fast_hot
 * an operating point of the trim search failed even through the transient fallback.
 .option rshunt=1e12
+* At 1e-3 the opening moved by 0.06 points and the edges by at most 0.12 ps at typical against 1e-4,
+* in a little over half the time.
+.option reltol=1e-3
 .include ../circuits/ptat_loop.spice
 .include ../circuits/tfcs_loop.spice
 .include ../circuits/bias_chain.spice

@@ -45,6 +45,8 @@ xvcsel vddh cathode vcsel
 .nodeset v(xvcsel.photon)=3 v(xvcsel.carrier)=1
 * 1 TOhm from every node to ground, as in the eye bench, which shortens the run by 10 to 20%
 .option rshunt=1e12
+* at 1e-3 the figures at slow_cold were those of 1e-4 to five digits
+.option reltol=1e-3
 * The laser model defeats gmin stepping, so a sweep point that Newton misses has no fallback.
 * 200 iterations a point carried slow_cold sample 19, which stopped at 1.036 V with the default 50.
 .option itl2=200

@@ -5,6 +5,10 @@ watdrive whole-circuit bench
 .include prbs7.spice
 .include sg13g2_stdcell.spice
 
+* Every figure is an average over hundreds of nanoseconds. At 1e-3 they agreed with 1e-4 to four
+* digits at slow_cold in half the time.
+.option reltol=1e-3
+
 * SUPPLIES, 1 US RAMP, RESET RELEASED DURING THE RAMP
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddh vddh 0 pwl(0 0 1u {vdd33})
