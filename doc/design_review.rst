@@ -202,5 +202,5 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
    * - 37
      - Imod over Ibias has no row in mismatch, and the trim sees neither current's mirror. In 20 mismatch draws at typical (scratch operating points of the loops, bias chain, cascode bias, core, bias sink and laser at code 28, data high, Imod at the core's OUT pin over the bias sink's current) it reads 5.89 to 6.21, mean 6.07 and one sigma 1.36%. With only the hv devices drawing it spreads by 0.79%, so the hv devices, whose mirrors sit in the bias sink, give about a third of the variance. Three sigma reaches the 6.3 limit of the bias_ratio row.
      - Low
-     - Not fixed yet. Suggested: read Imod over Ibias in the 20 samples of a bench that already holds the output stage (the cal bench's held deck has both currents at its operating points), and enlarge the bias sink's 4u hv mirror and 1u diode if it misses.
-     - Row bias_ratio at the three corners only (top bench, no samples).
+     - The cal bench now prints Imod over Ibias at the corner temperature from its held deck, and the own row bias_ratio_mismatch holds it to 5.7 to 6.3 in its 20 typical samples. It read 5.751 to 6.120 in the clean-clone run of ee33dc3 (extracted core), inside the row but within 1% of its lower end, so the bias sink's mirror is not enlarged yet.
+     - Own row bias_ratio_mismatch (cal bench, 20 samples at typical), and row bias_ratio at the three corners (top bench).
