@@ -245,7 +245,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - The eye bench steps at 4 ps in place of 2 ps (95.558%, 30.80 and 60.03 ps at typical against 95.589%, 30.56 and 60.14 ps, single runs of `signoff sim ... eye --corner typical`, extracted core), about 2.5 minutes against 6 on the same loaded machine.
 - The startup bench steps up to 100 ns (settling 2.702 us against 2.686 us at typical, every ratio the same), 41 s against 65 s, and the whole-circuit bench up to 10 ns once its clock has stopped (every figure the same to four digits at typical), 320 s against 360 s.
 - The clean-clone run of ee33dc3, with these changes, the 70 um PTAT capacitor and the continuous TFCS start-up, passed in 1890 s, still over: 1725 s for the specification rows (about 13,700 core-seconds: cal 5,400, slow_ramp 1,400, eye 1,400, top 1,100, compare 1,000, law 900, startup 850) and 144 s for the fault runs. The next step took the relative tolerance to 1e-3 where the figures showed no change: the whole-circuit bench (173 s against 370 s at slow_cold, every figure within 0.02%), the eye bench (126 s against 225 s at typical, opening 95.496% against 95.558%, rise 30.92 against 30.80 ps, fall 60.06 against 60.03 ps), the slow_ramp bench (20 slow_cold samples the same to five digits, 574 against 621 core-seconds) and the cal bench's held deck (every printed digit the same), and the cal search's clock stops after 33 periods. The 20 fast_hot samples, 15 of the 20 typical samples (the other five had not finished when the run folder of ee33dc3 was replaced) and the typical run at the corner then gave the same printed figures as the run of ee33dc3, at 1,295 against 1,536 core-seconds at fast_hot (single runs of `signoff sim ... --samples 20`, extracted core). The model bench, which shares the held deck, gave the same figures at typical.
-- The clean-clone run of b4d90b2, with these changes, passed in 1361 s: 1235 s for the specification rows of `signoff/watdrive.toml` and 111 s for its fault runs, with every figure of its rows as in the run of ee33dc3 but the eye and whole-circuit figures above.
+- The clean-clone run of b4d90b2, with these changes, passed in 1361 s: 1235 s for the specification rows of `signoff/watdrive.toml` and 111 s for its fault runs. Its figures are those of the datasheet; they were not compared row by row with the run of ee33dc3, whose folder was replaced.
 - Tried and not kept at 1e-3: the law bench (33 s against 20 s at slow_cold, same figures), the startup bench (stopped with "timestep too small" at the PTAT diode at slow_cold), the sequence bench (96 s against 156 s, but laser_surge moved from 1.1821 to 1.183 at fast_hot, where its margin is thinnest) and the comparator bench (31 s against 36 s, resolve time 0.830 against 0.837 ns).
 - Tried and not kept: a relative tolerance of 1e-3 for every bench. The startup bench was no faster (65 s against 53 s), because its step is set by the largest step, not by the tolerance.
 
