@@ -55,8 +55,8 @@ def search_deck(root, header, netlist, stdcells):
 {includes(root, header, netlist, stdcells)}
 .param hold=0 held0=0 held1=0 held2=0 held3=0 held4=0 held5=0
 
-* The search only has to find the code, which the held deck then solves at 1e-4. At 1e-3 it takes
-* half the Newton iterations and found the same code and delivered copy in the samples compared.
+* The search only has to find the code, whose operating points the held deck then solves. At 1e-3
+* it takes half the Newton iterations and found the same code and delivered copy in the samples compared.
 .option reltol=1e-3
 
 * REFERENCE SIDE OF THE OUTPUT STAGE

@@ -192,11 +192,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 ### Slow sweeps from 0 V (open)
 
-- What failed: with the continuous TFCS start-up, the slow_ramp sweep from 0 V ran at the three corners in 42, 34 and 35 s with both ratios at 1.000 (single runs of `signoff sim ... slow_ramp --samples 0`, schematics), but in the slow_cold mismatch set sample 2 fell through dynamic gmin, true gmin and source stepping to the transient operating point, which stopped at 0.178 V with "timestep too small" at the PTAT diode xqa1, and sample 1 was still in gmin and source stepping after several minutes. The law sweep from 0 V at typical fell to the transient operating point at several points and had not finished after three minutes.
+- What failed: with the continuous TFCS start-up, the slow_ramp sweep from 0 V ran at the three corners in 42, 34 and 35 s with both ratios at 1.000 (single runs of `signoff sim ... slow_ramp --samples 0`, schematic loops, extracted core), but in the slow_cold mismatch set sample 2 fell through dynamic gmin, true gmin and source stepping to the transient operating point, which stopped at 0.178 V with "timestep too small" at the PTAT diode xqa1, and sample 1 was still in gmin and source stepping after several minutes. The law sweep from 0 V at typical fell to the transient operating point at several points and had not finished after three minutes.
 - Cause, slow_ramp: the PTAT start-up's threshold conducts at any supply and pulls VPP to ground, so between 0.1 and 0.2 V the PTAT branch holds va within a millivolt of VDD while its diodes carry femtoamperes. The same sample with the TFCS start-up with hysteresis put back (scratch copy of its deck) also fell to the transient operating point, so the TFCS start-up is not the cause.
 - Cause, law: the I_P probe's drain is held at 0.72 V by a source. Below 0.72 V of supply that drain sits above the probe's source and well, so the probe conducts backwards into VDD through its channel and its drain junction. A scratch copy of the slow_ramp deck with the probe at 0.72 V fell to the transient operating point in the same way, and with the drain at min(0.72 V, VDD) from a B source it swept from 0 V at typical in 16 s with one point through gmin stepping.
 - Both sweeps therefore still start at 0.9 V. A law sweep from 0 V needs the probe's drain to follow VDD below 0.72 V, and a slow_ramp sweep from 0 V needs the PTAT start-up, or its threshold, to stay off while the supply is too low for any loop to run.
-- A slow_ramp sweep from 0.3 V, above the band where the PTAT diodes were lost, passed in all 20 typical samples (24 to 85 s a sample, seven runs side by side), but at slow_cold samples 16 and 18 took 160 and 132 s and sample 4 had not finished after 8 minutes (`signoff sim ... slow_ramp --samples 20`, schematics). The sign-off run cannot afford that, so the sweep stays at 0.9 V.
+- A slow_ramp sweep from 0.3 V, above the band where the PTAT diodes were lost, passed in all 20 typical samples (24 to 85 s a sample, seven runs side by side), but at slow_cold samples 16 and 18 took 160 and 132 s and sample 4 had not finished after 8 minutes (`signoff sim ... slow_ramp --samples 20`, schematic loops, extracted core). The sign-off run cannot afford that, so the sweep stays at 0.9 V.
 
 ### Forced reference of the slow_ramp bench
 
@@ -241,13 +241,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause, calibration bench: the search transient spends 80% of its time loading devices, 30,000 Newton iterations over 7,200 time points for a sample at slow_cold. Around every clock edge the step falls to a few picoseconds, and between edges the 2 ns largest step held it. The held deck found each of its four operating points from nothing, each through dynamic gmin stepping, about 12 s each.
 - Cause, data-path benches: the trim search of the eye, buffer, ripple and sink loop benches found six operating points from nothing, again through gmin stepping, before the bench's own analysis. In the eye bench that was about 250 s of a 450 s run.
 - Fixes, each checked against the clean-clone run of 21f3ea8 with the same seeds: the search deck runs at a relative tolerance of 1e-3 (half the iterations) with a 10 ns largest step, and the held deck reaches data high by a DC sweep of the data level from data low. Every figure of the 20 slow_cold and 20 fast_hot samples came out the same to the printed digits (code, Imod at 0 and 70 C, rise, law error, node P), at 63 to 78 s a sample on a loaded machine against about 100 to 130 s (single runs of `signoff sim ... cal --samples 20 -j 2`, extracted core). Those checks ended the search at 3.3 and 3.4 us. It ends at 3.6 us again, and DONE must rise by 2.85 us after reset (2.8 us before), because with the 70 um PTAT capacitor and the continuous TFCS start-up DONE came at 2.55 us at slow_cold against 2.45 us.
-- The trim search of the data-path benches is one DC sweep of the code over all 64 values, each point from the one before, and keeps a bit where the compared copy at ITF_CAL is above 30 uA. The kit's OSDI devices keep only the last point's parameters in a DC sweep, so the delivered copy inside the bias chain cannot be read there. At slow_cold the code moves from 12 to 11, because code 12 sits within 0.03% of the threshold in both readings (delivered copy 22.5008 uA against 22.5, compared copy 29.9925 uA against 30). Typical (28) and fast_hot (47, and 48 at 1.08 and 3.0 V) are unchanged. The eye bench at typical gave the same opening and edges as before (95.589%, 30.563 and 60.139 ps).
+- The trim search of the data-path benches is one DC sweep of the code over all 64 values, each point from the one before, and keeps a bit where the compared copy at ITF_CAL is above 30 uA. The kit's OSDI devices keep only the last point's parameters in a DC sweep, so the delivered copy inside the bias chain cannot be read there. At slow_cold the code moves from 12 to 11, because code 12 sits within 0.03% of the threshold in both readings (delivered copy 22.5008 uA against 22.5, compared copy 29.9925 uA against 30). Typical (28) and fast_hot (47, and 48 at 1.08 and 3.0 V) are unchanged. The eye bench at typical gave the same opening and edges as the clean-clone run of 21f3ea8 (95.589%, 30.563 and 60.139 ps, single run of `signoff sim ... eye --corner typical`, extracted core).
 - The eye bench steps at 4 ps in place of 2 ps (95.558%, 30.80 and 60.03 ps at typical against 95.589%, 30.56 and 60.14 ps, single runs of `signoff sim ... eye --corner typical`, extracted core), about 2.5 minutes against 6 on the same loaded machine.
-- The startup bench steps up to 100 ns (settling 2.702 us against 2.686 us at typical, every ratio the same), 41 s against 65 s, and the whole-circuit bench up to 10 ns once its clock has stopped (every figure the same to four digits at typical), 320 s against 360 s.
-- The clean-clone run of ee33dc3, with these changes, the 70 um PTAT capacitor and the continuous TFCS start-up, passed in 1890 s, still over: 1725 s for the specification rows (about 13,700 core-seconds: cal 5,400, slow_ramp 1,400, eye 1,400, top 1,100, compare 1,000, law 900, startup 850) and 144 s for the fault runs. The next step took the relative tolerance to 1e-3 where the figures showed no change: the whole-circuit bench (173 s against 370 s at slow_cold, every figure within 0.02%), the eye bench (126 s against 225 s at typical, opening 95.496% against 95.558%, rise 30.92 against 30.80 ps, fall 60.06 against 60.03 ps), the slow_ramp bench (20 slow_cold samples the same to five digits, 574 against 621 core-seconds) and the cal bench's held deck (every printed digit the same), and the cal search's clock stops after 33 periods. The 20 fast_hot samples, 15 of the 20 typical samples (the other five had not finished when the run folder of ee33dc3 was replaced) and the typical run at the corner then gave the same printed figures as the run of ee33dc3, at 1,295 against 1,536 core-seconds at fast_hot (single runs of `signoff sim ... --samples 20`, extracted core). The model bench, which shares the held deck, gave the same figures at typical.
+- The startup bench steps up to 100 ns (settling 2.702 us against 2.686 us at typical, every ratio the same), 41 s against 53 s, and the whole-circuit bench up to 10 ns once its clock has stopped (every figure the same to four digits at typical), 320 s against 353 s. These are single runs of `signoff sim ... --corner typical` (extracted core) against the clean-clone run of 21f3ea8, on machines loaded alike but not the same.
+- The clean-clone run of ee33dc3, with these changes, the 70 um PTAT capacitor and the continuous TFCS start-up, passed in 1890 s, still over: 1725 s for the specification rows (about 13,700 core-seconds: cal 5,400, slow_ramp 1,400, eye 1,400, top 1,100, compare 1,000, law 900, startup 850) and 144 s for the fault runs. The next step took the relative tolerance to 1e-3 where the figures showed no change: the whole-circuit bench (173 s against 370 s at slow_cold, every figure within 0.02%), the eye bench (126 s against 225 s at typical, opening 95.496% against 95.558%, rise 30.92 against 30.80 ps, fall 60.06 against 60.03 ps), the slow_ramp bench (20 slow_cold samples the same to five digits, 574 against 621 core-seconds) and the cal bench's held deck (every printed digit the same), and the cal search's clock stops after 33 periods. The 20 fast_hot samples, 15 of the 20 typical samples (the other five had not finished when the run folder of ee33dc3 was replaced) and the typical run at the corner then gave the same printed figures as the run of ee33dc3, at 1,295 against 1,536 core-seconds at fast_hot (single runs of `signoff sim ... --samples 20`, extracted core). The model bench, which shares the held deck, gave the same figures at typical (single run, against the same run). The single runs above are of `signoff sim` with the extracted core, set against the run of ee33dc3.
 - The clean-clone run of b4d90b2, with these changes, passed in 1361 s: 1235 s for the specification rows of `signoff/watdrive.toml` and 111 s for its fault runs. Its figures are those of the datasheet; they were not compared row by row with the run of ee33dc3, whose folder was replaced.
 - Tried and not kept at 1e-3: the law bench (33 s against 20 s at slow_cold, same figures), the startup bench (stopped with "timestep too small" at the PTAT diode at slow_cold), the sequence bench (96 s against 156 s, but laser_surge moved from 1.1821 to 1.183 at fast_hot, where its margin is thinnest) and the comparator bench (31 s against 36 s, resolve time 0.830 against 0.837 ns).
-- Tried and not kept: a relative tolerance of 1e-3 for every bench. The startup bench was no faster (65 s against 53 s), because its step is set by the largest step, not by the tolerance.
+- Tried and not kept: a relative tolerance of 1e-3 for every bench. The startup bench, still at its 20 ns largest step, was no faster (65 s in a single run at typical against 53 s in the clean-clone run of 21f3ea8), because its step is set by the largest step, not by the tolerance.
 
 ## Data path and VCSEL bench model
 
