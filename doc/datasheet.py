@@ -918,7 +918,9 @@ def datasheet(signoff_folder, root=ROOT, doc=None, plots=True):
         "",
         "### Stretch rows",
         "",
-        "Stretch rows are printed and gate nothing.",
+        "Stretch rows are printed and gate nothing. At 10 Gb/s the opening is taken over the eye's own levels of ones "
+        "and zeros after two equal bits, which lie inside Imod, so the figure is higher than the opening as a share of "
+        "Imod.",
         "",
         markdown_table(stretch),
         "",

@@ -99,7 +99,7 @@ The rows of signoff/watdrive.limits.toml, then those of signoff/core.toml (drawn
 
 ### Stretch rows
 
-Stretch rows are printed and gate nothing.
+Stretch rows are printed and gate nothing. At 10 Gb/s the opening is taken over the eye's own levels of ones and zeros after two equal bits, which lie inside Imod, so the figure is higher than the opening as a share of Imod.
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist | Status |
 |---|---|---|---|---|---|---|---|
