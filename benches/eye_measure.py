@@ -7,7 +7,8 @@ import numpy as np
 
 SKIP_BITS = 10          # settling after the first data edge
 PHASES = 200            # sampling phases scanned across one bit
-MIN_EDGES = 5
+RUN = 3                 # equal bits on both sides of a settled edge
+MIN_EDGES = 2           # a PRBS7 period holds two settled edges of each sense
 
 
 class MeasureError(Exception):
@@ -75,11 +76,11 @@ def measure_eye(time, current, bitrate, start):
             continue
         opening = samples[bits].min() - samples[~bits].max()
         if best is None or opening > best[0]:
-            best = (opening, samples, bits)
+            best = (opening, sample_times, samples, bits)
     if best is None:
         raise MeasureError("no sampling phase separates ones from zeros")
 
-    opening, samples, bits = best
+    opening, sample_times, samples, bits = best
     levels = settled_levels(samples, bits)
     if levels is None:
         raise MeasureError("pattern has no settled ones or zeros")
@@ -87,37 +88,56 @@ def measure_eye(time, current, bitrate, start):
     imod = high - low
     if imod <= 0:
         raise MeasureError("ones are not above zeros")
-    return opening / imod * 100.0, high, low
+    return opening / imod * 100.0, high, low, sample_times, samples, bits
 
 
-def edge_times(time, current, low, high, start_time):
-    step = high - low
-    level20 = low + 0.2 * step
-    level80 = low + 0.8 * step
-    middle = low + 0.5 * step
+def long_run_levels(samples, bits):
+    # bits that follow RUN equal bits
+    steady = np.zeros(len(bits), bool)
+    for index in range(RUN, len(bits)):
+        steady[index] = np.all(bits[index - RUN:index + 1] == bits[index])
+    ones = samples[steady & bits]
+    zeros = samples[steady & ~bits]
+    if len(ones) == 0 or len(zeros) == 0:
+        raise MeasureError(f"pattern has no run of {RUN + 1} ones or zeros")
+    return ones.mean(), zeros.mean()
+
+
+def crossing(time, signal, level, index):
+    """Time at which signal passes level between points index and index + 1."""
+    return np.interp(level, signal[index:index + 2], time[index:index + 2])
+
+
+def settled_edges(time, current, sample_times, bits, low, high):
+    """20-80% times of every edge with RUN equal bits on both sides, rises and falls apart."""
     rises, falls = [], []
-
-    above = current > middle
-    crossings = np.nonzero(above[1:] != above[:-1])[0]
-    for index in crossings:
-        if time[index] < start_time:
+    for index in range(RUN, len(bits) - RUN + 1):
+        before, after = bits[index - RUN:index], bits[index:index + RUN]
+        if not (np.all(before == before[0]) and np.all(after == after[0]) and before[0] != after[0]):
             continue
-        rising = bool(above[index + 1])
+        rising = bool(after[0])
         sign = 1.0 if rising else -1.0
-        signal = sign * current
-        first_level = sign * (level20 if rising else level80)
-        last_level = sign * (level80 if rising else level20)
+        first_level = sign * (low + (0.2 if rising else 0.8) * (high - low))
+        middle = sign * 0.5 * (low + high)
+        last_level = sign * (low + (0.8 if rising else 0.2) * (high - low))
 
-        before = np.nonzero(signal[:index + 1] <= first_level)[0]
-        after = np.nonzero(signal[index + 1:] >= last_level)[0]
-        # An edge that stops short of 20% or 80% is left out here, since the opening counts it.
-        if len(before) == 0 or len(after) == 0:
-            continue
-        lo_index = before[-1]
-        hi_index = index + 1 + after[0]
-        t_first = np.interp(first_level, signal[lo_index:lo_index + 2], time[lo_index:lo_index + 2])
-        t_last = np.interp(last_level, signal[hi_index - 1:hi_index + 1], time[hi_index - 1:hi_index + 1])
-        (rises if rising else falls).append(t_last - t_first)
+        # The edge passes the middle between the samples of its two bits, and its 20% and 80%
+        # points are looked for no further than the runs on either side.
+        span = np.nonzero((time >= sample_times[index - RUN]) & (time <= sample_times[index + RUN - 1]))[0]
+        signal = sign * current[span]
+        local = time[span]
+        between = (local[:-1] >= sample_times[index - 1]) & (local[:-1] < sample_times[index])
+        passes = np.nonzero(between & (signal[:-1] < middle) & (signal[1:] >= middle))[0]
+        if len(passes) == 0:
+            raise MeasureError(f"the edge at {sample_times[index] * 1e9:.3f} ns does not pass the middle level")
+        centre = passes[0]
+        start = np.nonzero(signal[:centre + 1] <= first_level)[0]
+        stop = np.nonzero(signal[centre + 1:] >= last_level)[0]
+        if len(start) == 0 or len(stop) == 0:
+            raise MeasureError(f"the edge at {sample_times[index] * 1e9:.3f} ns does not span 20 to 80%")
+        begin = crossing(local, signal, first_level, start[-1])
+        end = crossing(local, signal, last_level, centre + stop[0])
+        (rises if rising else falls).append(end - begin)
     return rises, falls
 
 
@@ -125,17 +145,18 @@ def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         time, current, bitrate, start = load(folder)
-        opening_pct, high, low = measure_eye(time, current, bitrate, start)
-        rises, falls = edge_times(time, current, low, high, start + SKIP_BITS / bitrate)
+        opening_pct, high, low, sample_times, samples, bits = measure_eye(time, current, bitrate, start)
+        run_high, run_low = long_run_levels(samples, bits)
+        rises, falls = settled_edges(time, current, sample_times, bits, run_low, run_high)
         if len(rises) < MIN_EDGES or len(falls) < MIN_EDGES:
-            raise MeasureError("too few complete edges")
+            raise MeasureError(f"{len(rises)} settled rises and {len(falls)} settled falls, too few")
     except MeasureError as error:
         print(f"eye_measure: {error}", file=sys.stderr)
         return 1
 
     print(f"opening_pct = {opening_pct:.3f}")
-    print(f"rise_ps = {np.mean(rises) * 1e12:.3f}")
-    print(f"fall_ps = {np.mean(falls) * 1e12:.3f}")
+    print(f"rise_ps = {max(rises) * 1e12:.3f}")
+    print(f"fall_ps = {max(falls) * 1e12:.3f}")
     print(f"imod_ma = {(high - low) * 1e3:.4f}")
     return 0
 

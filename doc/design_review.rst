@@ -204,3 +204,8 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - Low
      - The cal bench now prints Imod over Ibias at the corner temperature from its held deck, and the own row bias_ratio_mismatch holds it to 5.7 to 6.3 in its 20 typical samples. It read 5.751 to 6.120 in the clean-clone run of ee33dc3 (extracted core), inside the row but within 1% of its lower end, so the bias sink's mirror is not enlarged yet.
      - Own row bias_ratio_mismatch (cal bench, 20 samples at typical), and row bias_ratio at the three corners (top bench).
+   * - 38
+     - Settled Imod fall 74.1 ps at ss, wcs, 70 C and low supplies, as the switch gates fell to 0.49 V.
+     - High
+     - Larger buffer tails and first pair. The low gate reaches 0.30 V.
+     - Own rows fall_time_slow_hot and rise_time_slow_hot.

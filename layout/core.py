@@ -7,13 +7,13 @@ import pya
 BUFFER = {
     "bias_res": (1.0, 6.0),             # w, l
     "bias": (6.0, 0.5, 1),              # w, l, fingers
-    "tail1": (90.0, 0.5, 15),
-    "tail2": (180.0, 0.5, 30),
-    "pair1": (80.0, 0.13, 8),
-    "pair2": (60.0, 0.13, 6),
-    "load1": (2.0, 1.0),
+    "tail1": (126.0, 0.5, 21),
+    "tail2": (294.0, 0.5, 49),
+    "pair1": (130.0, 0.13, 13),
+    "pair2": (70.0, 0.13, 7),
+    "load1": (2.7, 1.0),
     "load2": (4.0, 1.85),
-    "feedback": (2.0, 18.0),
+    "feedback": (2.0, 34.0),
 }
 SWITCH = {
     "pair": (120.0, 0.13, 10),
@@ -479,6 +479,7 @@ def current_switch(layout):
 
 
 # INPUT BUFFER
+# Track and strap currents are the largest the buffer draws, at ff, 70 C and 1.32 V.
 def input_buffer(layout):
     d = Drawing(layout, "input_buffer")
     mirror = Row(d, 0.0, tap="VSS")
@@ -488,7 +489,7 @@ def input_buffer(layout):
     mirror.mos("nmos", w, l, ng, up="nbias", down="VSS", gate="nbias")
     w, l, ng = BUFFER["tail2"]
     mirror.mos("nmos", w, l, ng, up="tail2", down="VSS", gate="nbias")
-    mirror.finish(below=[], above=[("nbias", 0.4), ("tail1", 4.5), ("tail2", 7.2)])
+    mirror.finish(below=[], above=[("nbias", 0.5), ("tail1", 9.0), ("tail2", 11.0)])
 
     pairs = Row(d, mirror.top + 2.0, tap="VSS")
     w, l, ng = BUFFER["pair1"]
@@ -501,8 +502,8 @@ def input_buffer(layout):
         pairs.mos("nmos", w / ng, l, 1, up="OUTN" if left else "OUTP", down="tail2", gate="xp" if left else "xn")
     # Each drain track lies below the gate track of its own pair, so that gate and drain columns
     # run side by side no further than the drain track.
-    pairs.finish(below=[("tail1", 4.5), ("tail2", 7.2)],
-                 above=[("xp", 0.5), ("xn", 0.5), ("INP", 0.1), ("INN", 0.1), ("OUTP", 3.0), ("OUTN", 3.0)])
+    pairs.finish(below=[("tail1", 9.0), ("tail2", 11.0)],
+                 above=[("xp", 0.5), ("xn", 0.5), ("INP", 0.1), ("INN", 0.1), ("OUTP", 4.6), ("OUTN", 4.6)])
 
     loads = Row(d, pairs.top + 2.0, tap="VSS")
     w, l = BUFFER["feedback"]
@@ -520,15 +521,15 @@ def input_buffer(layout):
     w, l = BUFFER["feedback"]
     loads.res(w, l, up="OUTP", down="xn")
     loads.skip(max(0.0, pairs.right - loads.x))
-    loads.finish(below=[("xp", 4.5), ("xn", 4.5), ("OUTP", 7.2), ("OUTN", 7.2), ("nbias", 0.4)],
-                 above=[("OUTN", 0.5), ("OUTP", 0.5), ("VDD", 11.0)])
+    loads.finish(below=[("xp", 9.0), ("xn", 9.0), ("OUTP", 11.0), ("OUTN", 11.0), ("nbias", 0.5)],
+                 above=[("OUTN", 0.5), ("OUTP", 0.5), ("VDD", 20.5)])
 
     # STRAPS
     rows = [mirror, pairs, loads]
     x = 1.0
     # Quiet straps stand between the two sides of each differential pair.
-    for net, ma in (("VSS", 12.2), ("xp", 4.5), ("tail1", 4.5), ("xn", 4.5), ("tail2", 7.2), ("OUTP", 7.2),
-                    ("nbias", 0.4), ("OUTN", 7.2)):
+    for net, ma in (("VSS", 20.5), ("xp", 9.0), ("tail1", 9.0), ("xn", 9.0), ("tail2", 11.0), ("OUTP", 11.0),
+                    ("nbias", 0.5), ("OUTN", 11.0)):
         width = max(1.0, snap(ma / MA_PER_UM + 0.4))
         strap(d, rows, net, x, x + width, label=net in ("VSS", "OUTP", "OUTN"))
         x += width + 1.0

@@ -21,22 +21,36 @@ def prbs7(count):
     return np.array(bits)
 
 
-def waveform(rise_ramp, fall_ramp, isi=0.0, delay=0.0, bits=157):
-    # levels after each bit, the first bit of a run short of the settled level by isi
-    pattern = prbs7(bits)
+def waveform(rise_ramp, fall_ramp, isi=0.0, delay=0.0, bits=157, ramps=None, pattern=None):
+    # levels after each bit, the first bit of a run short of the settled level by isi;
+    # ramps gives the ramp of the edge into chosen bits
+    pattern = prbs7(bits) if pattern is None else np.asarray(pattern)
+    ramps = ramps or {}
     levels = pattern.astype(float)
     levels[1:] -= isi * (pattern[1:] - pattern[:-1])
     levels = LOW + (HIGH - LOW) * levels
 
     unit = 1 / RATE
-    time = np.arange(0, START + bits * unit, 1e-12)
+    time = np.arange(0, START + len(pattern) * unit, 1e-12)
     current = np.full(time.shape, levels[0])
-    for index in range(1, bits):
+    for index in range(1, len(pattern)):
         edge = START + delay * unit + index * unit
         ramp = rise_ramp if levels[index] > levels[index - 1] else fall_ramp
+        ramp = ramps.get(index, ramp)
         progress = np.clip((time - edge) / ramp, 0, 1)
         current = np.where(time >= edge, levels[index - 1] + (levels[index] - levels[index - 1]) * progress, current)
     return time, current
+
+
+def settled(rising, bits=157, run=3, skip=10):
+    # bits entered by an edge with run equal bits on both sides
+    pattern = prbs7(bits)
+    found = []
+    for index in range(skip + run, bits - run + 1):
+        before, after = pattern[index - run:index], pattern[index:index + run]
+        if len(set(before)) == 1 and len(set(after)) == 1 and before[0] != after[0] and after[0] == rising:
+            found.append(index)
+    return found
 
 
 def write_case(folder, time, current, rate=RATE, start=START):
@@ -130,5 +144,44 @@ def test_too_short(tmp_path):
 def test_flat_current(tmp_path):
     time = np.arange(0, 30e-9, 1e-12)
     write_case(tmp_path, time, np.full(time.shape, 5e-3))
+    code, figures = run(tmp_path)
+    assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("rising", [0, 1])
+@pytest.mark.parametrize("slow", [(150e-12, 120e-12), (120e-12, 150e-12)])
+def test_worst_settled_edge_either_order(tmp_path, rising, slow):
+    edges = settled(rising)
+    assert len(edges) == 2
+    write_case(tmp_path, *waveform(50e-12, 100e-12, ramps=dict(zip(edges, slow))))
+    code, figures = run(tmp_path)
+    assert code == 0
+    worst, other, other_ps = ("rise_ps", "fall_ps", 60) if rising else ("fall_ps", "rise_ps", 30)
+    assert figures[worst] == pytest.approx(90, abs=3)
+    assert figures[other] == pytest.approx(other_ps, abs=3)
+
+
+def test_unsettled_edges_left_out(tmp_path):
+    pattern = prbs7(157)
+    keep = set(settled(0)) | set(settled(1))
+    ramps = {index: 150e-12 for index in range(1, 157) if pattern[index] != pattern[index - 1] and index not in keep}
+    write_case(tmp_path, *waveform(50e-12, 100e-12, ramps=ramps))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["rise_ps"] == pytest.approx(30, abs=1.5)
+    assert figures["fall_ps"] == pytest.approx(60, abs=3)
+
+
+def test_edges_against_long_run_levels(tmp_path):
+    # a settled edge stops 10% short of the level for one bit, so its 20-80% time is 0.6/0.9 of its ramp
+    write_case(tmp_path, *waveform(60e-12, 60e-12, isi=0.1))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["rise_ps"] == pytest.approx(40, abs=1.5)
+    assert figures["fall_ps"] == pytest.approx(40, abs=1.5)
+
+
+def test_no_settled_edges(tmp_path):
+    write_case(tmp_path, *waveform(40e-12, 40e-12, pattern=[1, 1, 0] * 52))
     code, figures = run(tmp_path)
     assert code != 0 and not figures

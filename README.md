@@ -75,7 +75,7 @@ These were made while designing, and each has its entry in `doc/notes.md`. The c
 - After the review: the TFCS start-up releases on the loop's own diode current through a replica npn13G2, in place of PTAT injection. Since the third review its pull on VPT is continuous, a PTAT threshold less half that diode current, so it has no decision that can toggle at a low supply.
 - After the review: the modulation sink holds its reference as a diode until VCAS passes two hv thresholds, so the laser sees no surge when VDDH arrives after VDD.
 - After the review: every copy of the difference in the bias chain is cascoded to one drain voltage, and the delivered TFCS copy is three quarters of a loop branch, which sets the rise from 0 to 70 C near 2 mA. A coarse supply guard compared a fraction of VDD with eight npn13G2 in common centroid until the third review replaced it.
-- After the review: the output cascodes are 160 um instead of 250 um and the second buffer tail is mirrored 30:1 (7.2 mA by ratio, about 6 mA at typical at its low drain voltage), for a fall time under 50 ps on the schematic.
+- After the review: the output cascodes are 160 um instead of 250 um, for a fall time under 50 ps on the schematic.
 - After the second review: the PTAT detector of bias_ok compares the PTAT unit with 5 uA instead of 7.5 uA, because it sat balanced at 0 C and held bias_ok low at 1.32 V, and the PTAT loop's compensation capacitor is 24 um square instead of 16 um, because the balanced detector had been adding to it.
 - After the review: the sink mirror is drawn in 20 um fingers (105 and a reference of two) with IMOD_REF twice the difference current, and the buffer's tails in 6 um fingers, which halves the extracted devices of the sink and with them the run time of every bench that holds it.
 
@@ -84,6 +84,7 @@ These were made while designing, and each has its entry in `doc/notes.md`. The c
 - After the third review: the PTAT start-up is continuous, a threshold current less the loop's own diode current, so it never cycles at a low supply; its input pair is 32u/2u and its capacitor 70 um square, which holds the TFCS step residual under 0.1% at ff, wcs passives and 70 C.
 - After the third review: the TFCS loop has eight diodes against 128 (V_T ln16) and a 24u/3u pair, which lowers its regulation floor at ss and 0 C to about 0.985 V and the spread of I_TF from 2.5 to 0.9%.
 - After the third review: the fine supply detector and the V_BE guard of bias_ok are replaced by a supply supervisor, a Brokaw cell of 16 against 64 npn13G2 on a fraction of VDD, whose trip rests on npn13G2 matching and a resistor ratio.
+- For the fall time at ss, 70 C and the low supplies: the buffer's first tail is mirrored 21:1 over a 130u pair with 100 Ohm loads, and the second 49:1 over a 70u pair, so the low switch gate falls to about 0.3 V there and the on switch lets go early in the gate edge. The eye bench now reads the worst settled edge, with three equal bits on both sides.
 
 ## Use
 

@@ -10,19 +10,19 @@ The lines under each run are signoff's own, copied unchanged, misses and errors 
 
 ```
 $ signoff sim crossings/crossings.toml law --corner fast_hot --at vdd=1.08 --at vdd33=3.0  --samples 0 --schematic -j 1
-law fast_hot vdd=1.08 vdd33=3.0: bias_ok_src=0.999, bias_ok_vdd=0.99248..0.99248, itf_ok=25.027, itf_corner=24.991, itf_supply_pct=0.14341, itf_corner_ua=24.991, ip_30c=10.864, imod_0c=5.7466, imod_30c=6.7131, imod_70c=8.0162, ip_30c_ua=10.864, idiff_imod_0c_ma=5.7466, idiff_imod_30c_ma=6.713, idiff_imod_70c_ma=8.0162, idiff_imod_rise_ma=2.2696
-row supply_trim_error, met on the schematic: 0.143413 % (at least -0.8, at most 0.8) at fast_hot vdd=1.08 vdd33=3.0
-row bias_ok_level, met on the schematic: 0.9924808 V (at least 0.95, at most 1.07) at fast_hot vdd=1.08 vdd33=3.0; 2 values from 0.99248 to 0.99248
+law fast_hot vdd=1.08 vdd33=3.0: bias_ok_src=1.001, bias_ok_vdd=0.99298..0.99298, itf_ok=25.026, itf_corner=24.992, itf_supply_pct=0.13969, itf_corner_ua=24.991, ip_30c=10.864, imod_0c=5.7467, imod_30c=6.7131, imod_70c=8.0163, ip_30c_ua=10.864, idiff_imod_0c_ma=5.7467, idiff_imod_30c_ma=6.7131, idiff_imod_70c_ma=8.0163, idiff_imod_rise_ma=2.2696
+row supply_trim_error, met on the schematic: 0.139687 % (at least -0.8, at most 0.8) at fast_hot vdd=1.08 vdd33=3.0
+row bias_ok_level, met on the schematic: 0.992982 V (at least 0.95, at most 1.07) at fast_hot vdd=1.08 vdd33=3.0; 2 values from 0.99298 to 0.99298
 ```
 
 ### loop
 
 ```
 $ signoff sim crossings/crossings.toml loop --corner fast_hot --at vdd=1.08 --at vdd33=3.0  --samples 0 --schematic -j 1
-loop fast_hot vdd=1.08 vdd33=3.0: ptat_fc=4.957e+06, ptat_ph=-113.85, ptat_pm_deg=66.149, tf_fc=1.462e+07, tf_ph=-122.77, tf_pm_deg=57.231, itf_before=3.3318e-05, itf_140ns=3.0641e-05, itf_final=3.0639e-05, tf_step_residual_pct=0.067561
-row ptat_loop_margin, met on the schematic: 66.1492 deg (at least 45) at fast_hot vdd=1.08 vdd33=3.0
-row tfcs_loop_margin, met on the schematic: 57.2309 deg (at least 45) at fast_hot vdd=1.08 vdd33=3.0
-row tf_step_residual, met on the schematic: 0.067561 % (at least 0, at most 0.1) at fast_hot vdd=1.08 vdd33=3.0
+loop fast_hot vdd=1.08 vdd33=3.0: ptat_fc=4.9557e+06, ptat_ph=-113.85, ptat_pm_deg=66.152, tf_fc=1.4616e+07, tf_ph=-122.76, tf_pm_deg=57.239, itf_before=3.3319e-05, itf_140ns=3.0642e-05, itf_final=3.064e-05, tf_step_residual_pct=0.067567
+row ptat_loop_margin, met on the schematic: 66.1517 deg (at least 45) at fast_hot vdd=1.08 vdd33=3.0
+row tfcs_loop_margin, met on the schematic: 57.2395 deg (at least 45) at fast_hot vdd=1.08 vdd33=3.0
+row tf_step_residual, met on the schematic: 0.0675671 % (at least 0, at most 0.1) at fast_hot vdd=1.08 vdd33=3.0
 ```
 
 ### compare
@@ -36,10 +36,10 @@ compare fast_hot vdd=1.08: supply=1.08, pin_v=0.48988..0.48988, supply_current=-
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner fast_hot --at vdd=1.08 --at vdd33=3.0  --samples 0 --schematic -j 1
-startup fast_hot vdd=1.08 vdd33=3.0: ip_op=1.2345e-05, itf_op=3.2936e-05, law_op=0.0071479, imod_40=0.0077945, ip_41=1.2345e-05, itf_41=3.2936e-05, settle_time=4.2069e-06, law_ratio=1.0904, settle_us=4.2069, ip_ratio=1, itf_ratio=1, imod_ma=7.7945
-row startup_law, met on the schematic: 1.09045 (at least 0.8, at most 1.2) at fast_hot vdd=1.08 vdd33=3.0
-row startup_time, met on the schematic: 4.20692 us (at least 0.5, at most 20) at fast_hot vdd=1.08 vdd33=3.0
-row startup_ip, met on the schematic: 0.999997 (at least 0.97, at most 1.03) at fast_hot vdd=1.08 vdd33=3.0
+startup fast_hot vdd=1.08 vdd33=3.0: ip_op=1.2345e-05, itf_op=3.2937e-05, law_op=0.0071479, imod_40=0.007798, ip_41=1.2345e-05, itf_41=3.2937e-05, settle_time=4.8619e-06, law_ratio=1.091, settle_us=4.8619, ip_ratio=1, itf_ratio=1, imod_ma=7.798
+row startup_law, met on the schematic: 1.09095 (at least 0.8, at most 1.2) at fast_hot vdd=1.08 vdd33=3.0
+row startup_time, met on the schematic: 4.86186 us (at least 0.5, at most 20) at fast_hot vdd=1.08 vdd33=3.0
+row startup_ip, met on the schematic: 0.999998 (at least 0.97, at most 1.03) at fast_hot vdd=1.08 vdd33=3.0
 row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at fast_hot vdd=1.08 vdd33=3.0
 ```
 
@@ -47,50 +47,53 @@ row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at fast_h
 
 ```
 $ signoff sim crossings/crossings.toml buffer --corner fast_hot --at vdd=1.08 --at vdd33=3.0  --samples 0 --schematic -j 1
-buffer fast_hot vdd=1.08 vdd33=3.0: code=48, gain_db=11.873..11.873, gain_max=11.873, bandwidth=3.7787e+09, peaking_db=0, bw_ghz=3.7787, damping=0.9064, natural_ghz=5.1124, fit_gain_db=11.876
-buffer fast_hot cm_drop=0.25 vdd=1.08 vdd33=3.0: code=48, gain_db=12.711..12.712, gain_max=12.712, bandwidth=3.7036e+09, peaking_db=0, bw_ghz=3.7036, damping=0.9136, natural_ghz=5.0546, fit_gain_db=12.714
+buffer fast_hot vdd=1.08 vdd33=3.0: code=48, gain_db=14.71..14.71, gain_max=14.71, bandwidth=3.2893e+09, peaking_db=0, bw_ghz=3.2893, damping=0.9122, natural_ghz=4.4914, fit_gain_db=14.712
+buffer fast_hot cm_drop=0.25 vdd=1.08 vdd33=3.0: code=48, gain_db=15.859..15.859, gain_max=15.859, bandwidth=3.1959e+09, peaking_db=0, bw_ghz=3.1959, damping=0.9283, natural_ghz=4.4665, fit_gain_db=15.861
 row buffer_peaking, met on the schematic: 0 dB (at least 0, at most 1) at fast_hot vdd=1.08 vdd33=3.0
 row buffer_peaking_low_cm, met on the schematic: 0 dB (at least 0, at most 1) at fast_hot cm_drop=0.25 vdd=1.08 vdd33=3.0
-row buffer_damping, missed on the schematic: 0.9136 (at least 0.6, at most 0.85) at fast_hot cm_drop=0.25 vdd=1.08 vdd33=3.0
+row buffer_damping, missed on the schematic: 0.9283 (at least 0.6, at most 0.85) at fast_hot cm_drop=0.25 vdd=1.08 vdd33=3.0
 ```
 
 ### eye
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner fast_hot --at vdd=1.08 --at vdd33=3.0 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0: code=48, vcas_max=1.6461, vcas_min=1.6429, vcas_pp_mv=3.18, out_cap_ff=323.79, opening_pct=97.467, rise_ps=32.615, fall_ps=48.583, imod_ma=7.1245
-row eye_5g, met on the schematic: 97.467 % (at least 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row rise_time, met on the schematic: 32.615 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row fall_time, met on the schematic: 48.583 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row eye_10g, met on the schematic: 97.467 % (at least 40) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row eye_5g_low_supply, met on the schematic: 97.467 % (at least 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 32.615 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 48.583 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+eye fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0: code=48, vcas_max=1.6472, vcas_min=1.6426, vcas_pp_mv=4.575, out_cap_ff=323.41, opening_pct=97.669, rise_ps=30.655, fall_ps=46.995, imod_ma=7.1441
+eye fast_hot bitrate=5000000000.0 temp=70 vdd=1.08 vdd33=3.0: code=48, vcas_max=1.6472, vcas_min=1.6426, vcas_pp_mv=4.575, out_cap_ff=323.41, opening_pct=97.669, rise_ps=30.655, fall_ps=46.995, imod_ma=7.1441
+row eye_5g, met on the schematic: 97.669 % (at least 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row rise_time, met on the schematic: 30.655 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row fall_time, met on the schematic: 46.995 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row eye_10g, met on the schematic: 97.669 % (at least 40) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row eye_5g_low_supply, met on the schematic: 97.669 % (at least 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 30.655 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 46.995 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 30.655 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 temp=70 vdd=1.08 vdd33=3.0
+row fall_time_slow_hot, met on the schematic: 46.995 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 temp=70 vdd=1.08 vdd33=3.0
 ```
 
 ### sink_loop
 
 ```
 $ signoff sim crossings/crossings.toml sink_loop --corner fast_hot --at vdd=1.08 --at vdd33=3.0  --samples 0 --schematic -j 1
-sink_loop fast_hot vdd=1.08 vdd33=3.0: code=48, sink_fc=1.044e+06, sink_ph=-96.065, sink_dc_gain=702.35, sink_pm_deg=83.934, sink_gain_db=56.931, sink_fc_mhz=1.044
-row sink_loop_margin, met on the schematic: 83.9345 deg (at least 45) at fast_hot vdd=1.08 vdd33=3.0
+sink_loop fast_hot vdd=1.08 vdd33=3.0: code=48, sink_fc=7.4036e+05, sink_ph=-93.595, sink_dc_gain=542.35, sink_pm_deg=86.405, sink_gain_db=54.686, sink_fc_mhz=0.74036
+row sink_loop_margin, met on the schematic: 86.405 deg (at least 45) at fast_hot vdd=1.08 vdd33=3.0
 ```
 
 ### ripple
 
 ```
 $ signoff sim crossings/crossings.toml ripple --corner fast_hot --at vdd=1.08 --at vdd33=3.0  --samples 0 --schematic -j 1
-ripple fast_hot vdd=1.08 vdd33=3.0: code=48, ibias_max=0.0012053, ibias_min=0.0011997, ibias_mean=0.0012022, ibias_pct=0.46739, ibias_ma=1.2022
-row ibias_ripple, met on the schematic: 0.46739 % (at least 0, at most 2) at fast_hot vdd=1.08 vdd33=3.0
+ripple fast_hot vdd=1.08 vdd33=3.0: code=48, ibias_max=0.0011924, ibias_min=0.0011921, ibias_mean=0.0011922, ibias_pct=0.023905, ibias_ma=1.1922
+row ibias_ripple, met on the schematic: 0.0239048 % (at least 0, at most 2) at fast_hot vdd=1.08 vdd33=3.0
 ```
 
 ### sequence
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner fast_hot --at vdd=1.08 --at vdd33=3.0  --samples 0 --schematic -j 1
-sequence fast_hot vdd=1.08 vdd33=3.0: vcas_vddh_only_v=0.0087472, stress_vddh_only_v=0.00072061, stress_vdd_only_v=0.96057, lv_stress_v=1.0636, laser_arrival_peak=0.011747, laser_arrival_settled=0.010837, laser_return_peak=0.011851, laser_return_settled=0.010835, laser_arrival_ratio=1.0841, laser_return_ratio=1.0938, laser_peak_ratio=1.0938, laser_settled_ma=10.836, ibias_final=0.0014983, ibias_restart_last=7.3558e-05, ibias_restart_settle_us=11.558
-row lv_stress, met on the schematic: 1.06362 V (at least 0.1, at most 1.32) at fast_hot vdd=1.08 vdd33=3.0
-row laser_surge, met on the schematic: 1.09375 (at least 0.9, at most 1.2) at fast_hot vdd=1.08 vdd33=3.0
+sequence fast_hot vdd=1.08 vdd33=3.0: vcas_vddh_only_v=0.0087472, stress_vddh_only_v=0.00072061, stress_vdd_only_v=0.91975, lv_stress_v=1.1671, laser_arrival_peak=0.011569, laser_arrival_settled=0.010825, laser_return_peak=0.011635, laser_return_settled=0.010824, laser_arrival_ratio=1.0688, laser_return_ratio=1.075, laser_peak_ratio=1.075, laser_settled_ma=10.825, ibias_final=0.0014984, ibias_restart_last=7.3555e-05, ibias_restart_settle_us=11.555
+row lv_stress, met on the schematic: 1.16706 V (at least 0.1, at most 1.32) at fast_hot vdd=1.08 vdd33=3.0
+row laser_surge, met on the schematic: 1.07495 (at least 0.9, at most 1.2) at fast_hot vdd=1.08 vdd33=3.0
 ```
 
 ## ss, 0 C, 1.08 and 3.0 V, passives bcs
@@ -99,19 +102,19 @@ row laser_surge, met on the schematic: 1.09375 (at least 0.9, at most 1.2) at fa
 
 ```
 $ signoff sim crossings/crossings.toml law --corner ss_bcs --at temp=0  --samples 0 --schematic -j 1
-law ss_bcs temp=0.0: bias_ok_src=1.041, bias_ok_vdd=1.035..1.035, itf_ok=24.838, itf_corner=24.849, itf_supply_pct=-0.047084, itf_corner_ua=24.849, ip_30c=10.825, imod_0c=5.7343, imod_30c=6.6779, imod_70c=7.9265, ip_30c_ua=10.825, idiff_imod_0c_ma=5.7343, idiff_imod_30c_ma=6.6779, idiff_imod_70c_ma=7.9265, idiff_imod_rise_ma=2.1921
-row supply_trim_error, met on the schematic: -0.0470836 % (at least -0.8, at most 0.8) at ss_bcs temp=0.0
-row bias_ok_level, met on the schematic: 1.03503 V (at least 0.95, at most 1.07) at ss_bcs temp=0.0; 2 values from 1.035 to 1.035
+law ss_bcs temp=0.0: bias_ok_src=1.043, bias_ok_vdd=1.0356..1.0356, itf_ok=24.839, itf_corner=24.85, itf_supply_pct=-0.045352, itf_corner_ua=24.85, ip_30c=10.825, imod_0c=5.7336, imod_30c=6.6772, imod_70c=7.9253, ip_30c_ua=10.825, idiff_imod_0c_ma=5.7336, idiff_imod_30c_ma=6.6772, idiff_imod_70c_ma=7.9253, idiff_imod_rise_ma=2.1917
+row supply_trim_error, met on the schematic: -0.0453525 % (at least -0.8, at most 0.8) at ss_bcs temp=0.0
+row bias_ok_level, met on the schematic: 1.03558 V (at least 0.95, at most 1.07) at ss_bcs temp=0.0; 2 values from 1.0356 to 1.0356
 ```
 
 ### loop
 
 ```
 $ signoff sim crossings/crossings.toml loop --corner ss_bcs --at temp=0  --samples 0 --schematic -j 1
-loop ss_bcs temp=0.0: ptat_fc=4.7704e+06, ptat_ph=-111.99, ptat_pm_deg=68.012, tf_fc=1.6209e+07, tf_ph=-124.39, tf_pm_deg=55.608, itf_before=3.3127e-05, itf_140ns=3.0492e-05, itf_final=3.0491e-05, tf_step_residual_pct=0.015933
-row ptat_loop_margin, met on the schematic: 68.0123 deg (at least 45) at ss_bcs temp=0.0
-row tfcs_loop_margin, met on the schematic: 55.6084 deg (at least 45) at ss_bcs temp=0.0
-row tf_step_residual, met on the schematic: 0.0159327 % (at least 0, at most 0.1) at ss_bcs temp=0.0
+loop ss_bcs temp=0.0: ptat_fc=4.7696e+06, ptat_ph=-111.99, ptat_pm_deg=68.015, tf_fc=1.6204e+07, tf_ph=-124.38, tf_pm_deg=55.622, itf_before=3.3128e-05, itf_140ns=3.0492e-05, itf_final=3.0492e-05, tf_step_residual_pct=0.015935
+row ptat_loop_margin, met on the schematic: 68.0147 deg (at least 45) at ss_bcs temp=0.0
+row tfcs_loop_margin, met on the schematic: 55.6222 deg (at least 45) at ss_bcs temp=0.0
+row tf_step_residual, met on the schematic: 0.0159349 % (at least 0, at most 0.1) at ss_bcs temp=0.0
 ```
 
 ### compare
@@ -125,61 +128,63 @@ compare ss_bcs temp=0.0: supply=1.08, pin_v=0.48396..0.48396, supply_current=-1.
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner ss_bcs --at temp=0  --samples 0 --schematic -j 1
-startup ss_bcs temp=0.0: ip_op=9.8917e-06, itf_op=3.3107e-05, law_op=0.005139, imod_40=0.0056, ip_41=9.8917e-06, itf_41=3.3107e-05, settle_time=2.4463e-06, law_ratio=1.0897, settle_us=2.4463, ip_ratio=1, itf_ratio=1, imod_ma=5.5999
-row startup_law, met on the schematic: 1.08969 (at least 0.8, at most 1.2) at ss_bcs temp=0.0
-row startup_time, met on the schematic: 2.44629 us (at least 0.5, at most 20) at ss_bcs temp=0.0
+startup ss_bcs temp=0.0: ip_op=9.8919e-06, itf_op=3.3109e-05, law_op=0.005139, imod_40=0.0055996, ip_41=9.8919e-06, itf_41=3.3109e-05, settle_time=2.4466e-06, law_ratio=1.0896, settle_us=2.4466, ip_ratio=1, itf_ratio=1, imod_ma=5.5996
+row startup_law, met on the schematic: 1.08961 (at least 0.8, at most 1.2) at ss_bcs temp=0.0
+row startup_time, met on the schematic: 2.44659 us (at least 0.5, at most 20) at ss_bcs temp=0.0
 row startup_ip, met on the schematic: 1 (at least 0.97, at most 1.03) at ss_bcs temp=0.0
-row startup_itf, met on the schematic: 0.999998 (at least 0.97, at most 1.03) at ss_bcs temp=0.0
+row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at ss_bcs temp=0.0
 ```
 
 ### buffer
 
 ```
 $ signoff sim crossings/crossings.toml buffer --corner ss_bcs --at temp=0  --samples 0 --schematic -j 1
-buffer ss_bcs temp=0.0: code=47, gain_db=12.682..12.683, gain_max=12.683, bandwidth=3.7157e+09, peaking_db=0, bw_ghz=3.7157, damping=0.9147, natural_ghz=5.0782, fit_gain_db=12.685
-buffer ss_bcs cm_drop=0.25 temp=0.0: code=47, gain_db=12.619..12.619, gain_max=12.619, bandwidth=3.7199e+09, peaking_db=0, bw_ghz=3.7199, damping=0.9177, natural_ghz=5.1063, fit_gain_db=12.622
+buffer ss_bcs temp=0.0: code=47, gain_db=16.079..16.079, gain_max=16.079, bandwidth=3.1339e+09, peaking_db=0, bw_ghz=3.1339, damping=0.9241, natural_ghz=4.3596, fit_gain_db=16.081
+buffer ss_bcs cm_drop=0.25 temp=0.0: code=47, gain_db=16.205..16.205, gain_max=16.205, bandwidth=3.1388e+09, peaking_db=0, bw_ghz=3.1388, damping=0.9326, natural_ghz=4.4223, fit_gain_db=16.208
 row buffer_peaking, met on the schematic: 0 dB (at least 0, at most 1) at ss_bcs temp=0.0
 row buffer_peaking_low_cm, met on the schematic: 0 dB (at least 0, at most 1) at ss_bcs cm_drop=0.25 temp=0.0
-row buffer_damping, missed on the schematic: 0.9177 (at least 0.6, at most 0.85) at ss_bcs cm_drop=0.25 temp=0.0
+row buffer_damping, missed on the schematic: 0.9326 (at least 0.6, at most 0.85) at ss_bcs cm_drop=0.25 temp=0.0
 ```
 
 ### eye
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner ss_bcs --at temp=0 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye ss_bcs bitrate=5000000000.0 temp=0.0: code=47, vcas_max=1.7547, vcas_min=1.7515, vcas_pp_mv=3.281, out_cap_ff=321.74, opening_pct=97.538, rise_ps=26.031, fall_ps=47.762, imod_ma=5.161
-eye ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0: code=47, vcas_max=1.7547, vcas_min=1.7515, vcas_pp_mv=3.281, out_cap_ff=321.74, opening_pct=97.538, rise_ps=26.031, fall_ps=47.762, imod_ma=5.161
-row eye_5g, met on the schematic: 97.538 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=0.0
-row rise_time, met on the schematic: 26.031 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
-row fall_time, met on the schematic: 47.762 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
-row eye_10g, met on the schematic: 97.538 % (at least 40) at ss_bcs bitrate=5000000000.0 temp=0.0
-row eye_5g_low_supply, met on the schematic: 97.538 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 26.031 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 47.762 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+eye ss_bcs bitrate=5000000000.0 temp=0.0: code=47, vcas_max=1.7552, vcas_min=1.751, vcas_pp_mv=4.232, out_cap_ff=321.74, opening_pct=97.176, rise_ps=24, fall_ps=47.883, imod_ma=5.1679
+eye ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0: code=47, vcas_max=1.7552, vcas_min=1.751, vcas_pp_mv=4.232, out_cap_ff=321.74, opening_pct=97.176, rise_ps=24, fall_ps=47.883, imod_ma=5.1679
+row eye_5g, met on the schematic: 97.176 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=0.0
+row rise_time, met on the schematic: 24 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
+row fall_time, met on the schematic: 47.883 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
+row eye_10g, met on the schematic: 97.176 % (at least 40) at ss_bcs bitrate=5000000000.0 temp=0.0
+row eye_5g_low_supply, met on the schematic: 97.176 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 24 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 47.883 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 24 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
+row fall_time_slow_hot, met on the schematic: 47.883 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
 ```
 
 ### sink_loop
 
 ```
 $ signoff sim crossings/crossings.toml sink_loop --corner ss_bcs --at temp=0  --samples 0 --schematic -j 1
-sink_loop ss_bcs temp=0.0: code=47, sink_fc=1.667e+06, sink_ph=-100.87, sink_dc_gain=1684.3, sink_pm_deg=79.128, sink_gain_db=64.528, sink_fc_mhz=1.6669
-row sink_loop_margin, met on the schematic: 79.1277 deg (at least 45) at ss_bcs temp=0.0
+sink_loop ss_bcs temp=0.0: code=47, sink_fc=1.6734e+06, sink_ph=-100.93, sink_dc_gain=1691.2, sink_pm_deg=79.072, sink_gain_db=64.564, sink_fc_mhz=1.6734
+row sink_loop_margin, met on the schematic: 79.0715 deg (at least 45) at ss_bcs temp=0.0
 ```
 
 ### ripple
 
 ```
 $ signoff sim crossings/crossings.toml ripple --corner ss_bcs --at temp=0  --samples 0 --schematic -j 1
-ripple ss_bcs temp=0.0: code=47, ibias_max=0.00085349, ibias_min=0.00085297, ibias_mean=0.00085325, ibias_pct=0.061236, ibias_ma=0.85325
-row ibias_ripple, met on the schematic: 0.0612362 % (at least 0, at most 2) at ss_bcs temp=0.0
+ripple ss_bcs temp=0.0: code=47, ibias_max=0.00085346, ibias_min=0.00085281, ibias_mean=0.00085315, ibias_pct=0.076282, ibias_ma=0.85315
+row ibias_ripple, met on the schematic: 0.0762817 % (at least 0, at most 2) at ss_bcs temp=0.0
 ```
 
 ### sequence
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner ss_bcs --at temp=0  --samples 0 --schematic -j 1
-sequence ss_bcs temp=0.0: vcas_vddh_only_v=0.0077683, stress_vddh_only_v=0.0021848, stress_vdd_only_v=1.0216, lv_stress_v=1.1194, laser_arrival_peak=0.007839, laser_arrival_settled=0.007839, laser_return_peak=0.0078382, laser_return_settled=0.007838, laser_arrival_ratio=1, laser_return_ratio=1, laser_peak_ratio=1, laser_settled_ma=7.839, ibias_final=0.0010914, ibias_restart_last=7.3803e-05, ibias_restart_settle_us=11.803
-row lv_stress, met on the schematic: 1.11935 V (at least 0.1, at most 1.32) at ss_bcs temp=0.0
+sequence ss_bcs temp=0.0: vcas_vddh_only_v=0.0077683, stress_vddh_only_v=0.0021848, stress_vdd_only_v=1.0245, lv_stress_v=1.2916, laser_arrival_peak=0.0078394, laser_arrival_settled=0.0078394, laser_return_peak=0.0078386, laser_return_settled=0.0078383, laser_arrival_ratio=1, laser_return_ratio=1, laser_peak_ratio=1, laser_settled_ma=7.8393, ibias_final=0.0010914, ibias_restart_last=7.3803e-05, ibias_restart_settle_us=11.803
+row lv_stress, met on the schematic: 1.29162 V (at least 0.1, at most 1.32) at ss_bcs temp=0.0
 row laser_surge, met on the schematic: 1.00003 (at least 0.9, at most 1.2) at ss_bcs temp=0.0
 ```
 
@@ -189,19 +194,19 @@ row laser_surge, met on the schematic: 1.00003 (at least 0.9, at most 1.2) at ss
 
 ```
 $ signoff sim crossings/crossings.toml law --corner ss_bcs --at temp=70  --samples 0 --schematic -j 1
-law ss_bcs temp=70.0: bias_ok_src=0.975, bias_ok_vdd=0.96962, itf_ok=24.724, itf_corner=24.826, itf_supply_pct=-0.408, itf_corner_ua=24.826, ip_30c=10.825, imod_0c=5.7343, imod_30c=6.6779, imod_70c=7.9265, ip_30c_ua=10.825, idiff_imod_0c_ma=5.7343, idiff_imod_30c_ma=6.6779, idiff_imod_70c_ma=7.9265, idiff_imod_rise_ma=2.1921
-row supply_trim_error, met on the schematic: -0.408003 % (at least -0.8, at most 0.8) at ss_bcs temp=70.0
-row bias_ok_level, met on the schematic: 0.969625 V (at least 0.95, at most 1.07) at ss_bcs temp=70.0
+law ss_bcs temp=70.0: bias_ok_src=0.97503, bias_ok_vdd=0.96841..0.96841, itf_ok=24.72, itf_corner=24.826, itf_supply_pct=-0.42662, itf_corner_ua=24.826, ip_30c=10.825, imod_0c=5.7336, imod_30c=6.6772, imod_70c=7.9253, ip_30c_ua=10.825, idiff_imod_0c_ma=5.7336, idiff_imod_30c_ma=6.6772, idiff_imod_70c_ma=7.9253, idiff_imod_rise_ma=2.1917
+row supply_trim_error, met on the schematic: -0.426616 % (at least -0.8, at most 0.8) at ss_bcs temp=70.0
+row bias_ok_level, met on the schematic: 0.9684057 V (at least 0.95, at most 1.07) at ss_bcs temp=70.0; 2 values from 0.96841 to 0.96841
 ```
 
 ### loop
 
 ```
 $ signoff sim crossings/crossings.toml loop --corner ss_bcs --at temp=70  --samples 0 --schematic -j 1
-loop ss_bcs temp=70.0: ptat_fc=4.63e+06, ptat_ph=-112.1, ptat_pm_deg=67.904, tf_fc=1.3896e+07, tf_ph=-122.58, tf_pm_deg=57.415, itf_before=3.3092e-05, itf_140ns=3.0439e-05, itf_final=3.0438e-05, tf_step_residual_pct=0.045957
-row ptat_loop_margin, met on the schematic: 67.9041 deg (at least 45) at ss_bcs temp=70.0
-row tfcs_loop_margin, met on the schematic: 57.4151 deg (at least 45) at ss_bcs temp=70.0
-row tf_step_residual, met on the schematic: 0.0459567 % (at least 0, at most 0.1) at ss_bcs temp=70.0
+loop ss_bcs temp=70.0: ptat_fc=4.6289e+06, ptat_ph=-112.09, ptat_pm_deg=67.907, tf_fc=1.3892e+07, tf_ph=-122.58, tf_pm_deg=57.421, itf_before=3.3092e-05, itf_140ns=3.0439e-05, itf_final=3.0437e-05, tf_step_residual_pct=0.046339
+row ptat_loop_margin, met on the schematic: 67.9069 deg (at least 45) at ss_bcs temp=70.0
+row tfcs_loop_margin, met on the schematic: 57.4214 deg (at least 45) at ss_bcs temp=70.0
+row tf_step_residual, met on the schematic: 0.0463387 % (at least 0, at most 0.1) at ss_bcs temp=70.0
 ```
 
 ### compare
@@ -215,62 +220,64 @@ compare ss_bcs temp=70.0: supply=1.08, pin_v=0.48988..0.48988, supply_current=-1
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner ss_bcs --at temp=70  --samples 0 --schematic -j 1
-startup ss_bcs temp=70.0: ip_op=1.2287e-05, itf_op=3.2833e-05, law_op=0.0071479, imod_40=0.0076614, ip_41=1.2287e-05, itf_41=3.2833e-05, settle_time=4.5469e-06, law_ratio=1.0718, settle_us=4.5469, ip_ratio=1, itf_ratio=1, imod_ma=7.6614
-row startup_law, met on the schematic: 1.07183 (at least 0.8, at most 1.2) at ss_bcs temp=70.0
-row startup_time, met on the schematic: 4.54693 us (at least 0.5, at most 20) at ss_bcs temp=70.0
+startup ss_bcs temp=70.0: ip_op=1.2287e-05, itf_op=3.2833e-05, law_op=0.0071479, imod_40=0.0076788, ip_41=1.2287e-05, itf_41=3.2833e-05, settle_time=4.8224e-06, law_ratio=1.0743, settle_us=4.8224, ip_ratio=1, itf_ratio=1, imod_ma=7.6788
+row startup_law, met on the schematic: 1.07426 (at least 0.8, at most 1.2) at ss_bcs temp=70.0
+row startup_time, met on the schematic: 4.82242 us (at least 0.5, at most 20) at ss_bcs temp=70.0
 row startup_ip, met on the schematic: 0.999998 (at least 0.97, at most 1.03) at ss_bcs temp=70.0
-row startup_itf, met on the schematic: 0.999999 (at least 0.97, at most 1.03) at ss_bcs temp=70.0
+row startup_itf, met on the schematic: 0.999998 (at least 0.97, at most 1.03) at ss_bcs temp=70.0
 ```
 
 ### buffer
 
 ```
 $ signoff sim crossings/crossings.toml buffer --corner ss_bcs --at temp=70  --samples 0 --schematic -j 1
-buffer ss_bcs temp=70.0: code=47, gain_db=10.939..10.939, gain_max=10.939, bandwidth=3.8007e+09, peaking_db=0, bw_ghz=3.8007, damping=0.9045, natural_ghz=5.1234, fit_gain_db=10.942
-buffer ss_bcs cm_drop=0.25 temp=70.0: code=47, gain_db=10.74..10.74, gain_max=10.74, bandwidth=3.8021e+09, peaking_db=0, bw_ghz=3.8021, damping=0.906, natural_ghz=5.1368, fit_gain_db=10.744
+buffer ss_bcs temp=70.0: code=47, gain_db=14.338..14.338, gain_max=14.338, bandwidth=3.2604e+09, peaking_db=0, bw_ghz=3.2604, damping=0.9167, natural_ghz=4.4674, fit_gain_db=14.34
+buffer ss_bcs cm_drop=0.25 temp=70.0: code=47, gain_db=14.279..14.279, gain_max=14.279, bandwidth=3.2752e+09, peaking_db=0, bw_ghz=3.2752, damping=0.9232, natural_ghz=4.5492, fit_gain_db=14.282
 row buffer_peaking, met on the schematic: 0 dB (at least 0, at most 1) at ss_bcs temp=70.0
 row buffer_peaking_low_cm, met on the schematic: 0 dB (at least 0, at most 1) at ss_bcs cm_drop=0.25 temp=70.0
-row buffer_damping, missed on the schematic: 0.906 (at least 0.6, at most 0.85) at ss_bcs cm_drop=0.25 temp=70.0
+row buffer_damping, missed on the schematic: 0.9232 (at least 0.6, at most 0.85) at ss_bcs cm_drop=0.25 temp=70.0
 ```
 
 ### eye
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner ss_bcs --at temp=70 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye ss_bcs bitrate=5000000000.0 temp=70.0: code=47, vcas_max=1.8611, vcas_min=1.8581, vcas_pp_mv=3.051, out_cap_ff=324.92, opening_pct=97.133, rise_ps=38.022, fall_ps=50.608, imod_ma=7.0751
-eye ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0: code=47, vcas_max=1.8611, vcas_min=1.8581, vcas_pp_mv=3.051, out_cap_ff=324.92, opening_pct=97.133, rise_ps=38.022, fall_ps=50.608, imod_ma=7.0751
-row eye_5g, met on the schematic: 97.133 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=70.0
-row rise_time, met on the schematic: 38.022 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
-row fall_time, met on the schematic: 50.608 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
-row eye_10g, met on the schematic: 97.133 % (at least 40) at ss_bcs bitrate=5000000000.0 temp=70.0
-row eye_5g_low_supply, met on the schematic: 97.133 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 38.022 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 50.608 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+eye ss_bcs bitrate=5000000000.0 temp=70.0: code=47, vcas_max=1.8623, vcas_min=1.8577, vcas_pp_mv=4.558, out_cap_ff=324.12, opening_pct=97.566, rise_ps=34.157, fall_ps=48.545, imod_ma=7.1062
+eye ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0: code=47, vcas_max=1.8623, vcas_min=1.8577, vcas_pp_mv=4.558, out_cap_ff=324.12, opening_pct=97.566, rise_ps=34.157, fall_ps=48.545, imod_ma=7.1062
+row eye_5g, met on the schematic: 97.566 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=70.0
+row rise_time, met on the schematic: 34.157 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
+row fall_time, met on the schematic: 48.545 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
+row eye_10g, met on the schematic: 97.566 % (at least 40) at ss_bcs bitrate=5000000000.0 temp=70.0
+row eye_5g_low_supply, met on the schematic: 97.566 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 34.157 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 48.545 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 34.157 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
+row fall_time_slow_hot, met on the schematic: 48.545 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
 ```
 
 ### sink_loop
 
 ```
 $ signoff sim crossings/crossings.toml sink_loop --corner ss_bcs --at temp=70  --samples 0 --schematic -j 1
-sink_loop ss_bcs temp=70.0: code=47, sink_fc=4.1414e+05, sink_ph=-91.447, sink_dc_gain=410.86, sink_pm_deg=88.553, sink_gain_db=52.274, sink_fc_mhz=0.41414
-row sink_loop_margin, met on the schematic: 88.5532 deg (at least 45) at ss_bcs temp=70.0
+sink_loop ss_bcs temp=70.0: code=47, sink_fc=3.2389e+05, sink_ph=-90.817, sink_dc_gain=321.44, sink_pm_deg=89.183, sink_gain_db=50.142, sink_fc_mhz=0.32389
+row sink_loop_margin, met on the schematic: 89.1833 deg (at least 45) at ss_bcs temp=70.0
 ```
 
 ### ripple
 
 ```
 $ signoff sim crossings/crossings.toml ripple --corner ss_bcs --at temp=70  --samples 0 --schematic -j 1
-ripple ss_bcs temp=70.0: code=47, ibias_max=0.0011937, ibias_min=0.0011743, ibias_mean=0.0011828, ibias_pct=1.6398, ibias_ma=1.1828
-row ibias_ripple, met on the schematic: 1.63976 % (at least 0, at most 2) at ss_bcs temp=70.0
+ripple ss_bcs temp=70.0: code=47, ibias_max=0.0011645, ibias_min=0.0011629, ibias_mean=0.0011637, ibias_pct=0.13251, ibias_ma=1.1637
+row ibias_ripple, met on the schematic: 0.132507 % (at least 0, at most 2) at ss_bcs temp=70.0
 ```
 
 ### sequence
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner ss_bcs --at temp=70  --samples 0 --schematic -j 1
-sequence ss_bcs temp=70.0: vcas_vddh_only_v=0.0082481, stress_vddh_only_v=0.0020199, stress_vdd_only_v=0.99497, lv_stress_v=1.0905, laser_arrival_peak=0.010628, laser_arrival_settled=0.010488, laser_return_peak=0.010554, laser_return_settled=0.010488, laser_arrival_ratio=1.0134, laser_return_ratio=1.0063, laser_peak_ratio=1.0134, laser_settled_ma=10.488, ibias_final=0.0014196, ibias_restart_last=7.3838e-05, ibias_restart_settle_us=11.838
-row lv_stress, met on the schematic: 1.09054 V (at least 0.1, at most 1.32) at ss_bcs temp=70.0
-row laser_surge, met on the schematic: 1.01337 (at least 0.9, at most 1.2) at ss_bcs temp=70.0
+sequence ss_bcs temp=70.0: vcas_vddh_only_v=0.0082481, stress_vddh_only_v=0.0020199, stress_vdd_only_v=0.9838, lv_stress_v=1.2528, laser_arrival_peak=0.010601, laser_arrival_settled=0.010523, laser_return_peak=0.010545, laser_return_settled=0.010524, laser_arrival_ratio=1.0073, laser_return_ratio=1.0019, laser_peak_ratio=1.0073, laser_settled_ma=10.523, ibias_final=0.0014191, ibias_restart_last=7.3842e-05, ibias_restart_settle_us=11.842
+row lv_stress, met on the schematic: 1.25282 V (at least 0.1, at most 1.32) at ss_bcs temp=70.0
+row laser_surge, met on the schematic: 1.00735 (at least 0.9, at most 1.2) at ss_bcs temp=70.0
 ```
 
 ## ff, 0 C, 1.32 and 3.6 V, passives wcs
@@ -279,19 +286,19 @@ row laser_surge, met on the schematic: 1.01337 (at least 0.9, at most 1.2) at ss
 
 ```
 $ signoff sim crossings/crossings.toml law --corner ff_wcs --at temp=0  --samples 0 --schematic -j 1
-law ff_wcs temp=0.0: bias_ok_src=1.055, bias_ok_vdd=1.0486..1.0486, itf_ok=20.697, itf_corner=20.536, itf_supply_pct=0.78042, itf_corner_ua=20.537, ip_30c=8.9669, imod_0c=4.7123, imod_30c=5.518, imod_70c=6.6094, ip_30c_ua=8.9669, idiff_imod_0c_ma=4.7123, idiff_imod_30c_ma=5.518, idiff_imod_70c_ma=6.6094, idiff_imod_rise_ma=1.8972
-row supply_trim_error, met on the schematic: 0.780417 % (at least -0.8, at most 0.8) at ff_wcs temp=0.0
-row bias_ok_level, met on the schematic: 1.04858 V (at least 0.95, at most 1.07) at ff_wcs temp=0.0; 2 values from 1.0486 to 1.0486
+law ff_wcs temp=0.0: bias_ok_src=1.057, bias_ok_vdd=1.0493..1.0493, itf_ok=20.696, itf_corner=20.537, itf_supply_pct=0.77303, itf_corner_ua=20.537, ip_30c=8.9668, imod_0c=4.7122, imod_30c=5.518, imod_70c=6.6095, ip_30c_ua=8.9668, idiff_imod_0c_ma=4.7122, idiff_imod_30c_ma=5.518, idiff_imod_70c_ma=6.6095, idiff_imod_rise_ma=1.8973
+row supply_trim_error, met on the schematic: 0.773032 % (at least -0.8, at most 0.8) at ff_wcs temp=0.0
+row bias_ok_level, met on the schematic: 1.04927 V (at least 0.95, at most 1.07) at ff_wcs temp=0.0; 2 values from 1.0493 to 1.0493
 ```
 
 ### loop
 
 ```
 $ signoff sim crossings/crossings.toml loop --corner ff_wcs --at temp=0  --samples 0 --schematic -j 1
-loop ff_wcs temp=0.0: ptat_fc=4.3068e+06, ptat_ph=-111.97, ptat_pm_deg=68.027, tf_fc=1.5691e+07, tf_ph=-130.6, tf_pm_deg=49.399, itf_before=2.7408e-05, itf_140ns=2.5201e-05, itf_final=2.5201e-05, tf_step_residual_pct=0.018574
-row ptat_loop_margin, met on the schematic: 68.027 deg (at least 45) at ff_wcs temp=0.0
-row tfcs_loop_margin, met on the schematic: 49.3989 deg (at least 45) at ff_wcs temp=0.0
-row tf_step_residual, met on the schematic: 0.0185736 % (at least 0, at most 0.1) at ff_wcs temp=0.0
+loop ff_wcs temp=0.0: ptat_fc=4.306e+06, ptat_ph=-111.97, ptat_pm_deg=68.027, tf_fc=1.5689e+07, tf_ph=-130.6, tf_pm_deg=49.402, itf_before=2.7409e-05, itf_140ns=2.5201e-05, itf_final=2.5202e-05, tf_step_residual_pct=0.018573
+row ptat_loop_margin, met on the schematic: 68.0274 deg (at least 45) at ff_wcs temp=0.0
+row tfcs_loop_margin, met on the schematic: 49.4022 deg (at least 45) at ff_wcs temp=0.0
+row tf_step_residual, met on the schematic: 0.0185734 % (at least 0, at most 0.1) at ff_wcs temp=0.0
 ```
 
 ### compare
@@ -305,9 +312,9 @@ compare ff_wcs temp=0.0: supply=1.32, pin_v=0.59124..0.59124, supply_current=-2.
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner ff_wcs --at temp=0  --samples 0 --schematic -j 1
-startup ff_wcs temp=0.0: ip_op=8.1082e-06, itf_op=2.7322e-05, law_op=0.005139, imod_40=0.0046089, ip_41=8.1082e-06, itf_41=2.7322e-05, settle_time=2.6399e-06, law_ratio=0.89683, settle_us=2.6399, ip_ratio=1, itf_ratio=1, imod_ma=4.6089
-row startup_law, met on the schematic: 0.896833 (at least 0.8, at most 1.2) at ff_wcs temp=0.0
-row startup_time, met on the schematic: 2.63992 us (at least 0.5, at most 20) at ff_wcs temp=0.0
+startup ff_wcs temp=0.0: ip_op=8.1086e-06, itf_op=2.7323e-05, law_op=0.005139, imod_40=0.0046084, ip_41=8.1086e-06, itf_41=2.7323e-05, settle_time=2.5987e-06, law_ratio=0.89675, settle_us=2.5987, ip_ratio=1, itf_ratio=1, imod_ma=4.6084
+row startup_law, met on the schematic: 0.896747 (at least 0.8, at most 1.2) at ff_wcs temp=0.0
+row startup_time, met on the schematic: 2.59867 us (at least 0.5, at most 20) at ff_wcs temp=0.0
 row startup_ip, met on the schematic: 1 (at least 0.97, at most 1.03) at ff_wcs temp=0.0
 row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at ff_wcs temp=0.0
 ```
@@ -316,50 +323,52 @@ row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at ff_wcs
 
 ```
 $ signoff sim crossings/crossings.toml buffer --corner ff_wcs --at temp=0  --samples 0 --schematic -j 1
-buffer ff_wcs temp=0.0: code=12, gain_db=14.258..14.258, gain_max=14.258, bandwidth=3.5004e+09, peaking_db=0, bw_ghz=3.5004, damping=0.951, natural_ghz=5.0623, fit_gain_db=14.261
-buffer ff_wcs cm_drop=0.25 temp=0.0: code=12, gain_db=18.848..18.848, gain_max=18.848, bandwidth=3.1246e+09, peaking_db=0, bw_ghz=3.1246, damping=0.9622, natural_ghz=4.6035, fit_gain_db=18.849
+buffer ff_wcs temp=0.0: code=12, gain_db=14.72..14.72, gain_max=14.72, bandwidth=3.2906e+09, peaking_db=0, bw_ghz=3.2906, damping=0.932, natural_ghz=4.6303, fit_gain_db=14.722
+buffer ff_wcs cm_drop=0.25 temp=0.0: code=12, gain_db=21.514..21.514, gain_max=21.514, bandwidth=2.6781e+09, peaking_db=0, bw_ghz=2.6781, damping=0.9776, natural_ghz=4.0292, fit_gain_db=21.514
 row buffer_peaking, met on the schematic: 0 dB (at least 0, at most 1) at ff_wcs temp=0.0
 row buffer_peaking_low_cm, met on the schematic: 0 dB (at least 0, at most 1) at ff_wcs cm_drop=0.25 temp=0.0
-row buffer_damping, missed on the schematic: 0.9622 (at least 0.6, at most 0.85) at ff_wcs cm_drop=0.25 temp=0.0
+row buffer_damping, missed on the schematic: 0.9776 (at least 0.6, at most 0.85) at ff_wcs cm_drop=0.25 temp=0.0
 ```
 
 ### eye
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner ff_wcs --at temp=0 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye ff_wcs bitrate=5000000000.0 temp=0.0: code=12, vcas_max=1.5394, vcas_min=1.5366, vcas_pp_mv=2.857, out_cap_ff=315.2, opening_pct=97.857, rise_ps=23.594, fall_ps=41.82, imod_ma=5.1205
-eye ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0: code=13, vcas_max=1.5119, vcas_min=1.5089, vcas_pp_mv=3.025, out_cap_ff=323.37, opening_pct=97.515, rise_ps=24.856, fall_ps=45.101, imod_ma=5.0721
-row eye_5g, met on the schematic: 97.857 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=0.0
-row rise_time, met on the schematic: 23.594 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
-row fall_time, met on the schematic: 41.82 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
-row eye_10g, met on the schematic: 97.857 % (at least 40) at ff_wcs bitrate=5000000000.0 temp=0.0
-row eye_5g_low_supply, met on the schematic: 97.515 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 24.856 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 45.101 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+eye ff_wcs bitrate=5000000000.0 temp=0.0: code=12, vcas_max=1.5398, vcas_min=1.5362, vcas_pp_mv=3.567, out_cap_ff=315.2, opening_pct=97.643, rise_ps=22.061, fall_ps=45.791, imod_ma=5.1332
+eye ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0: code=13, vcas_max=1.5123, vcas_min=1.5086, vcas_pp_mv=3.653, out_cap_ff=323.37, opening_pct=97.365, rise_ps=23.388, fall_ps=46.838, imod_ma=5.0807
+row eye_5g, met on the schematic: 97.643 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=0.0
+row rise_time, met on the schematic: 22.061 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
+row fall_time, met on the schematic: 45.791 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
+row eye_10g, met on the schematic: 97.643 % (at least 40) at ff_wcs bitrate=5000000000.0 temp=0.0
+row eye_5g_low_supply, met on the schematic: 97.365 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 23.388 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 46.838 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 22.061 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
+row fall_time_slow_hot, met on the schematic: 45.791 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
 ```
 
 ### sink_loop
 
 ```
 $ signoff sim crossings/crossings.toml sink_loop --corner ff_wcs --at temp=0  --samples 0 --schematic -j 1
-sink_loop ff_wcs temp=0.0: code=12, sink_fc=2.3423e+06, sink_ph=-105.07, sink_dc_gain=1270.2, sink_pm_deg=74.935, sink_gain_db=62.077, sink_fc_mhz=2.3423
-row sink_loop_margin, met on the schematic: 74.9348 deg (at least 45) at ff_wcs temp=0.0
+sink_loop ff_wcs temp=0.0: code=12, sink_fc=2.2137e+06, sink_ph=-104.03, sink_dc_gain=2026, sink_pm_deg=75.968, sink_gain_db=66.133, sink_fc_mhz=2.2137
+row sink_loop_margin, met on the schematic: 75.9683 deg (at least 45) at ff_wcs temp=0.0
 ```
 
 ### ripple
 
 ```
 $ signoff sim crossings/crossings.toml ripple --corner ff_wcs --at temp=0  --samples 0 --schematic -j 1
-ripple ff_wcs temp=0.0: code=12, ibias_max=0.00086655, ibias_min=0.00086635, ibias_mean=0.00086645, ibias_pct=0.022875, ibias_ma=0.86645
-row ibias_ripple, met on the schematic: 0.022875 % (at least 0, at most 2) at ff_wcs temp=0.0
+ripple ff_wcs temp=0.0: code=12, ibias_max=0.00086654, ibias_min=0.00086634, ibias_mean=0.00086644, ibias_pct=0.022921, ibias_ma=0.86644
+row ibias_ripple, met on the schematic: 0.0229213 % (at least 0, at most 2) at ff_wcs temp=0.0
 ```
 
 ### sequence
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner ff_wcs --at temp=0  --samples 0 --schematic -j 1
-sequence ff_wcs temp=0.0: vcas_vddh_only_v=0.0081749, stress_vddh_only_v=0.0017756, stress_vdd_only_v=1.1165, lv_stress_v=1.1178, laser_arrival_peak=0.0065094, laser_arrival_settled=0.0065093, laser_return_peak=0.006509, laser_return_settled=0.0065089, laser_arrival_ratio=1, laser_return_ratio=1, laser_peak_ratio=1, laser_settled_ma=6.5094, ibias_final=0.00092684, ibias_restart_last=7.6194e-05, ibias_restart_settle_us=14.194
-row lv_stress, met on the schematic: 1.11784 V (at least 0.1, at most 1.32) at ff_wcs temp=0.0
+sequence ff_wcs temp=0.0: vcas_vddh_only_v=0.0081749, stress_vddh_only_v=0.0017756, stress_vdd_only_v=1.0136, lv_stress_v=1.1655, laser_arrival_peak=0.006509, laser_arrival_settled=0.006509, laser_return_peak=0.0065086, laser_return_settled=0.0065086, laser_arrival_ratio=1, laser_return_ratio=1, laser_peak_ratio=1, laser_settled_ma=6.509, ibias_final=0.00092684, ibias_restart_last=7.6195e-05, ibias_restart_settle_us=14.195
+row lv_stress, met on the schematic: 1.16551 V (at least 0.1, at most 1.32) at ff_wcs temp=0.0
 row laser_surge, met on the schematic: 1.00001 (at least 0.9, at most 1.2) at ff_wcs temp=0.0
 ```
 
@@ -369,19 +378,19 @@ row laser_surge, met on the schematic: 1.00001 (at least 0.9, at most 1.2) at ff
 
 ```
 $ signoff sim crossings/crossings.toml law --corner ff_wcs --at temp=70  --samples 0 --schematic -j 1
-law ff_wcs temp=70.0: bias_ok_src=1.013, bias_ok_vdd=1.0069..1.0069, itf_ok=20.735, itf_corner=20.59, itf_supply_pct=0.70135, itf_corner_ua=20.59, ip_30c=8.9669, imod_0c=4.7123, imod_30c=5.518, imod_70c=6.6094, ip_30c_ua=8.9669, idiff_imod_0c_ma=4.7123, idiff_imod_30c_ma=5.518, idiff_imod_70c_ma=6.6094, idiff_imod_rise_ma=1.8972
-row supply_trim_error, met on the schematic: 0.701354 % (at least -0.8, at most 0.8) at ff_wcs temp=70.0
-row bias_ok_level, met on the schematic: 1.00691 V (at least 0.95, at most 1.07) at ff_wcs temp=70.0; 2 values from 1.0069 to 1.0069
+law ff_wcs temp=70.0: bias_ok_src=1.0149, bias_ok_vdd=1.0075..1.0075, itf_ok=20.734, itf_corner=20.591, itf_supply_pct=0.69545, itf_corner_ua=20.591, ip_30c=8.9668, imod_0c=4.7122, imod_30c=5.518, imod_70c=6.6095, ip_30c_ua=8.9668, idiff_imod_0c_ma=4.7122, idiff_imod_30c_ma=5.518, idiff_imod_70c_ma=6.6095, idiff_imod_rise_ma=1.8973
+row supply_trim_error, met on the schematic: 0.695449 % (at least -0.8, at most 0.8) at ff_wcs temp=70.0
+row bias_ok_level, met on the schematic: 1.007508 V (at least 0.95, at most 1.07) at ff_wcs temp=70.0; 2 values from 1.0075 to 1.0075
 ```
 
 ### loop
 
 ```
 $ signoff sim crossings/crossings.toml loop --corner ff_wcs --at temp=70  --samples 0 --schematic -j 1
-loop ff_wcs temp=70.0: ptat_fc=4.211e+06, ptat_ph=-112.23, ptat_pm_deg=67.769, tf_fc=1.3675e+07, tf_ph=-127.09, tf_pm_deg=52.913, itf_before=2.75e-05, itf_140ns=2.5271e-05, itf_final=2.5269e-05, tf_step_residual_pct=0.085167
-row ptat_loop_margin, met on the schematic: 67.7691 deg (at least 45) at ff_wcs temp=70.0
-row tfcs_loop_margin, met on the schematic: 52.9128 deg (at least 45) at ff_wcs temp=70.0
-row tf_step_residual, met on the schematic: 0.085167 % (at least 0, at most 0.1) at ff_wcs temp=70.0
+loop ff_wcs temp=70.0: ptat_fc=4.2103e+06, ptat_ph=-112.23, ptat_pm_deg=67.769, tf_fc=1.3673e+07, tf_ph=-127.08, tf_pm_deg=52.915, itf_before=2.7501e-05, itf_140ns=2.5272e-05, itf_final=2.527e-05, tf_step_residual_pct=0.084718
+row ptat_loop_margin, met on the schematic: 67.7692 deg (at least 45) at ff_wcs temp=70.0
+row tfcs_loop_margin, met on the schematic: 52.9151 deg (at least 45) at ff_wcs temp=70.0
+row tf_step_residual, met on the schematic: 0.0847184 % (at least 0, at most 0.1) at ff_wcs temp=70.0
 ```
 
 ### compare
@@ -395,9 +404,9 @@ compare ff_wcs temp=70.0: supply=1.32, pin_v=0.59849..0.59849, supply_current=-2
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner ff_wcs --at temp=70  --samples 0 --schematic -j 1
-startup ff_wcs temp=70.0: ip_op=1.0123e-05, itf_op=2.7209e-05, law_op=0.0071479, imod_40=0.0064585, ip_41=1.0123e-05, itf_41=2.7209e-05, settle_time=3.2278e-06, law_ratio=0.90355, settle_us=3.2278, ip_ratio=1, itf_ratio=1, imod_ma=6.4585
-row startup_law, met on the schematic: 0.903552 (at least 0.8, at most 1.2) at ff_wcs temp=70.0
-row startup_time, met on the schematic: 3.2278 us (at least 0.5, at most 20) at ff_wcs temp=70.0
+startup ff_wcs temp=70.0: ip_op=1.0123e-05, itf_op=2.7209e-05, law_op=0.0071479, imod_40=0.0064553, ip_41=1.0123e-05, itf_41=2.7209e-05, settle_time=3.6264e-06, law_ratio=0.9031, settle_us=3.6264, ip_ratio=1, itf_ratio=1, imod_ma=6.4553
+row startup_law, met on the schematic: 0.903099 (at least 0.8, at most 1.2) at ff_wcs temp=70.0
+row startup_time, met on the schematic: 3.6264 us (at least 0.5, at most 20) at ff_wcs temp=70.0
 row startup_ip, met on the schematic: 1 (at least 0.97, at most 1.03) at ff_wcs temp=70.0
 row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at ff_wcs temp=70.0
 ```
@@ -406,51 +415,53 @@ row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at ff_wcs
 
 ```
 $ signoff sim crossings/crossings.toml buffer --corner ff_wcs --at temp=70  --samples 0 --schematic -j 1
-buffer ff_wcs temp=70.0: code=12, gain_db=11.926..11.926, gain_max=11.926, bandwidth=3.6356e+09, peaking_db=0, bw_ghz=3.6356, damping=0.9373, natural_ghz=5.153, fit_gain_db=11.929
-buffer ff_wcs cm_drop=0.25 temp=70.0: code=12, gain_db=16.908..16.908, gain_max=16.908, bandwidth=3.2353e+09, peaking_db=0, bw_ghz=3.2353, damping=0.949, natural_ghz=4.663, fit_gain_db=16.909
+buffer ff_wcs temp=70.0: code=12, gain_db=12.088..12.088, gain_max=12.088, bandwidth=3.5289e+09, peaking_db=0, bw_ghz=3.5289, damping=0.9154, natural_ghz=4.8298, fit_gain_db=12.091
+buffer ff_wcs cm_drop=0.25 temp=70.0: code=12, gain_db=19.048..19.048, gain_max=19.048, bandwidth=2.8921e+09, peaking_db=0, bw_ghz=2.8921, damping=0.9589, natural_ghz=4.2367, fit_gain_db=19.049
 row buffer_peaking, met on the schematic: 0 dB (at least 0, at most 1) at ff_wcs temp=70.0
 row buffer_peaking_low_cm, met on the schematic: 0 dB (at least 0, at most 1) at ff_wcs cm_drop=0.25 temp=70.0
-row buffer_damping, missed on the schematic: 0.949 (at least 0.6, at most 0.85) at ff_wcs cm_drop=0.25 temp=70.0
+row buffer_damping, missed on the schematic: 0.9589 (at least 0.6, at most 0.85) at ff_wcs cm_drop=0.25 temp=70.0
 ```
 
 ### eye
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner ff_wcs --at temp=70 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye ff_wcs bitrate=5000000000.0 temp=70.0: code=12, vcas_max=1.6927, vcas_min=1.6893, vcas_pp_mv=3.381, out_cap_ff=316.16, opening_pct=97.919, rise_ps=27.002, fall_ps=45.3, imod_ma=7.1997
-eye ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0: code=13, vcas_max=1.6436, vcas_min=1.6402, vcas_pp_mv=3.396, out_cap_ff=325.58, opening_pct=97.419, rise_ps=32.673, fall_ps=47.852, imod_ma=7.081
-row eye_5g, met on the schematic: 97.919 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=70.0
-row rise_time, met on the schematic: 27.002 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
-row fall_time, met on the schematic: 45.3 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
-row eye_10g, met on the schematic: 97.919 % (at least 40) at ff_wcs bitrate=5000000000.0 temp=70.0
-row eye_5g_low_supply, met on the schematic: 97.419 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 32.673 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 47.852 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+eye ff_wcs bitrate=5000000000.0 temp=70.0: code=12, vcas_max=1.6935, vcas_min=1.6891, vcas_pp_mv=4.365, out_cap_ff=316.15, opening_pct=97.654, rise_ps=29.212, fall_ps=45.416, imod_ma=7.2048
+eye ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0: code=13, vcas_max=1.6445, vcas_min=1.6401, vcas_pp_mv=4.42, out_cap_ff=325.52, opening_pct=97.681, rise_ps=32.047, fall_ps=47.041, imod_ma=7.0814
+row eye_5g, met on the schematic: 97.654 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=70.0
+row rise_time, met on the schematic: 29.212 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
+row fall_time, met on the schematic: 45.416 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
+row eye_10g, met on the schematic: 97.654 % (at least 40) at ff_wcs bitrate=5000000000.0 temp=70.0
+row eye_5g_low_supply, met on the schematic: 97.681 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 32.047 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 47.041 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 29.212 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
+row fall_time_slow_hot, met on the schematic: 45.416 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
 ```
 
 ### sink_loop
 
 ```
 $ signoff sim crossings/crossings.toml sink_loop --corner ff_wcs --at temp=70  --samples 0 --schematic -j 1
-sink_loop ff_wcs temp=70.0: code=12, sink_fc=1.6643e+06, sink_ph=-100.77, sink_dc_gain=435.5, sink_pm_deg=79.233, sink_gain_db=52.78, sink_fc_mhz=1.6643
-row sink_loop_margin, met on the schematic: 79.2327 deg (at least 45) at ff_wcs temp=70.0
+sink_loop ff_wcs temp=70.0: code=12, sink_fc=9.7614e+05, sink_ph=-95.133, sink_dc_gain=691.79, sink_pm_deg=84.867, sink_gain_db=56.799, sink_fc_mhz=0.97614
+row sink_loop_margin, met on the schematic: 84.8671 deg (at least 45) at ff_wcs temp=70.0
 ```
 
 ### ripple
 
 ```
 $ signoff sim crossings/crossings.toml ripple --corner ff_wcs --at temp=70  --samples 0 --schematic -j 1
-ripple ff_wcs temp=70.0: code=12, ibias_max=0.0012114, ibias_min=0.0012107, ibias_mean=0.0012111, ibias_pct=0.057057, ibias_ma=1.2111
-row ibias_ripple, met on the schematic: 0.0570571 % (at least 0, at most 2) at ff_wcs temp=70.0
+ripple ff_wcs temp=70.0: code=12, ibias_max=0.0012106, ibias_min=0.00121, ibias_mean=0.0012103, ibias_pct=0.05288, ibias_ma=1.2103
+row ibias_ripple, met on the schematic: 0.0528798 % (at least 0, at most 2) at ff_wcs temp=70.0
 ```
 
 ### sequence
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner ff_wcs --at temp=70  --samples 0 --schematic -j 1
-sequence ff_wcs temp=70.0: vcas_vddh_only_v=0.0085754, stress_vddh_only_v=0.00084799, stress_vdd_only_v=1.0634, lv_stress_v=1.1724, laser_arrival_peak=0.010346, laser_arrival_settled=0.0090857, laser_return_peak=0.010666, laser_return_settled=0.0090841, laser_arrival_ratio=1.1387, laser_return_ratio=1.1741, laser_peak_ratio=1.1741, laser_settled_ma=9.0856, ibias_final=0.0012893, ibias_restart_last=7.6259e-05, ibias_restart_settle_us=14.259
-row lv_stress, met on the schematic: 1.17238 V (at least 0.1, at most 1.32) at ff_wcs temp=70.0
-row laser_surge, met on the schematic: 1.17412 (at least 0.9, at most 1.2) at ff_wcs temp=70.0
+sequence ff_wcs temp=70.0: vcas_vddh_only_v=0.0085754, stress_vddh_only_v=0.00084799, stress_vdd_only_v=0.93017, lv_stress_v=1.2206, laser_arrival_peak=0.0099742, laser_arrival_settled=0.0090728, laser_return_peak=0.010214, laser_return_settled=0.0090713, laser_arrival_ratio=1.0994, laser_return_ratio=1.126, laser_peak_ratio=1.126, laser_settled_ma=9.0728, ibias_final=0.0012893, ibias_restart_last=7.6259e-05, ibias_restart_settle_us=14.259
+row lv_stress, met on the schematic: 1.22059 V (at least 0.1, at most 1.32) at ff_wcs temp=70.0
+row laser_surge, met on the schematic: 1.12598 (at least 0.9, at most 1.2) at ff_wcs temp=70.0
 ```
 
 ## ss, 0 C, 1.32 and 3.6 V, passives wcs
@@ -459,19 +470,19 @@ row laser_surge, met on the schematic: 1.17412 (at least 0.9, at most 1.2) at ff
 
 ```
 $ signoff sim crossings/crossings.toml law --corner slow_cold --at vdd=1.32 --at vdd33=3.6  --samples 0 --schematic -j 1
-law slow_cold vdd=1.32 vdd33=3.6: bias_ok_src=1.051, bias_ok_vdd=1.0454..1.0454, itf_ok=20.56, itf_corner=20.464, itf_supply_pct=0.4679, itf_corner_ua=20.464, ip_30c=8.9478, imod_0c=4.7257, imod_30c=5.5122, imod_70c=6.5648, ip_30c_ua=8.9479, idiff_imod_0c_ma=4.7257, idiff_imod_30c_ma=5.5122, idiff_imod_70c_ma=6.5648, idiff_imod_rise_ma=1.8392
-row supply_trim_error, met on the schematic: 0.467896 % (at least -0.8, at most 0.8) at slow_cold vdd=1.32 vdd33=3.6
-row bias_ok_level, met on the schematic: 1.0454 V (at least 0.95, at most 1.07) at slow_cold vdd=1.32 vdd33=3.6; 2 values from 1.0454 to 1.0454
+law slow_cold vdd=1.32 vdd33=3.6: bias_ok_src=1.053, bias_ok_vdd=1.0461, itf_ok=20.56, itf_corner=20.464, itf_supply_pct=0.46554, itf_corner_ua=20.464, ip_30c=8.9477, imod_0c=4.7255, imod_30c=5.5121, imod_70c=6.5647, ip_30c_ua=8.9477, idiff_imod_0c_ma=4.7255, idiff_imod_30c_ma=5.5121, idiff_imod_70c_ma=6.5647, idiff_imod_rise_ma=1.8392
+row supply_trim_error, met on the schematic: 0.465542 % (at least -0.8, at most 0.8) at slow_cold vdd=1.32 vdd33=3.6
+row bias_ok_level, met on the schematic: 1.04611 V (at least 0.95, at most 1.07) at slow_cold vdd=1.32 vdd33=3.6
 ```
 
 ### loop
 
 ```
 $ signoff sim crossings/crossings.toml loop --corner slow_cold --at vdd=1.32 --at vdd33=3.6  --samples 0 --schematic -j 1
-loop slow_cold vdd=1.32 vdd33=3.6: ptat_fc=4.0474e+06, ptat_ph=-110.43, ptat_pm_deg=69.569, tf_fc=1.5139e+07, tf_ph=-128.98, tf_pm_deg=51.022, itf_before=2.7292e-05, itf_140ns=2.5092e-05, itf_final=2.5094e-05, tf_step_residual_pct=0.065043
-row ptat_loop_margin, met on the schematic: 69.5689 deg (at least 45) at slow_cold vdd=1.32 vdd33=3.6
-row tfcs_loop_margin, met on the schematic: 51.0221 deg (at least 45) at slow_cold vdd=1.32 vdd33=3.6
-row tf_step_residual, met on the schematic: 0.0650426 % (at least 0, at most 0.1) at slow_cold vdd=1.32 vdd33=3.6
+loop slow_cold vdd=1.32 vdd33=3.6: ptat_fc=4.0467e+06, ptat_ph=-110.43, ptat_pm_deg=69.57, tf_fc=1.5137e+07, tf_ph=-128.97, tf_pm_deg=51.025, itf_before=2.7293e-05, itf_140ns=2.5093e-05, itf_final=2.5094e-05, tf_step_residual_pct=0.065044
+row ptat_loop_margin, met on the schematic: 69.5696 deg (at least 45) at slow_cold vdd=1.32 vdd33=3.6
+row tfcs_loop_margin, met on the schematic: 51.0254 deg (at least 45) at slow_cold vdd=1.32 vdd33=3.6
+row tf_step_residual, met on the schematic: 0.0650435 % (at least 0, at most 0.1) at slow_cold vdd=1.32 vdd33=3.6
 ```
 
 ### compare
@@ -485,44 +496,47 @@ compare slow_cold vdd=1.32: supply=1.32, pin_v=0.59125, supply_current=-1.9469e-
 
 ```
 $ signoff sim crossings/crossings.toml startup --corner slow_cold --at vdd=1.32 --at vdd33=3.6  --samples 0 --schematic -j 1
-startup slow_cold vdd=1.32 vdd33=3.6: ip_op=8.0908e-06, itf_op=2.7289e-05, law_op=0.005139, imod_40=0.0046221, ip_41=8.0908e-06, itf_41=2.7289e-05, settle_time=2.9983e-06, law_ratio=0.89941, settle_us=2.9983, ip_ratio=1, itf_ratio=1, imod_ma=4.6221
-row startup_law, met on the schematic: 0.899412 (at least 0.8, at most 1.2) at slow_cold vdd=1.32 vdd33=3.6
-row startup_time, met on the schematic: 2.99834 us (at least 0.5, at most 20) at slow_cold vdd=1.32 vdd33=3.6
+startup slow_cold vdd=1.32 vdd33=3.6: ip_op=8.091e-06, itf_op=2.729e-05, law_op=0.005139, imod_40=0.0046218, ip_41=8.091e-06, itf_41=2.729e-05, settle_time=2.6877e-06, law_ratio=0.89936, settle_us=2.6877, ip_ratio=1, itf_ratio=1, imod_ma=4.6218
+row startup_law, met on the schematic: 0.899355 (at least 0.8, at most 1.2) at slow_cold vdd=1.32 vdd33=3.6
+row startup_time, met on the schematic: 2.68767 us (at least 0.5, at most 20) at slow_cold vdd=1.32 vdd33=3.6
 row startup_ip, met on the schematic: 1 (at least 0.97, at most 1.03) at slow_cold vdd=1.32 vdd33=3.6
-row startup_itf, met on the schematic: 0.999999 (at least 0.97, at most 1.03) at slow_cold vdd=1.32 vdd33=3.6
+row startup_itf, met on the schematic: 1 (at least 0.97, at most 1.03) at slow_cold vdd=1.32 vdd33=3.6
 ```
 
 ### buffer
 
 ```
 $ signoff sim crossings/crossings.toml buffer --corner slow_cold --at vdd=1.32 --at vdd33=3.6  --samples 0 --schematic -j 1
-buffer slow_cold vdd=1.32 vdd33=3.6: code=11, gain_db=17.247..17.247, gain_max=17.247, bandwidth=3.2338e+09, peaking_db=0, bw_ghz=3.2338, damping=0.9536, natural_ghz=4.6927, fit_gain_db=17.249
-buffer slow_cold cm_drop=0.25 vdd=1.32 vdd33=3.6: code=11, gain_db=17.94..17.94, gain_max=17.94, bandwidth=3.1781e+09, peaking_db=0, bw_ghz=3.1781, damping=0.9585, natural_ghz=4.6517, fit_gain_db=17.942
+buffer slow_cold vdd=1.32 vdd33=3.6: code=11, gain_db=20.247..20.247, gain_max=20.247, bandwidth=2.7522e+09, peaking_db=0, bw_ghz=2.7522, damping=0.9617, natural_ghz=4.0495, fit_gain_db=20.248
+buffer slow_cold cm_drop=0.25 vdd=1.32 vdd33=3.6: code=11, gain_db=21.179..21.179, gain_max=21.179, bandwidth=2.6766e+09, peaking_db=0, bw_ghz=2.6766, damping=0.9771, natural_ghz=4.0241, fit_gain_db=21.18
 row buffer_peaking, met on the schematic: 0 dB (at least 0, at most 1) at slow_cold vdd=1.32 vdd33=3.6
 row buffer_peaking_low_cm, met on the schematic: 0 dB (at least 0, at most 1) at slow_cold cm_drop=0.25 vdd=1.32 vdd33=3.6
-row buffer_damping, missed on the schematic: 0.9585 (at least 0.6, at most 0.85) at slow_cold cm_drop=0.25 vdd=1.32 vdd33=3.6
+row buffer_damping, missed on the schematic: 0.9771 (at least 0.6, at most 0.85) at slow_cold cm_drop=0.25 vdd=1.32 vdd33=3.6
 ```
 
 ### eye
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner slow_cold --at vdd=1.32 --at vdd33=3.6 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6: code=11, vcas_max=1.7899, vcas_min=1.7864, vcas_pp_mv=3.454, out_cap_ff=316.78, opening_pct=97.532, rise_ps=22.384, fall_ps=42.516, imod_ma=5.1733
-row eye_5g, met on the schematic: 97.532 % (at least 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row rise_time, met on the schematic: 22.384 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row fall_time, met on the schematic: 42.516 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row eye_10g, met on the schematic: 97.532 % (at least 40) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row eye_5g_low_supply, met on the schematic: 97.532 % (at least 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row rise_time_low_supply, met on the schematic: 22.384 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row fall_time_low_supply, met on the schematic: 42.516 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+eye slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6: code=11, vcas_max=1.7903, vcas_min=1.7863, vcas_pp_mv=3.998, out_cap_ff=316.78, opening_pct=97.373, rise_ps=21.284, fall_ps=46.043, imod_ma=5.1784
+eye slow_cold bitrate=5000000000.0 temp=70 vdd=1.32 vdd33=3.6: code=12, vcas_max=1.9402, vcas_min=1.9352, vcas_pp_mv=5.078, out_cap_ff=317.59, opening_pct=97.549, rise_ps=25.027, fall_ps=45.36, imod_ma=7.1715
+row eye_5g, met on the schematic: 97.373 % (at least 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row rise_time, met on the schematic: 21.284 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row fall_time, met on the schematic: 46.043 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row eye_10g, met on the schematic: 97.373 % (at least 40) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row eye_5g_low_supply, met on the schematic: 97.373 % (at least 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row rise_time_low_supply, met on the schematic: 21.284 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row fall_time_low_supply, met on the schematic: 46.043 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row rise_time_slow_hot, met on the schematic: 25.027 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 temp=70 vdd=1.32 vdd33=3.6
+row fall_time_slow_hot, met on the schematic: 45.36 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 temp=70 vdd=1.32 vdd33=3.6
 ```
 
 ### sink_loop
 
 ```
 $ signoff sim crossings/crossings.toml sink_loop --corner slow_cold --at vdd=1.32 --at vdd33=3.6  --samples 0 --schematic -j 1
-sink_loop slow_cold vdd=1.32 vdd33=3.6: code=11, sink_fc=2.3191e+06, sink_ph=-105.28, sink_dc_gain=2342.3, sink_pm_deg=74.715, sink_gain_db=67.393, sink_fc_mhz=2.3191
-row sink_loop_margin, met on the schematic: 74.715 deg (at least 45) at slow_cold vdd=1.32 vdd33=3.6
+sink_loop slow_cold vdd=1.32 vdd33=3.6: code=11, sink_fc=2.28e+06, sink_ph=-104.95, sink_dc_gain=2306.7, sink_pm_deg=75.053, sink_gain_db=67.26, sink_fc_mhz=2.28
+row sink_loop_margin, met on the schematic: 75.0535 deg (at least 45) at slow_cold vdd=1.32 vdd33=3.6
 ```
 
 ### ripple
@@ -537,8 +551,8 @@ row ibias_ripple, met on the schematic: 0.0253207 % (at least 0, at most 2) at s
 
 ```
 $ signoff sim crossings/crossings.toml sequence --corner slow_cold --at vdd=1.32 --at vdd33=3.6  --samples 0 --schematic -j 1
-sequence slow_cold vdd=1.32 vdd33=3.6: vcas_vddh_only_v=0.0077454, stress_vddh_only_v=0.0021873, stress_vdd_only_v=1.2252, lv_stress_v=1.2999, laser_arrival_peak=0.0065159, laser_arrival_settled=0.0065159, laser_return_peak=0.0065152, laser_return_settled=0.0065151, laser_arrival_ratio=1, laser_return_ratio=1, laser_peak_ratio=1, laser_settled_ma=6.5159, ibias_final=0.00092345, ibias_restart_last=7.6374e-05, ibias_restart_settle_us=14.374
-row lv_stress, met on the schematic: 1.29994 V (at least 0.1, at most 1.32) at slow_cold vdd=1.32 vdd33=3.6
+sequence slow_cold vdd=1.32 vdd33=3.6: vcas_vddh_only_v=0.0077454, stress_vddh_only_v=0.0021873, stress_vdd_only_v=1.1916, lv_stress_v=1.312, laser_arrival_peak=0.0065159, laser_arrival_settled=0.0065159, laser_return_peak=0.0065152, laser_return_settled=0.006515, laser_arrival_ratio=1, laser_return_ratio=1, laser_peak_ratio=1, laser_settled_ma=6.5159, ibias_final=0.00092345, ibias_restart_last=7.6374e-05, ibias_restart_settle_us=14.373
+row lv_stress, met on the schematic: 1.312 V (at least 0.1, at most 1.32) at slow_cold vdd=1.32 vdd33=3.6
 row laser_surge, met on the schematic: 1.00002 (at least 0.9, at most 1.2) at slow_cold vdd=1.32 vdd33=3.6
 ```
 

@@ -336,6 +336,20 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause: the 4u/1u input pair and 2u/2u loads, both in weak inversion, where the loads' mismatch counts as much as the pair's. The sensitivity is high only while P is low and the sink near triode, which the replica fix above also mends.
 - Fix: a 12u/3u pair over 4u/4u loads (nine and four times the area). A 16u/4u pair over 6u/8u loads took the margin to 65 degrees at typical and left no operating point at fast_hot in the sink loop bench. 8u/2u over 4u/4u lost the operating point at typical as well, which shows how close these operating points sit to failing (see below).
 
+### Fall time at ss, 70 C and the low supplies
+
+- What failed: with ss transistors and wcs passives at 70 C, VDD 1.08 V and VDDH 3.0 V the eye bench read a fall of 71.0 ps as the mean of every edge, and 74.1 ps for the settled falls, those after at least three ones into at least three zeros (single run of `signoff sim signoff/watdrive.toml eye --corner slow_cold --at temp=70`, extracted core, code 12). No corner or crossing put slow transistors at 70 C, and the mean over every edge sat about 3 ps under the settled falls. Read as settled edges, the same circuit gave 62.9, 68.1 and 62.5 ps at typical, slow_cold and fast_hot and 69.3 ps at ff, 70 C, 1.08 and 3.0 V (single runs of `signoff sim`, extracted core).
+- Cause: at that corner the buffer drove the switch gates between 0.49 and 1.00 V with a differential edge of about 100 ps, and its second tail, at 0.14 V of V_DS, carried about 3.8 mA of the 8 mA its ratio asks for. The switch that turns off therefore conducted until the tail of the gate edge, while node C charged through the cascode. With ideal 30 ps gate edges between the same levels the same output stage fell in 51 ps (copy of the eye deck at code 12, the buffer replaced by two sources), so the buffer's edge set about 23 ps of the 74.
+- Measure: `benches/eye_measure.py` now prints the worst settled edge as rise_ps and fall_ps, each taken from 20 to 80% of the levels of bits that follow three equal bits. A period of PRBS7 holds two settled edges of each sense.
+- Tried first, on copies of the eye deck and on a shorter deck of the core alone (ideal IMOD_REF and VCAS, the bias sink replaced by its current, the VCSEL model on OUT; it reads 2.2 to 2.4 ps under the eye bench), all at ss, 70 C, 1.08 V with the extracted core:
+  - The second stage scaled 1.33 to 2.5 times in current, width and conductance: 74 to 80 ps, because its pair then loads the first stage as much as it unloads the gates. Both stages scaled 1.33 and 2 times: 71.7 ps (eye deck) and 69.0 ps (short deck), with the first pair loading the 50 Ohm source.
+  - Cascodes of 120u: 72.8 ps, with node P 15 mV lower.
+  - An offset of 30 to 150 mV between the switch gates: 71.2 to 67.2 ps, with 2 to 12% of Imod lost to the dummy side.
+  - A standing current out of node C of 4 to 12% of Imod, with the bias sink smaller by as much: 69.9 to 66.8 ps. Not taken, because it moves part of Ibias into the modulation path.
+- About 200 random sizings of the buffer (and of the switch in the first 128) in the short deck at ss, 70 C, 1.08 V, the last 80 also at ff, 70 C, 1.32 V, showed that the fall follows the low level of the switch gates, while node P follows the high one. The fastest falls (52 to 58 ps) left P under 0.2 V. A first stage with 24 tail fingers met the fall at ss, 70 C (66.1 ps, eye deck) but put the input pair into triode at ff, 1.32 V with the input at VDD, where the buffer's gain fell from 11.8 to 5.5 dB and the fall rose to about 71 ps.
+- Fix: the first tail is mirrored 21:1 over a 130u pair with 100 Ohm loads and 4.5 kOhm of feedback, and the second 49:1 over a 70u pair, still with 120 Ohm loads. At ss, 70 C, 1.08 V the low gate now falls to 0.30 V while the high one stays at 0.99 V. The second tail still runs in triode and carries about 5.5 mA there.
+- Figures (single runs of `signoff sim`, extracted core, settled edges): the fall is 66.4 ps at ss, 70 C, 1.08 and 3.0 V (rise 47.9 ps), 63.3 ps at ff, 70 C, 1.08 and 3.0 V, and 61.1, 64.8 and 60.1 ps at typical, slow_cold and fast_hot. The eye opens 92.8 to 95.9% at 5 Gb/s and 73.2 to 77.0% at 10 Gb/s. The core edge bench gives falls of 61.0, 64.8 and 60.3 ps. The costs: node P at 70 C with data high reads 0.279, 0.213 and 0.278 V at typical, slow_cold and fast_hot (0.312, 0.224 and 0.347 V in the clean-clone run of b4d90b2), because the high gate now sits further under VDD at 1.2 and 1.32 V; the buffer's damping factor at the lowest input common mode is 0.967 to 0.976 (0.965 to 0.968); and the power at typical is 45.0 mW (41.2 mW). The buffer draws about 15 mA at typical and 20 mA at ff, 70 C, 1.32 V, and its tracks are sized for the latter. In the same single runs Imod's rise reads 2.021, 1.937 and 2.076 mA, imod_line 0.991 to 1.007, the Ibias ripple 0.026 to 0.066% and the sink amplifier's margin 77.1 to 79.9 degrees.
+
 ## Calibration logic and comparator
 
 - **Comparator decided for INP at -1 LSB.** With I_TF one step below IREF (-1.5 mV at the inputs, -5.6 mV at the latch) the StrongARM still discharged the INP side, so OUTP stayed high. Cause: kickback through the latch input pair's gate-drain capacitance onto the 20 kOhm preamplifier outputs. The side that falls faster pulls its own gate down further, and the transient showed the latch input difference swinging from -5.6 mV to +2.6 mV inside the first 0.5 ns of evaluation. Fix: 100 fF cap_cmim on each preamplifier output and a 1 um latch tail device in place of 4 um, so the pair integrates longer against a smaller kick. Buffering the latch outputs with inverters ahead of the SR latch (tried first, kept for equal loading) did not cure it alone.
