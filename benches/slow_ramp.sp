@@ -97,10 +97,11 @@ alterparam force_on=1
 reset
 * The reference starts from zero with uic, as a power-up with the forcing on. Its operating point at
 * slow_cold took four minutes, with 85k fill-ins in the solver's pivot order against about 3k.
-* The 5 ns step sets a shorter first time point. With 50 ns, slow_cold sample 5 stopped there with
-* "timestep too small" at the PTAT diodes once the input buffer drew more current, and a 1 us VDD
-* ramp in place of the step stopped samples 6, 7 and 11 at the end of the ramp instead.
-tran 5n 20u uic
+* The 5 ns step sets a shorter first time point, and the largest step stays at 50 ns. With a 50 ns
+* step, slow_cold sample 5 stopped at its first point with "timestep too small" at the PTAT diodes once
+* the input buffer drew more current, and a 1 us VDD ramp in place of the step stopped samples 6, 7
+* and 11 at the end of the ramp instead.
+tran 5n 20u 0 50n uic
 meas tran ip_forced find i(vpd) at=20u
 meas tran itf_forced find i(vtd) at=20u
 set ip_forced_value = $&ip_forced

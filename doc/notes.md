@@ -203,7 +203,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - What failed: with the continuous TFCS start-up, the forced reference transient of the slow_ramp bench took 248 s at slow_cold against 35 s before, with the same 2014 time points and the same figures.
 - Cause: the operating point at full supply left the solver's pivot order with 85,110 fill-ins against about 3,200, and every factorisation cost ten times as much. The count moves with the corner and the mismatch sample. Forced 0.2 us decks gave 3,200 to 61,000 fill-ins with the start-up with hysteresis and 4,000 to 85,000 with the continuous one over six corners and samples, so the old circuit drew the same lottery.
 - Fix: the reference starts from zero with `uic`, as a power-up with the forcing on, and steps at 50 ns. The transient then orders the matrix with the capacitors in it, with about 3,100 fill-ins, and the slow_cold reference takes 13.8 s with I_P and I_TF within 1 in 10^6 of the old figures.
-- What failed next: after the input buffer change for the fall time, the clean-clone run of f8d48ca lost slow_cold sample 5 of the slow_ramp rows, whose reference stopped at its first time point with "timestep too small" at the PTAT diodes. A 1 us VDD ramp in place of the step carried sample 5 but stopped samples 6, 7 and 11 at the end of the ramp, and a 10 ns largest step left sample 5 failing. A 5 ns step, which sets a shorter first time point, carried all four (copies of the run's decks), and then all 20 typical and 20 slow_cold samples and the three corners (`signoff sim signoff/watdrive.toml slow_ramp --samples 20`), with every ratio 1.000 and the sample 5 reference at 8.045 and 27.30 uA, as the ramp had given.
+- What failed next: after the input buffer change for the fall time, the clean-clone run of f8d48ca lost slow_cold sample 5 of the slow_ramp rows, whose reference stopped at its first time point with "timestep too small" at the PTAT diodes. A 1 us VDD ramp in place of the step carried sample 5 but stopped samples 6, 7 and 11 at the end of the ramp, and a 10 ns largest step left sample 5 failing. A 5 ns step, which sets a shorter first time point, carried all four (copies of the run's decks), and then all 20 typical and 20 slow_cold samples and the three corners (`signoff sim signoff/watdrive.toml slow_ramp --samples 20`), with every ratio 1.000 and the sample 5 reference at 8.045 and 27.30 uA, as the ramp had given. That step also set the largest step to 5 ns, and the clean-clone run of 30d462d took 2031 s, with 3,002 core-seconds in slow_ramp. The reference now steps at 5 ns with a largest step of 50 ns, which gave the same currents in the four decks in about half the time (25 to 29 s against 52 to 55 s each), and every ratio 1.000 again in the 43 runs of `signoff sim ... slow_ramp --samples 20` (1,357 core-seconds).
 
 ### PTAT current spread, third pass
 
