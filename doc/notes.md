@@ -347,7 +347,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
   - Cascodes of 120u: 72.8 ps, with node P 15 mV lower.
   - An offset of 30 to 150 mV between the switch gates: 71.2 to 67.2 ps, with 2 to 12% of Imod lost to the dummy side.
   - A standing current out of node C of 4 to 12% of Imod, with the bias sink smaller by as much: 69.9 to 66.8 ps. Not taken, because it moves part of Ibias into the modulation path.
-- About 200 random sizings of the buffer (and of the switch in the first 128) in the short deck at ss, 70 C, 1.08 V, the last 80 also at ff, 70 C, 1.32 V, showed that the fall follows the low level of the switch gates, while node P follows the high one. The fastest falls (52 to 58 ps) left P under 0.2 V. A first stage with 24 tail fingers met the fall at ss, 70 C (66.1 ps, eye deck) but put the input pair into triode at ff, 1.32 V with the input at VDD, where the buffer's gain fell from 11.8 to 5.5 dB and the fall rose to about 71 ps.
+- About 200 random sizings of the buffer (and of the switch in the first 88) in the short deck at ss, 70 C, 1.08 V, the last 80 also at ff, 70 C, 1.32 V, showed that the fall follows the low level of the switch gates, while node P follows the high one. The fastest falls (52 to 58 ps) left P under 0.2 V. A first stage with 24 tail fingers met the fall at ss, 70 C (66.1 ps, eye deck) but put the input pair into triode at ff, 1.32 V with the input at VDD, where the buffer's gain fell from 11.8 to 5.5 dB and the fall rose to about 71 ps.
 - Fix: the first tail is mirrored 21:1 over a 130u pair with 100 Ohm loads and 4.5 kOhm of feedback, and the second 49:1 over a 70u pair, still with 120 Ohm loads. At ss, 70 C, 1.08 V the low gate now falls to 0.30 V while the high one stays at 0.99 V. The second tail still runs in triode and carries about 5.5 mA there.
 - Figures (single runs of `signoff sim`, extracted core, settled edges): the fall is 66.4 ps at ss, 70 C, 1.08 and 3.0 V (rise 47.9 ps), 63.3 ps at ff, 70 C, 1.08 and 3.0 V, and 61.1, 64.8 and 60.1 ps at typical, slow_cold and fast_hot. The eye opens 92.8 to 95.9% at 5 Gb/s and 73.2 to 77.0% at 10 Gb/s. The core edge bench gives falls of 61.0, 64.8 and 60.3 ps. The costs: node P at 70 C with data high reads 0.279, 0.213 and 0.278 V at typical, slow_cold and fast_hot (0.312, 0.224 and 0.347 V in the clean-clone run of b4d90b2), because the high gate now sits further under VDD at 1.2 and 1.32 V; the buffer's damping factor at the lowest input common mode is 0.967 to 0.976 (0.965 to 0.968); and the power at typical is 45.0 mW (41.2 mW). The buffer draws about 15 mA at typical and 20 mA at ff, 70 C, 1.32 V, and its tracks are sized for the latter. In the same single runs Imod's rise reads 2.021, 1.937 and 2.076 mA, imod_line 0.991 to 1.007, the Ibias ripple 0.026 to 0.066% and the sink amplifier's margin 77.1 to 79.9 degrees.
 - The lower gate level also turns the off switch further off, so its cascode runs deeper in weak inversion and the off-side drain (node D) rises towards VCAS less one hv threshold. With data held high the sequence bench reads lv_stress 1.310, 1.233 and 1.268 V at typical, slow_cold and fast_hot, at typical node D in steady state (1.207, 1.144 and 1.201 V before, clean-clone runs of 01b4b82 and b4d90b2), against at most 1.32 V. At ss, wcs, 70 C, 1.32 and 3.6 V it reads 1.480 V against 1.376 V on the old circuit (single runs of `signoff sim ... sequence --corner slow_cold --at temp=70 --at vdd=1.32 --at vdd33=3.6`, extracted core), the crossing of review cases 24 and 35. That figure is node D to the substrate, and its drain-to-source and drain-to-gate voltages were not read there. Case 35 stays open in `signoff/pending`.
