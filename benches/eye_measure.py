@@ -7,6 +7,8 @@ import numpy as np
 
 SKIP_BITS = 10          # settling after the first data edge
 PHASES = 200            # sampling phases scanned across one bit
+MAX_LATENCY = 4         # bits from the source to the junction, scanned
+MIN_CORRELATION = 0.5   # of samples with sent bits: 0.65 through a low pass of three bits, near 0 for other bits
 RUN = 3                 # equal bits on both sides of a settled edge
 MIN_EDGES = 2           # a PRBS7 period holds two settled edges of each sense
 
@@ -39,67 +41,63 @@ def load(folder):
     return time, current, bitrate, start
 
 
-def classify(samples, threshold):
-    return samples > threshold
+def prbs7(count):
+    """Bits of benches/prbs7.spice: bit k is its output after k clock edges, from the LFSR x^7 + x^6 + 1
+    with the first of its seven stages set."""
+    state = [1, 0, 0, 0, 0, 0, 0]
+    bits = []
+    for _ in range(count):
+        bits.append(state[6])
+        state = [state[5] ^ state[6]] + state[:6]
+    return np.array(bits, bool)
 
 
-def settled_levels(samples, bits):
-    # bits preceded by two equal bits stand for the settled levels
-    steady = np.zeros(len(bits), bool)
-    steady[2:] = (bits[2:] == bits[1:-1]) & (bits[1:-1] == bits[:-2])
-    ones = samples[steady & bits]
-    zeros = samples[steady & ~bits]
-    if len(ones) == 0 or len(zeros) == 0:
-        return None
-    return ones.mean(), zeros.mean()
+def opening_of(samples, sent):
+    """Lowest sent one less highest sent zero: negative when the eye is closed."""
+    return samples[sent].min() - samples[~sent].max()
 
 
 def measure_eye(time, current, bitrate, start):
+    """Opening at the latency that opens the eye widest, with every sample called by the bit that was sent.
+
+    Bit k leaves the source at start + (k - 0.5) / bitrate. It is sampled at start + (k + latency) / bitrate,
+    and latency is scanned over MAX_LATENCY bits in PHASES steps a bit."""
     unit = 1.0 / bitrate
-    first = start + SKIP_BITS * unit
-    count = int(np.floor((time[-1] - first) / unit)) - 1
+    count = int(np.floor((time[-1] - start) / unit - MAX_LATENCY)) - SKIP_BITS
     if count < 30:
         raise MeasureError(f"only {max(count, 0)} bits after settling")
-
-    window = (time >= first) & (time <= first + (count + 1) * unit)
-    level_mean = current[window].mean()
-    upper = np.median(current[window][current[window] > level_mean])
-    lower = np.median(current[window][current[window] <= level_mean])
-    threshold = 0.5 * (upper + lower)
+    sent = prbs7(SKIP_BITS + count)[SKIP_BITS:]
+    index = SKIP_BITS + np.arange(count)
 
     best = None
-    for phase in np.arange(PHASES) / PHASES:
-        sample_times = first + (phase + np.arange(count)) * unit
+    for latency in np.arange(MAX_LATENCY * PHASES) / PHASES:
+        sample_times = start + (index + latency) * unit
         samples = np.interp(sample_times, time, current)
-        bits = classify(samples, threshold)
-        if bits.all() or not bits.any():
-            continue
-        opening = samples[bits].min() - samples[~bits].max()
+        opening = opening_of(samples, sent)
         if best is None or opening > best[0]:
-            best = (opening, sample_times, samples, bits)
-    if best is None:
-        raise MeasureError("no sampling phase separates ones from zeros")
+            best = (opening, sample_times, samples)
 
-    opening, sample_times, samples, bits = best
-    levels = settled_levels(samples, bits)
-    if levels is None:
-        raise MeasureError("pattern has no settled ones or zeros")
-    high, low = levels
+    opening, sample_times, samples = best
+    correlation = np.corrcoef(samples, sent)[0, 1]
+    if not correlation >= MIN_CORRELATION:
+        raise MeasureError(f"the waveform does not follow the sent bits (correlation {correlation:.2f})")
+    high, low = long_run_levels(samples, sent)
     imod = high - low
     if imod <= 0:
         raise MeasureError("ones are not above zeros")
-    return opening / imod * 100.0, high, low, sample_times, samples, bits
+    return opening / imod * 100.0, high, low, sample_times, samples, sent
 
 
 def long_run_levels(samples, bits):
-    # bits that follow RUN equal bits
+    """Levels of ones and zeros that follow RUN equal bits and are followed by one more, which stand for
+    the settled levels: at the widest opening the sample of a run's last bit may already hold the next edge."""
     steady = np.zeros(len(bits), bool)
-    for index in range(RUN, len(bits)):
-        steady[index] = np.all(bits[index - RUN:index + 1] == bits[index])
+    for index in range(RUN, len(bits) - 1):
+        steady[index] = np.all(bits[index - RUN:index + 2] == bits[index])
     ones = samples[steady & bits]
     zeros = samples[steady & ~bits]
     if len(ones) == 0 or len(zeros) == 0:
-        raise MeasureError(f"pattern has no run of {RUN + 1} ones or zeros")
+        raise MeasureError(f"pattern has no run of {RUN + 2} ones or zeros")
     return ones.mean(), zeros.mean()
 
 
@@ -121,13 +119,13 @@ def settled_edges(time, current, sample_times, bits, low, high):
         middle = sign * 0.5 * (low + high)
         last_level = sign * (low + (0.8 if rising else 0.2) * (high - low))
 
-        # The edge passes the middle between the samples of its two bits, and its 20% and 80%
-        # points are looked for no further than the runs on either side.
+        # The edge is the first pass of the middle in its own sense after the sample of the first bit of
+        # the run before it: at the widest opening the sample of that run's last bit may already hold the
+        # edge. Its 20% and 80% points are looked for no further than the runs on either side.
         span = np.nonzero((time >= sample_times[index - RUN]) & (time <= sample_times[index + RUN - 1]))[0]
         signal = sign * current[span]
         local = time[span]
-        between = (local[:-1] >= sample_times[index - 1]) & (local[:-1] < sample_times[index])
-        passes = np.nonzero(between & (signal[:-1] < middle) & (signal[1:] >= middle))[0]
+        passes = np.nonzero((signal[:-1] < middle) & (signal[1:] >= middle))[0]
         if len(passes) == 0:
             raise MeasureError(f"the edge at {sample_times[index] * 1e9:.3f} ns does not pass the middle level")
         centre = passes[0]
@@ -146,8 +144,7 @@ def main():
     try:
         time, current, bitrate, start = load(folder)
         opening_pct, high, low, sample_times, samples, bits = measure_eye(time, current, bitrate, start)
-        run_high, run_low = long_run_levels(samples, bits)
-        rises, falls = settled_edges(time, current, sample_times, bits, run_low, run_high)
+        rises, falls = settled_edges(time, current, sample_times, bits, low, high)
         if len(rises) < MIN_EDGES or len(falls) < MIN_EDGES:
             raise MeasureError(f"{len(rises)} settled rises and {len(falls)} settled falls, too few")
     except MeasureError as error:

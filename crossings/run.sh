@@ -51,6 +51,7 @@ fi
   echo "Each block's shortest bench was run once on the schematics at the crossings of the specification's"
   echo "ranges by \`make crossings\` (\`crossings/run.sh\`) on $(date -u +%Y-%m-%d). These runs are outside CI."
   echo "The lines under each run are signoff's own, copied unchanged, misses and errors included."
+  echo "The eye bench runs at 5 Gb/s only, so its lines for row eye_10g give the 5 Gb/s opening, not the 10 Gb/s one."
   echo
   for index in "${!CROSSINGS[@]}"; do
     IFS='|' read -r corner at label <<< "${CROSSINGS[$index]}"

@@ -442,6 +442,24 @@ def misses(rows, pending):
     return items
 
 
+def missed_stretch(rows):
+    """A sentence for each stretch row that is not met, with its figures at the corners."""
+    sentences = []
+    for row in rows:
+        if row["status"] == "met":
+            continue
+        spec = row["spec"]
+        unit = f" {spec['unit']}" if spec.get("unit") else ""
+        if unit == " %":
+            unit = "%"
+        read = [f"{row['corners'][corner]}{unit} at {corner}" for corner in CORNERS if corner in row["corners"]]
+        figures = f"it reads {', '.join(read[:-1])} and {read[-1]}" if len(read) > 1 else \
+            f"it reads {read[0]}" if read else "it gave no figure"
+        sentences.append(f"Row `{spec['name']}` is {row['status']}: {figures}, against {limit_text(spec)}. "
+                         f"Its cause is under Misses below.")
+    return " ".join(sentences)
+
+
 # PLOTS
 def plot_library():
     try:
@@ -914,13 +932,16 @@ def datasheet(signoff_folder, root=ROOT, doc=None, plots=True):
         "",
         "The rows of signoff/watdrive.limits.toml, then those of signoff/core.toml (drawn core alone).",
         "",
+        "The eye rows (benches/eye_measure.py) take every sample as the bit that the bench sent. The opening is the "
+        "lowest one less the highest zero, at the sampling phase that opens the eye widest, and it is a share of Imod, "
+        "the difference of the levels of ones and zeros inside runs of five or more equal bits. A closed eye reads "
+        "below zero. Rise and fall times are 20 to 80% of those levels, at edges with three equal bits on either side.",
+        "",
         markdown_table(main),
         "",
         "### Stretch rows",
         "",
-        "Stretch rows are printed and gate nothing. At 10 Gb/s the opening is taken over the eye's own levels of ones "
-        "and zeros after two equal bits, which lie inside Imod, so the figure is higher than the opening as a share of "
-        "Imod.",
+        " ".join(["Stretch rows are printed and gate nothing.", missed_stretch(stretch)]).strip(),
         "",
         markdown_table(stretch),
         "",

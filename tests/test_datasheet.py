@@ -108,6 +108,20 @@ def test_place_with_sample_and_parameters():
     assert datasheet.parse_where("fast_hot vdd=1.08 vdd33=3.0")["at"] == "vdd=1.08 vdd33=3.0"
 
 
+EYE_10G = {"name": "eye_10g", "figure": "eye.opening_pct", "min": 40, "unit": "%", "stretch": True,
+           "about": "Vertical eye opening at 10 Gb/s PRBS7, as a share of Imod"}
+
+
+def test_missed_stretch_row_is_written_with_its_figures():
+    missed = {"spec": EYE_10G, "corners": {"typical": "28.21", "slow_cold": "22.5", "fast_hot": "30.1"},
+              "mismatch": "", "tag": "", "status": "missed"}
+    met = dict(missed, spec=dict(EYE_10G, name="other"), status="met")
+    text = datasheet.missed_stretch([met, missed])
+    assert text == ("Row `eye_10g` is missed: it reads 28.21% at typical, 22.5% at slow_cold and 30.1% at fast_hot, "
+                    "against at least 40 %. Its cause is under Misses below.")
+    assert datasheet.missed_stretch([met]) == ""
+
+
 # STATUS
 def report(items=(), notes=()):
     return {"spec_items": {item["name"]: item for item in items}, "spec_notes": list(notes)}

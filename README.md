@@ -61,7 +61,7 @@ Read from the signoff runs of commit 01b4b82, 2026-12-23 22:11 UTC, clean tree (
 | Imod 20-80% fall at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_fall`) | 1 to 70 ps | 61.03 | 64.82 | 60.33 |  | **extracted** core, **schematic** bias | met |
 <!-- datasheet table: end -->
 
-The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, extracted core, 20-80% edges into the VCSEL model from a kit-device reference mirror, same run) read 28.3, 31.9 and 32.2 ps rise and 61.0, 64.8 and 60.3 ps fall, each the worst edge with three equal bits on both sides. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (`make crossings` on the schematics, outside CI, on 2026-12-23 after the last circuit change; every bench ran at every crossing, and its one miss is buffer_damping, a listed row). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
+The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, extracted core, 20-80% edges into the VCSEL model from a kit-device reference mirror, same run) read 28.3, 31.9 and 32.2 ps rise and 61.0, 64.8 and 60.3 ps fall, each the worst edge with three equal bits on both sides. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (`make crossings` on the schematics, outside CI, on 2026-12-24, with the circuits as on 2026-12-23 and the eye measured over the bits sent; every bench ran at every crossing, the eye bench at 5 Gb/s only, and its one miss is buffer_damping, a listed row). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
 
 ## Changes from the plan
 

@@ -1,8 +1,9 @@
 # Crossings
 
 Each block's shortest bench was run once on the schematics at the crossings of the specification's
-ranges by `make crossings` (`crossings/run.sh`) on 2026-12-23. These runs are outside CI.
+ranges by `make crossings` (`crossings/run.sh`) on 2026-12-24. These runs are outside CI.
 The lines under each run are signoff's own, copied unchanged, misses and errors included.
+The eye bench runs at 5 Gb/s only, so its lines for row eye_10g give the 5 Gb/s opening, not the 10 Gb/s one.
 
 ## ff, 70 C, 1.08 and 3.0 V, passives bcs
 
@@ -58,17 +59,17 @@ row buffer_damping, missed on the schematic: 0.9283 (at least 0.6, at most 0.85)
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner fast_hot --at vdd=1.08 --at vdd33=3.0 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0: code=48, vcas_max=1.6472, vcas_min=1.6426, vcas_pp_mv=4.575, out_cap_ff=323.41, opening_pct=97.669, rise_ps=30.655, fall_ps=46.995, imod_ma=7.1441
-eye fast_hot bitrate=5000000000.0 temp=70 vdd=1.08 vdd33=3.0: code=48, vcas_max=1.6472, vcas_min=1.6426, vcas_pp_mv=4.575, out_cap_ff=323.41, opening_pct=97.669, rise_ps=30.655, fall_ps=46.995, imod_ma=7.1441
-row eye_5g, met on the schematic: 97.669 % (at least 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row rise_time, met on the schematic: 30.655 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row fall_time, met on the schematic: 46.995 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row eye_10g, met on the schematic: 97.669 % (at least 40) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row eye_5g_low_supply, met on the schematic: 97.669 % (at least 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 30.655 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 46.995 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
-row rise_time_slow_hot, met on the schematic: 30.655 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 temp=70 vdd=1.08 vdd33=3.0
-row fall_time_slow_hot, met on the schematic: 46.995 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 temp=70 vdd=1.08 vdd33=3.0
+eye fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0: code=48, vcas_max=1.6472, vcas_min=1.6426, vcas_pp_mv=4.575, out_cap_ff=323.41, opening_pct=97.568, rise_ps=30.68, fall_ps=47.024, imod_ma=7.1515
+eye fast_hot bitrate=5000000000.0 temp=70 vdd=1.08 vdd33=3.0: code=48, vcas_max=1.6472, vcas_min=1.6426, vcas_pp_mv=4.575, out_cap_ff=323.41, opening_pct=97.568, rise_ps=30.68, fall_ps=47.024, imod_ma=7.1515
+row eye_5g, met on the schematic: 97.568 % (at least 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row rise_time, met on the schematic: 30.68 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row fall_time, met on the schematic: 47.024 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row eye_10g, met on the schematic: 97.568 % (at least 40) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row eye_5g_low_supply, met on the schematic: 97.568 % (at least 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 30.68 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 47.024 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 30.68 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 temp=70 vdd=1.08 vdd33=3.0
+row fall_time_slow_hot, met on the schematic: 47.024 ps (at least 1, at most 70) at fast_hot bitrate=5000000000.0 temp=70 vdd=1.08 vdd33=3.0
 ```
 
 ### sink_loop
@@ -150,17 +151,17 @@ row buffer_damping, missed on the schematic: 0.9326 (at least 0.6, at most 0.85)
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner ss_bcs --at temp=0 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye ss_bcs bitrate=5000000000.0 temp=0.0: code=47, vcas_max=1.7552, vcas_min=1.751, vcas_pp_mv=4.232, out_cap_ff=321.74, opening_pct=97.176, rise_ps=24, fall_ps=47.883, imod_ma=5.1679
-eye ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0: code=47, vcas_max=1.7552, vcas_min=1.751, vcas_pp_mv=4.232, out_cap_ff=321.74, opening_pct=97.176, rise_ps=24, fall_ps=47.883, imod_ma=5.1679
-row eye_5g, met on the schematic: 97.176 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=0.0
-row rise_time, met on the schematic: 24 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
-row fall_time, met on the schematic: 47.883 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
-row eye_10g, met on the schematic: 97.176 % (at least 40) at ss_bcs bitrate=5000000000.0 temp=0.0
-row eye_5g_low_supply, met on the schematic: 97.176 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 24 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 47.883 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row rise_time_slow_hot, met on the schematic: 24 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
-row fall_time_slow_hot, met on the schematic: 47.883 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
+eye ss_bcs bitrate=5000000000.0 temp=0.0: code=47, vcas_max=1.7552, vcas_min=1.751, vcas_pp_mv=4.232, out_cap_ff=321.74, opening_pct=96.927, rise_ps=24.013, fall_ps=47.885, imod_ma=5.1812
+eye ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0: code=47, vcas_max=1.7552, vcas_min=1.751, vcas_pp_mv=4.232, out_cap_ff=321.74, opening_pct=96.927, rise_ps=24.013, fall_ps=47.885, imod_ma=5.1812
+row eye_5g, met on the schematic: 96.927 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=0.0
+row rise_time, met on the schematic: 24.013 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
+row fall_time, met on the schematic: 47.885 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
+row eye_10g, met on the schematic: 96.927 % (at least 40) at ss_bcs bitrate=5000000000.0 temp=0.0
+row eye_5g_low_supply, met on the schematic: 96.927 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 24.013 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 47.885 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 24.013 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
+row fall_time_slow_hot, met on the schematic: 47.885 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=0.0
 ```
 
 ### sink_loop
@@ -242,17 +243,17 @@ row buffer_damping, missed on the schematic: 0.9232 (at least 0.6, at most 0.85)
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner ss_bcs --at temp=70 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye ss_bcs bitrate=5000000000.0 temp=70.0: code=47, vcas_max=1.8623, vcas_min=1.8577, vcas_pp_mv=4.558, out_cap_ff=324.12, opening_pct=97.566, rise_ps=34.157, fall_ps=48.545, imod_ma=7.1062
-eye ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0: code=47, vcas_max=1.8623, vcas_min=1.8577, vcas_pp_mv=4.558, out_cap_ff=324.12, opening_pct=97.566, rise_ps=34.157, fall_ps=48.545, imod_ma=7.1062
-row eye_5g, met on the schematic: 97.566 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=70.0
-row rise_time, met on the schematic: 34.157 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
-row fall_time, met on the schematic: 48.545 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
-row eye_10g, met on the schematic: 97.566 % (at least 40) at ss_bcs bitrate=5000000000.0 temp=70.0
-row eye_5g_low_supply, met on the schematic: 97.566 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 34.157 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 48.545 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row rise_time_slow_hot, met on the schematic: 34.157 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
-row fall_time_slow_hot, met on the schematic: 48.545 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
+eye ss_bcs bitrate=5000000000.0 temp=70.0: code=47, vcas_max=1.8623, vcas_min=1.8577, vcas_pp_mv=4.558, out_cap_ff=324.12, opening_pct=97.468, rise_ps=34.189, fall_ps=48.569, imod_ma=7.1133
+eye ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0: code=47, vcas_max=1.8623, vcas_min=1.8577, vcas_pp_mv=4.558, out_cap_ff=324.12, opening_pct=97.468, rise_ps=34.189, fall_ps=48.569, imod_ma=7.1133
+row eye_5g, met on the schematic: 97.468 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=70.0
+row rise_time, met on the schematic: 34.189 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
+row fall_time, met on the schematic: 48.569 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
+row eye_10g, met on the schematic: 97.468 % (at least 40) at ss_bcs bitrate=5000000000.0 temp=70.0
+row eye_5g_low_supply, met on the schematic: 97.468 % (at least 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 34.189 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 48.569 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 34.189 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
+row fall_time_slow_hot, met on the schematic: 48.569 ps (at least 1, at most 70) at ss_bcs bitrate=5000000000.0 temp=70.0
 ```
 
 ### sink_loop
@@ -334,17 +335,17 @@ row buffer_damping, missed on the schematic: 0.9776 (at least 0.6, at most 0.85)
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner ff_wcs --at temp=0 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye ff_wcs bitrate=5000000000.0 temp=0.0: code=12, vcas_max=1.5398, vcas_min=1.5362, vcas_pp_mv=3.567, out_cap_ff=315.2, opening_pct=97.643, rise_ps=22.061, fall_ps=45.791, imod_ma=5.1332
-eye ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0: code=13, vcas_max=1.5123, vcas_min=1.5086, vcas_pp_mv=3.653, out_cap_ff=323.37, opening_pct=97.365, rise_ps=23.388, fall_ps=46.838, imod_ma=5.0807
-row eye_5g, met on the schematic: 97.643 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=0.0
-row rise_time, met on the schematic: 22.061 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
-row fall_time, met on the schematic: 45.791 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
-row eye_10g, met on the schematic: 97.643 % (at least 40) at ff_wcs bitrate=5000000000.0 temp=0.0
-row eye_5g_low_supply, met on the schematic: 97.365 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 23.388 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 46.838 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
-row rise_time_slow_hot, met on the schematic: 22.061 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
-row fall_time_slow_hot, met on the schematic: 45.791 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
+eye ff_wcs bitrate=5000000000.0 temp=0.0: code=12, vcas_max=1.5398, vcas_min=1.5362, vcas_pp_mv=3.567, out_cap_ff=315.2, opening_pct=97.402, rise_ps=22.071, fall_ps=45.809, imod_ma=5.1459
+eye ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0: code=13, vcas_max=1.5123, vcas_min=1.5086, vcas_pp_mv=3.653, out_cap_ff=323.37, opening_pct=97.097, rise_ps=23.403, fall_ps=46.846, imod_ma=5.0948
+row eye_5g, met on the schematic: 97.402 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=0.0
+row rise_time, met on the schematic: 22.071 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
+row fall_time, met on the schematic: 45.809 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
+row eye_10g, met on the schematic: 97.402 % (at least 40) at ff_wcs bitrate=5000000000.0 temp=0.0
+row eye_5g_low_supply, met on the schematic: 97.097 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 23.403 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 46.846 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 22.071 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
+row fall_time_slow_hot, met on the schematic: 45.809 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=0.0
 ```
 
 ### sink_loop
@@ -426,17 +427,17 @@ row buffer_damping, missed on the schematic: 0.9589 (at least 0.6, at most 0.85)
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner ff_wcs --at temp=70 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye ff_wcs bitrate=5000000000.0 temp=70.0: code=12, vcas_max=1.6935, vcas_min=1.6891, vcas_pp_mv=4.365, out_cap_ff=316.15, opening_pct=97.654, rise_ps=29.212, fall_ps=45.416, imod_ma=7.2048
-eye ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0: code=13, vcas_max=1.6445, vcas_min=1.6401, vcas_pp_mv=4.42, out_cap_ff=325.52, opening_pct=97.681, rise_ps=32.047, fall_ps=47.041, imod_ma=7.0814
-row eye_5g, met on the schematic: 97.654 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=70.0
-row rise_time, met on the schematic: 29.212 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
-row fall_time, met on the schematic: 45.416 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
-row eye_10g, met on the schematic: 97.654 % (at least 40) at ff_wcs bitrate=5000000000.0 temp=70.0
-row eye_5g_low_supply, met on the schematic: 97.681 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row rise_time_low_supply, met on the schematic: 32.047 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row fall_time_low_supply, met on the schematic: 47.041 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
-row rise_time_slow_hot, met on the schematic: 29.212 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
-row fall_time_slow_hot, met on the schematic: 45.416 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
+eye ff_wcs bitrate=5000000000.0 temp=70.0: code=12, vcas_max=1.6935, vcas_min=1.6891, vcas_pp_mv=4.365, out_cap_ff=316.15, opening_pct=97.55, rise_ps=29.238, fall_ps=45.45, imod_ma=7.2126
+eye ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0: code=13, vcas_max=1.6445, vcas_min=1.6401, vcas_pp_mv=4.42, out_cap_ff=325.52, opening_pct=97.598, rise_ps=32.071, fall_ps=47.068, imod_ma=7.0875
+row eye_5g, met on the schematic: 97.55 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=70.0
+row rise_time, met on the schematic: 29.238 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
+row fall_time, met on the schematic: 45.45 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
+row eye_10g, met on the schematic: 97.55 % (at least 40) at ff_wcs bitrate=5000000000.0 temp=70.0
+row eye_5g_low_supply, met on the schematic: 97.598 % (at least 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row rise_time_low_supply, met on the schematic: 32.071 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row fall_time_low_supply, met on the schematic: 47.068 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0 vdd=1.08 vdd33=3.0
+row rise_time_slow_hot, met on the schematic: 29.238 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
+row fall_time_slow_hot, met on the schematic: 45.45 ps (at least 1, at most 70) at ff_wcs bitrate=5000000000.0 temp=70.0
 ```
 
 ### sink_loop
@@ -518,17 +519,17 @@ row buffer_damping, missed on the schematic: 0.9771 (at least 0.6, at most 0.85)
 
 ```
 $ signoff sim crossings/crossings.toml eye --corner slow_cold --at vdd=1.32 --at vdd33=3.6 --at bitrate=5e9 --samples 0 --schematic -j 1
-eye slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6: code=11, vcas_max=1.7903, vcas_min=1.7863, vcas_pp_mv=3.998, out_cap_ff=316.78, opening_pct=97.373, rise_ps=21.284, fall_ps=46.043, imod_ma=5.1784
-eye slow_cold bitrate=5000000000.0 temp=70 vdd=1.32 vdd33=3.6: code=12, vcas_max=1.9402, vcas_min=1.9352, vcas_pp_mv=5.078, out_cap_ff=317.59, opening_pct=97.549, rise_ps=25.027, fall_ps=45.36, imod_ma=7.1715
-row eye_5g, met on the schematic: 97.373 % (at least 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row rise_time, met on the schematic: 21.284 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row fall_time, met on the schematic: 46.043 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row eye_10g, met on the schematic: 97.373 % (at least 40) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row eye_5g_low_supply, met on the schematic: 97.373 % (at least 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row rise_time_low_supply, met on the schematic: 21.284 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row fall_time_low_supply, met on the schematic: 46.043 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
-row rise_time_slow_hot, met on the schematic: 25.027 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 temp=70 vdd=1.32 vdd33=3.6
-row fall_time_slow_hot, met on the schematic: 45.36 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 temp=70 vdd=1.32 vdd33=3.6
+eye slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6: code=11, vcas_max=1.7903, vcas_min=1.7863, vcas_pp_mv=3.998, out_cap_ff=316.78, opening_pct=97.137, rise_ps=21.295, fall_ps=46.054, imod_ma=5.1909
+eye slow_cold bitrate=5000000000.0 temp=70 vdd=1.32 vdd33=3.6: code=12, vcas_max=1.9402, vcas_min=1.9352, vcas_pp_mv=5.078, out_cap_ff=317.59, opening_pct=97.396, rise_ps=25.048, fall_ps=45.407, imod_ma=7.1828
+row eye_5g, met on the schematic: 97.137 % (at least 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row rise_time, met on the schematic: 21.295 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row fall_time, met on the schematic: 46.054 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row eye_10g, met on the schematic: 97.137 % (at least 40) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row eye_5g_low_supply, met on the schematic: 97.137 % (at least 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row rise_time_low_supply, met on the schematic: 21.295 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row fall_time_low_supply, met on the schematic: 46.054 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 vdd=1.32 vdd33=3.6
+row rise_time_slow_hot, met on the schematic: 25.048 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 temp=70 vdd=1.32 vdd33=3.6
+row fall_time_slow_hot, met on the schematic: 45.407 ps (at least 1, at most 70) at slow_cold bitrate=5000000000.0 temp=70 vdd=1.32 vdd33=3.6
 ```
 
 ### sink_loop

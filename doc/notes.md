@@ -349,8 +349,16 @@ Each entry is a failure met while designing, with its cause and the fix that was
   - A standing current out of node C of 4 to 12% of Imod, with the bias sink smaller by as much: 69.9 to 66.8 ps. Not taken, because it moves part of Ibias into the modulation path.
 - About 200 random sizings of the buffer (and of the switch in the first 88) in the short deck at ss, 70 C, 1.08 V, the last 80 also at ff, 70 C, 1.32 V, showed that the fall follows the low level of the switch gates, while node P follows the high one. The fastest falls (52 to 58 ps) left P under 0.2 V. A first stage with 24 tail fingers met the fall at ss, 70 C (66.1 ps, eye deck) but put the input pair into triode at ff, 1.32 V with the input at VDD, where the buffer's gain fell from 11.8 to 5.5 dB and the fall rose to about 71 ps.
 - Fix: the first tail is mirrored 21:1 over a 130u pair with 100 Ohm loads and 4.5 kOhm of feedback, and the second 49:1 over a 70u pair, still with 120 Ohm loads. At ss, 70 C, 1.08 V the low gate now falls to 0.30 V while the high one stays at 0.99 V. The second tail still runs in triode and carries about 5.5 mA there.
-- Figures (single runs of `signoff sim`, extracted core, settled edges): the fall is 66.4 ps at ss, 70 C, 1.08 and 3.0 V (rise 47.9 ps), 63.3 ps at ff, 70 C, 1.08 and 3.0 V, and 61.1, 64.8 and 60.1 ps at typical, slow_cold and fast_hot. The eye opens 92.8 to 95.9% at 5 Gb/s and 73.2 to 77.0% at 10 Gb/s. The core edge bench gives falls of 61.0, 64.8 and 60.3 ps. The costs: node P at 70 C with data high reads 0.279, 0.213 and 0.278 V at typical, slow_cold and fast_hot (0.312, 0.224 and 0.347 V in the clean-clone run of b4d90b2), because the high gate now sits further under VDD at 1.2 and 1.32 V; the buffer's damping factor at the lowest input common mode is 0.967 to 0.976 (0.965 to 0.968); and the power at typical is 45.0 mW (41.2 mW). The buffer draws about 15 mA at typical and 20 mA at ff, 70 C, 1.32 V, and its tracks are sized for the latter. In the same single runs Imod's rise reads 2.021, 1.937 and 2.076 mA, imod_line 0.991 to 1.007, the Ibias ripple 0.026 to 0.066% and the sink amplifier's margin 77.1 to 79.9 degrees.
+- Figures (single runs of `signoff sim`, extracted core, settled edges): the fall is 66.4 ps at ss, 70 C, 1.08 and 3.0 V (rise 47.9 ps), 63.3 ps at ff, 70 C, 1.08 and 3.0 V, and 61.1, 64.8 and 60.1 ps at typical, slow_cold and fast_hot. The eye opens 92.8 to 95.9% at 5 Gb/s; the 73.2 to 77.0% then read at 10 Gb/s came from a measure that called each bit by its own level, and over the bits sent that eye opens 7 to 51% (next entry). The core edge bench gives falls of 61.0, 64.8 and 60.3 ps. The costs: node P at 70 C with data high reads 0.279, 0.213 and 0.278 V at typical, slow_cold and fast_hot (0.312, 0.224 and 0.347 V in the clean-clone run of b4d90b2), because the high gate now sits further under VDD at 1.2 and 1.32 V; the buffer's damping factor at the lowest input common mode is 0.967 to 0.976 (0.965 to 0.968); and the power at typical is 45.0 mW (41.2 mW). The buffer draws about 15 mA at typical and 20 mA at ff, 70 C, 1.32 V, and its tracks are sized for the latter. In the same single runs Imod's rise reads 2.021, 1.937 and 2.076 mA, imod_line 0.991 to 1.007, the Ibias ripple 0.026 to 0.066% and the sink amplifier's margin 77.1 to 79.9 degrees.
 - The lower gate level also turns the off switch further off, so its cascode runs deeper in weak inversion and the off-side drain (node D) rises towards VCAS less one hv threshold. With data held high the sequence bench reads lv_stress 1.310, 1.233 and 1.268 V at typical, slow_cold and fast_hot, at typical node D in steady state (1.207, 1.144 and 1.201 V before, clean-clone runs of 01b4b82 and b4d90b2), against at most 1.32 V. At ss, wcs, 70 C, 1.32 and 3.6 V it reads 1.480 V against 1.376 V on the old circuit (single runs of `signoff sim ... sequence --corner slow_cold --at temp=70 --at vdd=1.32 --at vdd33=3.6`, extracted core), the crossing of review cases 24 and 35. That figure is node D to the substrate, and its drain-to-source and drain-to-gate voltages were not read there. Case 35 stays open in `signoff/pending`.
+
+### Eye measure called each bit by its own level
+
+- What failed: the 10 Gb/s eye read 75.3, 73.2 and 77.0% of Imod at typical, slow_cold and fast_hot (clean-clone run of 01b4b82), while over the bits that the bench sent it opens 28.2, 7.4 and 50.8% (single runs of `signoff sim signoff/watdrive.toml eye --corner C --at bitrate=10e9`, extracted core, the measure below), under the stretch row's 40%.
+- Cause: `benches/eye_measure.py` never used the sent pattern. It called each sample a one or a zero against a threshold midway between two medians and took the lowest "one" less the highest "zero", which is the gap between the two groups it made and so positive for any waveform. On the waveform of the typical run above, 35 of the 71 sent ones among its samples read 2.42 to 2.92 mA at its phase and were counted as zeros, and no sent zero as a one; it read 75.29, 73.23 and 76.98% on the three runs, as in the clean-clone run. Its tests used waveforms in which every bit crosses the threshold. The settled edges were picked from the same inferred bits. At 5 Gb/s every sample lies on its own side of the threshold, so those rows were read right.
+- Fix: the measure holds the bench's PRBS7 (x^7 + x^6 + 1, first stage set, checked against `benches/prbs7.spice` in ngspice by a test) and scans the latency over four bits in 1/200-bit steps. The opening is the lowest sent one less the highest sent zero at the latency that opens it widest, and a closed eye reads below zero. Imod is taken from the levels of bits inside runs of five or more equal bits, since at the widest opening the sample of a run's last bit may already hold the next edge (4.58 against 7.03 mA at typical, 10 Gb/s). The settled edges are the sent edges with three equal bits on both sides. A waveform whose samples correlate with the sent bits by less than 0.5 fails. The new tests: ones that stop at 40% of Imod (40%, where the old measure read 60%), a first-order low pass of two bits' time constant (closed, about -20%), one low bit in either order, a latency of 2.3 bits, and a pattern that was not sent.
+- Figures of the same single runs: at 10 Gb/s the lowest sent one and the highest sent zero read 3.27 and 1.58 mA at typical, 1.79 and 1.41 mA at slow_cold and 5.57 and 1.89 mA at fast_hot. At 5 Gb/s the eye opens 94.3, 92.4 and 95.5% (94.7, 92.9 and 95.9% by the old measure in the clean-clone run of 01b4b82), with the edges within 0.1 ps of the old ones; the core edge bench reads 94.4, 92.6 and 95.6%.
+- Why the 10 Gb/s eye closed: the input buffer change for the fall time raised the buffer's gain from 14.8 to 17.7 dB and lowered its bandwidth, loaded by the switch, from 2.31 to 1.91 GHz at typical (`signoff sim ... buffer --corner typical` on f8d48ca's parent and on this tree). Rising edges now pass the middle at the junction about 170 ps after the source and falling ones about 100 ps after (150 and 100 ps before), so a lone one is about 30 ps wide at its middle. The tree before that change reads 57.1, 37.4 and 72.4% with the new measure, so slow_cold missed already. The circuit is left as it is; the row is listed in `signoff/pending`.
 
 ## Calibration logic and comparator
 
