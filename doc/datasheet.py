@@ -455,7 +455,7 @@ def missed_stretch(rows):
         read = [f"{row['corners'][corner]}{unit} at {corner}" for corner in CORNERS if corner in row["corners"]]
         figures = f"it reads {', '.join(read[:-1])} and {read[-1]}" if len(read) > 1 else \
             f"it reads {read[0]}" if read else "it gave no figure"
-        sentences.append(f"Row `{spec['name']}` is {row['status']}: {figures}, against {limit_text(spec)}. "
+        sentences.append(f"Row `{spec['name']}` is {row['status']}: {figures}, against {limit_text(spec).replace(' %', '%')}. "
                          f"Its cause is under Misses below.")
     return " ".join(sentences)
 

@@ -118,7 +118,7 @@ def test_missed_stretch_row_is_written_with_its_figures():
     met = dict(missed, spec=dict(EYE_10G, name="other"), status="met")
     text = datasheet.missed_stretch([met, missed])
     assert text == ("Row `eye_10g` is missed: it reads 28.21% at typical, 22.5% at slow_cold and 30.1% at fast_hot, "
-                    "against at least 40 %. Its cause is under Misses below.")
+                    "against at least 40%. Its cause is under Misses below.")
     assert datasheet.missed_stretch([met]) == ""
 
 

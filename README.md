@@ -19,20 +19,20 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-The figures come from the last run of `.ci/run` on a clean clone of commit 01b4b82 with an empty HOME and a copy of the shared specification beside it on 2026-12-23 (`make`, then `make check`, which runs `signoff run` on both configurations side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold or fast_hot.
+The figures come from the last run of `.ci/run` on a clean clone of commit 8766ea5 with an empty HOME and a copy of the shared specification beside it on 2026-12-24 (`make`, then `make check`, which runs `signoff run` on both configurations side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold or fast_hot.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): 64 of its 67 specification items passed, the three that failed (buffer_damping, imod_spread_cold and imod_spread_hot) are on the pending list, and the three planted faults of that configuration were caught. `make` and `make check` took 1704 s (28.4 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1537 s of it and its fault runs 151 s. The commits after 01b4b82 change only documents (the notes, the pending reasons, this file and the datasheet written from that run).
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): 64 of its 67 specification items passed, the three that failed (buffer_damping, imod_spread_cold and imod_spread_hot) are on the pending list, and the three planted faults of that configuration were caught. `make` and `make check` took 1477 s (24.6 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1319 s of it and its fault runs 135 s. The commit after 8766ea5 changes the notes, the pending reasons, the spacing of a percent sign in the datasheet script's sentence on missed stretch rows (and its test), this file and the datasheet written from that run.
 
 The table below is written by `make datasheet` from the outputs of the last signoff run in `build/signoff`, and the datasheet names that run. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the stretch rows, the rows of our own, the plots and what was not run.
 
 <!-- datasheet table: begin, written by make datasheet -->
-Read from the signoff runs of commit 01b4b82, 2026-12-23 22:11 UTC, clean tree (signoff/watdrive.toml) and commit 01b4b82, 2026-12-23 21:46 UTC, clean tree (signoff/core.toml).
+Read from the signoff runs of commit 8766ea5, 2026-12-24 01:06 UTC, clean tree (signoff/watdrive.toml) and commit 8766ea5, 2026-12-24 00:44 UTC, clean tree (signoff/core.toml).
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Vertical eye opening of the VCSEL junction current at 5 Gb/s PRBS7, as a share of Imod (`eye_5g`) | at least 70 % | 94.72 | 92.85 | 95.88 |  | **extracted** core, **schematic** loops, bias and comparator | met |
-| Imod 20-80% rise time at the VCSEL junction (`rise_time`) | 1 to 70 ps | 28.61 | 32.2 | 32.75 |  | **extracted** core, **schematic** loops, bias and comparator | met |
-| Imod 20-80% fall time at the VCSEL junction (`fall_time`) | 1 to 70 ps | 61.06 | 64.85 | 60.12 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Vertical eye opening of the VCSEL junction current at 5 Gb/s PRBS7, as a share of Imod (`eye_5g`) | at least 70 % | 94.29 | 92.4 | 95.53 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod 20-80% rise time at the VCSEL junction (`rise_time`) | 1 to 70 ps | 28.69 | 32.27 | 32.83 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod 20-80% fall time at the VCSEL junction (`fall_time`) | 1 to 70 ps | 61.1 | 64.75 | 60.18 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | Imod rise from 0 to 70 C after calibration (2.0 mA +-15%) (`imod_rise`) | 1.7 to 2.3 mA | 2.021 | 1.936 | 2.075 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | Imod rise from 0 to 70 C after calibration, in mismatch (`imod_rise_mismatch`) | 1.7 to 2.3 mA |  |  |  | 2.079 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
 | TFCS output current after calibration, error against the reference current (`tfcs_trim`) | -3 to 3 % | 0.02133 | 0.001333 | -0.4809 |  | **extracted** core, **schematic** loops, bias and comparator | met |
@@ -57,11 +57,11 @@ Read from the signoff runs of commit 01b4b82, 2026-12-23 22:11 UTC, clean tree (
 | Hold slack at the slow timing corner (`slack_slow_hold`) | at least 0 ns | 0.3774 |  |  |  | OpenROAD | met |
 | Setup slack at the fast timing corner (`slack_fast_setup`) | at least 0 ns | 9.403 |  |  |  | OpenROAD | met |
 | Hold slack at the fast timing corner (`slack_fast_hold`) | at least 0 ns | 0.1303 |  |  |  | OpenROAD | met |
-| Imod 20-80% rise at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_rise`) | 1 to 70 ps | 28.29 | 31.92 | 32.17 |  | **extracted** core, **schematic** bias | met |
-| Imod 20-80% fall at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_fall`) | 1 to 70 ps | 61.03 | 64.82 | 60.33 |  | **extracted** core, **schematic** bias | met |
+| Imod 20-80% rise at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_rise`) | 1 to 70 ps | 28.35 | 31.97 | 32.23 |  | **extracted** core, **schematic** bias | met |
+| Imod 20-80% fall at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_fall`) | 1 to 70 ps | 61.03 | 64.73 | 60.36 |  | **extracted** core, **schematic** bias | met |
 <!-- datasheet table: end -->
 
-The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, extracted core, 20-80% edges into the VCSEL model from a kit-device reference mirror, same run) read 28.3, 31.9 and 32.2 ps rise and 61.0, 64.8 and 60.3 ps fall, each the worst edge with three equal bits on both sides. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (`make crossings` on the schematics, outside CI, on 2026-12-24, with the circuits as on 2026-12-23 and the eye measured over the bits sent; every bench ran at every crossing, the eye bench at 5 Gb/s only, and its one miss is buffer_damping, a listed row). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
+The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, extracted core, 20-80% edges into the VCSEL model from a kit-device reference mirror, same run) read 28.3, 32.0 and 32.2 ps rise and 61.0, 64.7 and 60.4 ps fall, each the worst edge with three equal bits on both sides. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (`make crossings` on the schematics, outside CI, on 2026-12-24, with the circuits as on 2026-12-23 and the eye measured over the bits sent; every bench ran at every crossing, the eye bench at 5 Gb/s only, and its one miss is buffer_damping, a listed row). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
 
 ## Changes from the plan
 
@@ -105,7 +105,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make` is the main command and `make check` the test command, and CI runs both in that order. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone (commit 01b4b82) took 1704 s (28.4 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). A run of b4d90b2, before the larger input buffer and the eye run at ss and 70 C, took 1361 s. Every bench that holds the core now simulates the larger extracted buffer, and the steps that brought the run time down before (the relative tolerance of the search-heavy benches, DC sweeps in place of operating points found from nothing, and coarser steps where a bench is idle) are in `doc/notes.md` under "Bench run time, second pass". The wall time has moved by about 10% from run to run on this machine, so a run can now pass 30 minutes.
+The last run of `.ci/run` on a clean clone (commit 8766ea5) took 1477 s (24.6 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). A run of 01b4b82, with the same circuits, took 1704 s, and one of b4d90b2, before the larger input buffer and the eye run at ss and 70 C, 1361 s. Every bench that holds the core now simulates the larger extracted buffer, and the steps that brought the run time down before (the relative tolerance of the search-heavy benches, DC sweeps in place of operating points found from nothing, and coarser steps where a bench is idle) are in `doc/notes.md` under "Bench run time, second pass". The wall time has moved by about 10% from run to run on this machine, so a run can now pass 30 minutes.
 
 ## Layout of the repository
 
