@@ -8,7 +8,7 @@ import numpy as np
 SKIP_BITS = 10          # settling after the first data edge
 PHASES = 200            # sampling phases scanned across one bit
 MAX_LATENCY = 4         # bits from the source to the junction, scanned
-MIN_CORRELATION = 0.5   # of samples with sent bits: 0.65 through a low pass of three bits, near 0 for other bits
+MIN_CORRELATION = 0.5   # of samples with sent bits: 0.65 through a low pass of 3.3 bits, near 0 for other bits
 RUN = 3                 # equal bits on both sides of a settled edge
 MIN_EDGES = 2           # a PRBS7 period holds two settled edges of each sense
 

@@ -935,7 +935,8 @@ def datasheet(signoff_folder, root=ROOT, doc=None, plots=True):
         "The eye rows (benches/eye_measure.py) take every sample as the bit that the bench sent. The opening is the "
         "lowest one less the highest zero, at the sampling phase that opens the eye widest, and it is a share of Imod, "
         "the difference of the levels of ones and zeros inside runs of five or more equal bits. A closed eye reads "
-        "below zero. Rise and fall times are 20 to 80% of those levels, at edges with three equal bits on either side.",
+        "below zero. Rise and fall times are those of the slowest edge with three equal bits on either side, from 20 to "
+        "80% of those levels.",
         "",
         markdown_table(main),
         "",
