@@ -19,14 +19,14 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-The figures come from the last run of `.ci/run` on a clean clone of commit 8766ea5 with an empty HOME and a copy of the shared specification beside it on 2026-12-24 (`make`, then `make check`, which runs `signoff run` on both configurations side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold or fast_hot.
+The figures come from the last run of `.ci/run` on a clean clone of commit 78d637d with an empty HOME and a copy of the shared specification beside it on 2026-12-24 (`make`, then `make check`, which runs `signoff run` on both configurations side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold or fast_hot.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): 64 of its 67 specification items passed, the three that failed (buffer_damping, imod_spread_cold and imod_spread_hot) are on the pending list, and the three planted faults of that configuration were caught. `make` and `make check` took 1477 s (24.6 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1319 s of it and its fault runs 135 s. The commit after 8766ea5 changes the notes, the pending reasons, the spacing of a percent sign in the datasheet script's sentence on missed stretch rows (and its test), this file and the datasheet written from that run.
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): 64 of its 67 specification items passed, the three that failed (buffer_damping, imod_spread_cold and imod_spread_hot) are on the pending list, and the three planted faults of that configuration were caught. `make` and `make check` took 1566 s (26.1 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1398 s of it and its fault runs 145 s. The commit after 78d637d changes only documents (the pending reasons, this file and the datasheet written from that run).
 
 The table below is written by `make datasheet` from the outputs of the last signoff run in `build/signoff`, and the datasheet names that run. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the stretch rows, the rows of our own, the plots and what was not run.
 
 <!-- datasheet table: begin, written by make datasheet -->
-Read from the signoff runs of commit 8766ea5, 2026-12-24 01:06 UTC, clean tree (signoff/watdrive.toml) and commit 8766ea5, 2026-12-24 00:44 UTC, clean tree (signoff/core.toml).
+Read from the signoff runs of commit 78d637d, 2026-12-24 01:38 UTC, clean tree (signoff/watdrive.toml) and commit 78d637d, 2026-12-24 01:15 UTC, clean tree (signoff/core.toml).
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make` is the main command and `make check` the test command, and CI runs both in that order. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone (commit 8766ea5) took 1477 s (24.6 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). A run of 01b4b82, with the same circuits, took 1704 s, and one of b4d90b2, before the larger input buffer and the eye run at ss and 70 C, 1361 s. Every bench that holds the core now simulates the larger extracted buffer, and the steps that brought the run time down before (the relative tolerance of the search-heavy benches, DC sweeps in place of operating points found from nothing, and coarser steps where a bench is idle) are in `doc/notes.md` under "Bench run time, second pass". The wall time has moved by about 10% from run to run on this machine, so a run can now pass 30 minutes.
+The last run of `.ci/run` on a clean clone (commit 78d637d) took 1566 s (26.1 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). Runs of 8766ea5 and 01b4b82, with the same circuits, took 1477 s and 1704 s, and one of b4d90b2, before the larger input buffer and the eye run at ss and 70 C, 1361 s. Every bench that holds the core now simulates the larger extracted buffer, and the steps that brought the run time down before (the relative tolerance of the search-heavy benches, DC sweeps in place of operating points found from nothing, and coarser steps where a bench is idle) are in `doc/notes.md` under "Bench run time, second pass". The wall time has moved by about 10% from run to run on this machine, so a run can now pass 30 minutes.
 
 ## Layout of the repository
 
