@@ -210,7 +210,7 @@ A second reading of the plan added the cases R1 to R4. A review of the first cut
      - Larger buffer tails and first pair. The low gate reaches 0.30 V.
      - Own rows fall_time_slow_hot and rise_time_slow_hot.
    * - 39
-     - Eye measure called each bit by its own level, so a closing eye read open: 10 Gb/s 73 to 77%, 7 to 51% over sent bits.
+     - Eye measure called each bit by its own level: 10 Gb/s read 73 to 77%, but 7 to 51% over sent bits (extracted core, clean-clone run 78d637d).
      - Medium
      - Opening taken over the sent PRBS7. Stretch row eye_10g missed.
      - tests/test_eye_measure.py.

@@ -358,7 +358,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Cause: `benches/eye_measure.py` never used the sent pattern. It called each sample a one or a zero against a threshold midway between two medians and took the lowest "one" less the highest "zero", which is the gap between the two groups it made and so positive for any waveform. On the waveform of the typical run above, 35 of the 71 sent ones among its samples read 2.42 to 2.92 mA at its phase and were counted as zeros, and no sent zero as a one; it read 75.29, 73.23 and 76.98% on the three runs, as in the clean-clone run. Its tests used waveforms in which every bit crosses the threshold. The settled edges were picked from the same inferred bits. At 5 Gb/s every sample lies on its own side of the threshold, so those rows were read right.
 - Fix: the measure holds the bench's PRBS7 (x^7 + x^6 + 1, first stage set, checked against `benches/prbs7.spice` in ngspice by a test) and scans the latency over four bits in 1/200-bit steps. The opening is the lowest sent one less the highest sent zero at the latency that opens it widest, and a closed eye reads below zero. Imod is taken from the levels of bits inside runs of five or more equal bits, since at the widest opening the sample of a run's last bit may already hold the next edge (4.58 against 7.03 mA at typical, 10 Gb/s). The settled edges are the sent edges with three equal bits on both sides. A waveform whose samples correlate with the sent bits by less than 0.5 fails. The new tests: ones that stop at 40% of Imod (40%, where the old measure read 60%), a first-order low pass of two bits' time constant (closed, about -20%), one low bit in either order, a latency of 2.3 bits, and a pattern that was not sent.
 - Figures of the same single runs, which the clean-clone run of 8766ea5 repeats to the printed digits for the openings: at 10 Gb/s the lowest sent one and the highest sent zero read 3.27 and 1.58 mA at typical, 1.79 and 1.41 mA at slow_cold and 5.57 and 1.89 mA at fast_hot. At 5 Gb/s the eye opens 94.3, 92.4 and 95.5% (94.7, 92.9 and 95.9% by the old measure in the clean-clone run of 01b4b82), with the edges within 0.1 ps of the old ones; the core edge bench reads 94.4, 92.6 and 95.6%.
-- Why the 10 Gb/s eye closed: the input buffer change for the fall time raised the buffer's gain from 14.8 to 17.7 dB and lowered its bandwidth, loaded by the switch, from 2.31 to 1.91 GHz at typical (`signoff sim ... buffer --corner typical` on f8d48ca's parent and on this tree). Rising edges now pass the middle at the junction about 170 ps after the source and falling ones about 100 ps after (150 and 100 ps before), so a lone one is about 30 ps wide at its middle. The tree before that change reads 57.1, 37.4 and 72.4% with the new measure, so slow_cold missed already. The circuit is left as it is; the row is listed in `signoff/pending`.
+- Why the 10 Gb/s eye closed: the input buffer change for the fall time raised the buffer's gain from 14.8 to 17.7 dB and lowered its bandwidth, loaded by the switch, from 2.31 to 1.91 GHz at typical (single runs of `signoff sim ... buffer --corner typical` on the parent of f8d48ca and on 8766ea5, extracted core). In the single eye runs at typical, rising edges now pass the middle at the junction about 170 ps after the source and falling ones about 100 ps after (150 and 100 ps before), so a lone one is about 30 ps wide at its middle. The tree before that change reads 57.1, 37.4 and 72.4% with the new measure, so slow_cold missed already. The circuit is left as it is; the row is listed in `signoff/pending`.
 
 ## Calibration logic and comparator
 
