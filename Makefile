@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all top test check layout layout-png crossings
+.PHONY: all top test check layout layout-png ties crossings
 
 all: rtl layout
 
@@ -27,12 +27,18 @@ layout:
 layout-png:
 	$(LAYOUT_ENV) PICTURES=1 $(KLAYOUT) -zz -r layout/core.py
 
+# The kit's deck flags LU.b only on an N+ active shape with no part near a tie, so a long finger
+# that is partly beyond 20 um passes there. This reads the rule on every part.
+CORE_CELLS := input_buffer current_switch mod_sink
+ties: layout
+	$(PYTHON) layout/ties.py $(CORE_CELLS:%=build/layout/%.gds)
+
 # TESTS AND SIGN-OFF
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, which is printed when both are done.
-check: test layout
+check: test layout ties
 	status=0; pids=""; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config > build/check-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \

@@ -491,7 +491,9 @@ def input_buffer(layout):
     mirror.mos("nmos", w, l, ng, up="tail2", down="VSS", gate="nbias")
     mirror.finish(below=[], above=[("nbias", 0.5), ("tail1", 9.0), ("tail2", 11.0)])
 
-    pairs = Row(d, mirror.top + 2.0, tap="VSS")
+    # The pair row's fingers are 10 um long, so it has a second tie strip over its gate bars to keep
+    # every part of them within 20 um of a tie.
+    pairs = Row(d, mirror.top + 2.0, tap="VSS", tap_left=TAP_LEFT, top_tie=True)
     w, l, ng = BUFFER["pair1"]
     for side in interleave("ABBA", 2 * ng):
         left = side == "A"

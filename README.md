@@ -96,7 +96,8 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 | `make top` | runs the whole-circuit bench at the typical corner |
 | `make layout` | draws the core (`layout/core.py` in KLayout) into `build/layout/` |
 | `make layout-png` | redraws the pictures of the core in `doc/` |
-| `make check` | runs the tests, draws the core, and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make ties` | holds every part of N+ active in PWell of the core to 20 um from a substrate tie (rule LU.b, `layout/ties.py`) |
+| `make check` | runs the tests, draws the core, runs `make ties` and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make crossings` | runs each block's shortest bench once at the crossings of the supply, temperature and process ranges (outside CI) and writes `doc/crossings.md` |
 | `make model-parameters` | runs the model bench at typical and copies its parameters to `model/model_parameters.svh`, which the RTL bench and the records use |
 | `make cal-records` | calibrates the real-number model over 1000 seeded draws of resistor spread and offsets at 0, 30 and 70 C, and sets its Imod(T) beside the transistors' at typical, in `doc/records.md` (outside CI) |
@@ -115,7 +116,7 @@ The last run of `.ci/run` on a clean clone (commit 78d637d) took 1566 s (26.1 mi
 | `rtl/` | `cal_sar.sv`, the calibration logic, and its make fragment |
 | `model/` | the real-number model `watdrive_model.sv`, its parameters at typical, the bench that calibrates it, the records bench and their make fragment |
 | `benches/` | ngspice benches, the VCSEL bench model, the PRBS7 and CML source models, measurement scripts |
-| `layout/` | `core.py`, the klayout.db script that draws the input buffer, current switch and modulation sink |
+| `layout/` | `core.py`, the klayout.db script that draws the input buffer, current switch and modulation sink, and `ties.py`, which measures their distance from N+ active to a substrate tie |
 | `signoff/` | the configurations (`watdrive.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits copy and the pending list |
 | `flow/` | the OpenROAD configuration, SDC and scripts of the calibration logic, and the reader of the flow's reports |
 | `crossings/` | the configuration and script of the crossing runs |

@@ -360,6 +360,12 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - Figures of the same single runs, which the clean-clone run of 8766ea5 repeats to the printed digits for the openings: at 10 Gb/s the lowest sent one and the highest sent zero read 3.27 and 1.58 mA at typical, 1.79 and 1.41 mA at slow_cold and 5.57 and 1.89 mA at fast_hot. At 5 Gb/s the eye opens 94.3, 92.4 and 95.5% (94.7, 92.9 and 95.9% by the old measure in the clean-clone run of 01b4b82), with the edges within 0.1 ps of the old ones; the core edge bench reads 94.4, 92.6 and 95.6%.
 - Why the 10 Gb/s eye closed: the input buffer change for the fall time raised the buffer's gain from 14.8 to 17.7 dB and lowered its bandwidth, loaded by the switch, from 2.31 to 1.91 GHz at typical (single runs of `signoff sim ... buffer --corner typical` on the parent of f8d48ca and on 8766ea5, extracted core). In the single eye runs at typical, rising edges now pass the middle at the junction about 170 ps after the source and falling ones about 100 ps after (150 and 100 ps before), so a lone one is about 30 ps wide at its middle. The tree before that change reads 57.1, 37.4 and 72.4% with the new measure, so slow_cold missed already. The circuit is left as it is; the row is listed in `signoff/pending`.
 
+### Buffer pair fingers beyond 20 um of a tie
+
+- What failed: the middle of every 10 um finger of the buffer's input and output pairs, 40 parts of 0.72 um at y = 46.5 to 47.2 um, lay more than 20 um from a substrate tie (rule LU.b). The worst part was 20.5 um from one.
+- Cause: the pair row had one tie strip, below its tail tracks, which put the fingers 14 um above it, and the load row's strip stood over the output tracks on the other side. The kit's KLayout deck, which signoff's drc runs, flags only an N+ active shape with no part within 20 um of a tie, so the fingers passed there.
+- Fix: the pair row has a second tie strip over its gate bars, joined to the lower one on Metal1 at its left end, as the switch's cascode row has. Every part of N+ active now lies within 11.5, 13.5 and 16.0 um of a tie in the input buffer, current switch and modulation sink. `make ties` (`layout/ties.py`, run by `make check`) reads the rule on every part of N+ active in PWell, with the tie grown in 0.5 um octagonal steps as in the kit's deck, and the listed row tie-distance-lu-b in `signoff/pending` says why it stands in. The strip adds 1.4 um to the pair row. The extracted buffer's wiring grows from 794.5 to 819.4 fF, most of it gate to drain of the input pair (INN to xp 8.98 to 12.83 fF, INP to xn 18.45 to 22.28 fF), and the core edge bench reads a fall of 65.33 ps at slow_cold against 64.75 ps (single run of `signoff sim signoff/core.toml core_edge --corner slow_cold`, extracted core).
+
 ## Calibration logic and comparator
 
 - **Comparator decided for INP at -1 LSB.** With I_TF one step below IREF (-1.5 mV at the inputs, -5.6 mV at the latch) the StrongARM still discharged the INP side, so OUTP stayed high. Cause: kickback through the latch input pair's gate-drain capacitance onto the 20 kOhm preamplifier outputs. The side that falls faster pulls its own gate down further, and the transient showed the latch input difference swinging from -5.6 mV to +2.6 mV inside the first 0.5 ns of evaluation. Fix: 100 fF cap_cmim on each preamplifier output and a 1 um latch tail device in place of 4 um, so the pair integrates longer against a smaller kick. Buffering the latch outputs with inverters ahead of the SR latch (tried first, kept for equal loading) did not cure it alone.
