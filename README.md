@@ -19,30 +19,30 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 ## Results
 
-The figures come from the last run of `.ci/run` on a clean clone of commit 78d637d with an empty HOME and a copy of the shared specification beside it on 2026-12-24 (`make`, then `make check`, which runs `signoff run` on both configurations side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold or fast_hot.
+The figures come from the last run of `.ci/run` on a clean clone of commit d906cb8 with an empty HOME and a copy of the shared specification beside it on 2026-12-24 (`make`, then `make check`, which runs `signoff run` on both configurations side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold or fast_hot.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): 64 of its 67 specification items passed, the three that failed (buffer_damping, imod_spread_cold and imod_spread_hot) are on the pending list, and the three planted faults of that configuration were caught. `make` and `make check` took 1566 s (26.1 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1398 s of it and its fault runs 145 s. The commits after 78d637d change only documents (the pending reasons, the notes, review case 39, this file and the datasheet written from that run).
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): 64 of its 67 specification items passed, the three that failed (buffer_damping, imod_spread_cold and imod_spread_hot) are on the pending list, and the three planted faults of that configuration were caught. `make` and `make check` took 2007 s (33.5 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1796 s of it and its fault runs 183 s. The commit after d906cb8 changes only documents (the pending reasons, the notes, this file and the datasheet written from that run).
 
 The table below is written by `make datasheet` from the outputs of the last signoff run in `build/signoff`, and the datasheet names that run. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the stretch rows, the rows of our own, the plots and what was not run.
 
 <!-- datasheet table: begin, written by make datasheet -->
-Read from the signoff runs of commit 78d637d, 2026-12-24 01:38 UTC, clean tree (signoff/watdrive.toml) and commit 78d637d, 2026-12-24 01:15 UTC, clean tree (signoff/core.toml).
+Read from the signoff runs of commit d906cb8, 2026-12-24 18:30 UTC, clean tree (signoff/watdrive.toml) and commit d906cb8, 2026-12-24 18:00 UTC, clean tree (signoff/core.toml).
 
 | Row | Limit | typical | slow_cold | fast_hot | Mismatch | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Vertical eye opening of the VCSEL junction current at 5 Gb/s PRBS7, as a share of Imod (`eye_5g`) | at least 70 % | 94.29 | 92.4 | 95.53 |  | **extracted** core, **schematic** loops, bias and comparator | met |
-| Imod 20-80% rise time at the VCSEL junction (`rise_time`) | 1 to 70 ps | 28.69 | 32.27 | 32.83 |  | **extracted** core, **schematic** loops, bias and comparator | met |
-| Imod 20-80% fall time at the VCSEL junction (`fall_time`) | 1 to 70 ps | 61.1 | 64.75 | 60.18 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Vertical eye opening of the VCSEL junction current at 5 Gb/s PRBS7, as a share of Imod (`eye_5g`) | at least 70 % | 94.15 | 92.28 | 95.43 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod 20-80% rise time at the VCSEL junction (`rise_time`) | 1 to 70 ps | 28.87 | 32.52 | 33.11 |  | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod 20-80% fall time at the VCSEL junction (`fall_time`) | 1 to 70 ps | 61.62 | 65.41 | 60.74 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | Imod rise from 0 to 70 C after calibration (2.0 mA +-15%) (`imod_rise`) | 1.7 to 2.3 mA | 2.021 | 1.936 | 2.075 |  | **extracted** core, **schematic** loops, bias and comparator | met |
-| Imod rise from 0 to 70 C after calibration, in mismatch (`imod_rise_mismatch`) | 1.7 to 2.3 mA |  |  |  | 2.079 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
+| Imod rise from 0 to 70 C after calibration, in mismatch (`imod_rise_mismatch`) | 1.7 to 2.3 mA |  |  |  | 2.078 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
 | TFCS output current after calibration, error against the reference current (`tfcs_trim`) | -3 to 3 % | 0.02133 | 0.001333 | -0.4809 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | TFCS output current after calibration, error against the reference current, in mismatch (`tfcs_trim_mismatch`) | -3 to 3 % |  |  |  | -1.123 (worst of 20) | **extracted** core, **schematic** loops, bias and comparator | met |
 | Ibias peak-to-peak ripple from a 30 mV (peak), 1 MHz tone on the 1.2 V rail, as a share of Ibias (`ibias_ripple`) | 0 to 2 % | 0.02603 | 0.06587 | 0.04684 |  | **extracted** core, **schematic** loops, bias and comparator | met |
 | Imod 40 us after a 1 us supply ramp from 0 V, over the temperature law at mid code; a stalled PTAT or TFCS loop falls outside (`startup_law`) | 0.8 to 1.2 | 0.9843 | 0.893 | 1.103 |  | **extracted** core, **schematic** loops and bias | met |
-| Time from the start of a 1 us supply ramp until Imod stays within 2% of its final value (`startup_time`) | 0.5 to 20 us | 2.745 | 3.123 | 3.369 |  | **extracted** core, **schematic** loops and bias | met |
-| Power from both rails with PRBS7 data, VCSEL current included (`power`) | 1 to 80 mW | 45.03 |  |  |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
+| Time from the start of a 1 us supply ramp until Imod stays within 2% of its final value (`startup_time`) | 0.5 to 20 us | 2.745 | 3.123 | 3.368 |  | **extracted** core, **schematic** loops and bias | met |
+| Power from both rails with PRBS7 data, VCSEL current included (`power`) | 1 to 80 mW | 45.01 |  |  |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
 | Whole circuit after start-up and calibration: Imod at 30 C (`main_typical`) | 5.7 to 6.3 mA | 6.029 |  |  |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
-| Whole circuit after start-up and calibration: Imod against 8.7 mA x T/303.15 K - 2.7 mA at the corner temperature (`main_law`) | -10 to 10 % | 0.4794 | -0.04309 | 1.56 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
+| Whole circuit after start-up and calibration: Imod against 8.7 mA x T/303.15 K - 2.7 mA at the corner temperature (`main_law`) | -10 to 10 % | 0.479 | -0.0431 | 1.56 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
 | Whole circuit: Imod over Ibias (one sixth) (`bias_ratio`) | 5.7 to 6.3 | 6.013 | 6.076 | 5.963 |  | **extracted** core, **schematic** loops, bias and comparator, logic in Icarus | met |
 | Phase margin of the PTAT loop amplifier (`ptat_loop_margin`) | at least 45 deg | 67.94 | 69.73 | 65.93 |  | **extracted** core, **schematic** loops and bias | met |
 | Phase margin of the TFCS loop amplifier (`tfcs_loop_margin`) | at least 45 deg | 53.92 | 51.92 | 56.68 |  | **extracted** core, **schematic** loops and bias | met |
@@ -57,11 +57,11 @@ Read from the signoff runs of commit 78d637d, 2026-12-24 01:38 UTC, clean tree (
 | Hold slack at the slow timing corner (`slack_slow_hold`) | at least 0 ns | 0.3774 |  |  |  | OpenROAD | met |
 | Setup slack at the fast timing corner (`slack_fast_setup`) | at least 0 ns | 9.403 |  |  |  | OpenROAD | met |
 | Hold slack at the fast timing corner (`slack_fast_hold`) | at least 0 ns | 0.1303 |  |  |  | OpenROAD | met |
-| Imod 20-80% rise at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_rise`) | 1 to 70 ps | 28.35 | 31.97 | 32.23 |  | **extracted** core, **schematic** bias | met |
-| Imod 20-80% fall at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_fall`) | 1 to 70 ps | 61.03 | 64.73 | 60.36 |  | **extracted** core, **schematic** bias | met |
+| Imod 20-80% rise at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_rise`) | 1 to 70 ps | 28.5 | 32.19 | 32.42 |  | **extracted** core, **schematic** bias | met |
+| Imod 20-80% fall at the VCSEL junction, extracted core at the calibrated Imod of the corner temperature (`core_fall`) | 1 to 70 ps | 61.59 | 65.33 | 60.97 |  | **extracted** core, **schematic** bias | met |
 <!-- datasheet table: end -->
 
-The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS, and the core's own rows (`signoff/core.toml`, extracted core, 20-80% edges into the VCSEL model from a kit-device reference mirror, same run) read 28.3, 32.0 and 32.2 ps rise and 61.0, 64.7 and 60.4 ps fall, each the worst edge with three equal bits on both sides. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (`make crossings` on the schematics, outside CI, on 2026-12-24, with the circuits as on 2026-12-23 and the eye measured over the bits sent; every bench ran at every crossing, the eye bench at 5 Gb/s only, and its one miss is buffer_damping, a listed row). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
+The layout of the core (`layout/core.py`, pictures in `doc/`) passes DRC and LVS. Every part of its N+ active in PWell lies within 11.5, 13.5 and 16.0 um of a substrate tie in the input buffer, current switch and modulation sink (`make ties` in the same run, against 20 um of rule LU.b), which the kit's deck run by signoff reads only on whole shapes. The core's own rows (`signoff/core.toml`, extracted core, 20-80% edges into the VCSEL model from a kit-device reference mirror, same run) read 28.5, 32.2 and 32.4 ps rise and 61.6, 65.3 and 61.0 ps fall, each the worst edge with three equal bits on both sides. The planted missing via on the sink gate is caught by LVS. Everything missed or not built is listed in `signoff/pending`, and the crossing runs are in `doc/crossings.md` (`make crossings` on the schematics, outside CI, on 2026-12-24, with the circuits as on 2026-12-23 and the eye measured over the bits sent; every bench ran at every crossing, the eye bench at 5 Gb/s only, and its one miss is buffer_damping, a listed row). In the eye, buffer, ripple, sink loop and law benches some operating points converge only by ngspice's transient fallback, which signoff notes in its report.
 
 ## Changes from the plan
 
@@ -106,7 +106,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off), n
 
 `make` is the main command and `make check` the test command, and CI runs both in that order. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
-The last run of `.ci/run` on a clean clone (commit 78d637d) took 1566 s (26.1 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). Runs of 8766ea5 and 01b4b82, with the same circuits, took 1477 s and 1704 s, and one of b4d90b2, before the larger input buffer and the eye run at ss and 70 C, 1361 s. Every bench that holds the core now simulates the larger extracted buffer, and the steps that brought the run time down before (the relative tolerance of the search-heavy benches, DC sweeps in place of operating points found from nothing, and coarser steps where a bench is idle) are in `doc/notes.md` under "Bench run time, second pass". The wall time has moved by about 10% from run to run on this machine, so a run can now pass 30 minutes.
+The last run of `.ci/run` on a clean clone (commit d906cb8) took 2007 s (33.5 minutes) of wall time on 8 cores and was green (SIGNOFF PASS and SIGNOFF OPEN, exit 0). Runs of 78d637d, 8766ea5 and 01b4b82, with the same circuits but for the buffer's second pair-row tie strip, took 1566 s, 1477 s and 1704 s, and one of b4d90b2, before the larger input buffer and the eye run at ss and 70 C, 1361 s. Every bench that holds the core now simulates the larger extracted buffer, and the steps that brought the run time down before (the relative tolerance of the search-heavy benches, DC sweeps in place of operating points found from nothing, and coarser steps where a bench is idle) are in `doc/notes.md` under "Bench run time, second pass". The wall time has moved by up to 28% from run to run on this machine, so a run can pass 30 minutes. The tie strip did not slow the benches: the eye bench at typical took 225.6 s on d906cb8 and 232.4 s on its parent, run side by side (`signoff sim signoff/watdrive.toml eye --corner typical`).
 
 ## Layout of the repository
 
