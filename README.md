@@ -21,7 +21,7 @@ watdrive is a 5 Gb/s VCSEL driver hard macro on IHP SG13G2. It sinks a modulatio
 
 The figures come from the last run of `.ci/run` on a clean clone of commit d906cb8 with an empty HOME and a copy of the shared specification beside it on 2026-12-24 (`make`, then `make check`, which runs `signoff run` on both configurations side by side). The input buffer, current switch and modulation sink are simulated from their extracted layout in every bench that holds them (tagged extracted); the other blocks are schematics. Corners are typical (tt, 1.2 and 3.3 V, 30 C), slow_cold (ss, 1.08 and 3.0 V, 0 C, passives wcs) and fast_hot (ff, 1.32 and 3.6 V, 70 C, passives bcs). Mismatch runs 20 seeded samples at typical unless a row says slow_cold or fast_hot.
 
-That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): 64 of its 67 specification items passed, the three that failed (buffer_damping, imod_spread_cold and imod_spread_hot) are on the pending list, and the three planted faults of that configuration were caught. `make` and `make check` took 2007 s (33.5 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1796 s of it and its fault runs 183 s. The commit after d906cb8 changes only documents (the pending reasons, the notes, this file and the datasheet written from that run).
+That run ended SIGNOFF PASS on `signoff/core.toml` and SIGNOFF OPEN on `signoff/watdrive.toml` (exit 0): 64 of its 67 specification items passed, the three that failed (buffer_damping, imod_spread_cold and imod_spread_hot) are on the pending list, and the three planted faults of that configuration were caught. `make` and `make check` took 2007 s (33.5 minutes on 8 cores, with the layout built and extracted); the specification rows of `signoff/watdrive.toml` took 1796 s of it and its fault runs 183 s. The commits after d906cb8 change only documents (the pending reasons, the notes, this file and the datasheet written from that run).
 
 The table below is written by `make datasheet` from the outputs of the last signoff run in `build/signoff`, and the datasheet names that run. The datasheet, [doc/datasheet.md](doc/datasheet.md), adds the stretch rows, the rows of our own, the plots and what was not run.
 

@@ -159,7 +159,7 @@ These rows are in signoff/watdrive.toml, beside the specification's.
 
 Every row below failed or gave no figure in the run. The reason is that of signoff/pending.
 
-- `eye_10g` (missed). Pending: stretch row eye_10g reads 26.2% at typical, 5.3% at slow_cold and 49.3% at fast_hot against at least 40% (eye bench, opening over the bits sent as a share of Imod, extracted core, clean-clone run of d906cb8). It read 28.2, 7.4 and 50.8% in the clean-clone runs of 8766ea5 and 78d637d and in single runs of `signoff sim signoff/watdrive.toml eye --corner C --at bitrate=10e9`, before the second tie strip of the buffer's pair row, whose longer columns add about 4 fF from gate to drain on each side of the input pair. The input buffer change for the fall time lowered the buffer's bandwidth, loaded by the switch, from 2.31 to 1.91 GHz at typical (single runs of `signoff sim signoff/watdrive.toml buffer --corner typical` on the parent of f8d48ca and on 8766ea5, extracted core), and rising edges now reach the junction about 70 ps after falling ones (about 50 ps before; middle crossings of the settled edges in the single eye runs at typical), so a lone one lasts about 30 ps of its 100 ps and stops at 3.3 mA of 7.0 at typical and 1.8 of 6.0 at slow_cold. The circuit before that change reads 57.1, 37.4 and 72.4% with the same measure (single runs of `signoff sim` on the parent of f8d48ca), so slow_cold missed already. The circuit is left as it is, since the change met the binding fall-time rows
+- `eye_10g` (missed). Pending: stretch row eye_10g reads 26.2% at typical, 5.3% at slow_cold and 49.3% at fast_hot against at least 40% (eye bench, opening over the bits sent as a share of Imod, extracted core, clean-clone run of d906cb8). It read 28.2, 7.4 and 50.8% in the clean-clone runs of 8766ea5 and 78d637d and in single runs of `signoff sim signoff/watdrive.toml eye --corner C --at bitrate=10e9`, before the second tie strip of the buffer's pair row, whose longer columns add about 4 fF from gate to drain on each side of the input pair (extracted netlists of `signoff run signoff/core.toml --only pex` on f9965d4 and d906cb8). The input buffer change for the fall time lowered the buffer's bandwidth, loaded by the switch, from 2.31 to 1.91 GHz at typical (single runs of `signoff sim signoff/watdrive.toml buffer --corner typical` on the parent of f8d48ca and on 8766ea5, extracted core), and rising edges now reach the junction about 70 ps after falling ones (about 50 ps before; middle crossings of the settled edges in the single eye runs at typical), so a lone one lasts about 30 ps of its 100 ps and stops at 3.3 mA of 7.0 at typical and 1.8 of 6.0 at slow_cold. The circuit before that change reads 57.1, 37.4 and 72.4% with the same measure (single runs of `signoff sim` on the parent of f8d48ca), so slow_cold missed already. The circuit is left as it is, since the change met the binding fall-time rows
 - `cal_time` (missed). Pending: stretch row cal_time reads 2.35 us at typical, 2.55 us at slow_cold and 2.15 us at fast_hot (cal bench, extracted core, clean-clone runs of 8766ea5, 78d637d and d906cb8) against at most 2 us; at slow_cold it read 2.45 us before the 70 um PTAT capacitor and the continuous TFCS start-up (single run of `signoff sim ... cal --corner slow_cold --samples 0`). The loops with larger compensation capacitors and a continuous PTAT start-up raise bias_ok one to three clocks later than before (1.06 us against 0.87 us at typical), and the synchroniser takes it on the next 100 ns edge. The plan's faster start of the search (two synchroniser clocks, MSB strobed in the first clock) is not built yet
 - `buffer_damping` (missed). Pending: 0.965 to 0.974 at the three corners (buffer bench, two-pole fit, lowest input common mode, extracted core, clean-clone run of d906cb8; 0.967 to 0.976 in those of f8d48ca, 01b4b82, 8766ea5 and 78d637d, before the second tie strip of the buffer's pair row, and 0.965 to 0.968 before the input buffer change for the fall time), against 0.6 to 0.85. Three attempts are in doc/notes.md; the best met the row (0.77 to 0.82) but let the off switch conduct at 70 C, and was taken back. At the six crossings of doc/crossings.md (`make crossings` on 2026-12-23 after the buffer change and again on 2026-12-24, schematics) it reads 0.923 to 0.978, the only miss there.
 - `imod_spread_cold` (missed). Pending: Imod at 0 C after calibration spreads by 3.57% (sigma over mean) in 20 slow_cold samples against at most 3% (cal bench, extracted core, clean-clone runs of f8d48ca, 01b4b82, 8766ea5, 78d637d and d906cb8; 3.79% in that of ee33dc3, before the input buffer change for the fall time); three attempts are in doc/notes.md ("Imod spread after calibration"). The law error stays within -4.4 to +7.6%
@@ -219,6 +219,6 @@ The pictures are drawn by `make layout-png` from layout/core.py. They are not re
 - second-cut-findings: the review of the changes after the first cut (doc/design_review.rst, cases 19 to 25) left two faults open: the laser peaks at 1.54 times Imod when VDDH arrives after VDD in a 10 us ramp at tt (1.31 at ff, 70 C; 1.39 at ss, 0 C, 3.0 V; 1.55 after a 10 us VDDH dropout), because the sink's hold lets go on VCAS before node P reaches its level, and no bench runs VDDH ramps slower than 1 us; and the off-side drain of the current switch sits at 1.334 V to ground at ss, bcs, 0 C, 1.32 and 3.6 V, with VCAS spanning 1.45 to 1.85 V over the corners. Both figures are the review's scratch simulations (IMOD_REF from a current source, the laser a diode with 60 Ohm and 1 nH), not rerun on the project's benches.
 - slow-sweeps-from-0v: both start-ups are now continuous pulls with no decision to toggle, but the slow sweeps (slow_ramp, law) still start at 0.9 V, not 0 V. From 0 V, slow_cold mismatch sample 2 of slow_ramp fell through every fallback at 0.178 V at the PTAT diodes (the PTAT start-up threshold conducts at any supply), and the law sweep fell to the transient operating point because its I_P probe drain, held at 0.72 V, conducts backwards below that supply; from 0.3 V slow_ramp passed all 20 typical samples, but slow_cold samples took up to 160 s and one had not finished after 8 minutes (doc/notes.md, "Slow sweeps from 0 V"). From 0.9 V the rows no longer catch the first-cut TFCS stall they were made for (review case 32: all 20 first-cut slow_cold samples read 1.000).
 - cal-time-stretch: stretch row cal_time reads 2.35 us at typical, 2.55 us at slow_cold and 2.15 us at fast_hot (cal bench, extracted core, clean-clone runs of 8766ea5, 78d637d and d906cb8) against at most 2 us; at slow_cold it read 2.45 us before the 70 um PTAT capacitor and the continuous TFCS start-up (single run of `signoff sim ... cal --corner slow_cold --samples 0`). The loops with larger compensation capacitors and a continuous PTAT start-up raise bias_ok one to three clocks later than before (1.06 us against 0.87 us at typical), and the synchroniser takes it on the next 100 ns edge. The plan's faster start of the search (two synchroniser clocks, MSB strobed in the first clock) is not built yet.
-- eye-10g-stretch: stretch row eye_10g reads 26.2% at typical, 5.3% at slow_cold and 49.3% at fast_hot against at least 40% (eye bench, opening over the bits sent as a share of Imod, extracted core, clean-clone run of d906cb8). It read 28.2, 7.4 and 50.8% in the clean-clone runs of 8766ea5 and 78d637d and in single runs of `signoff sim signoff/watdrive.toml eye --corner C --at bitrate=10e9`, before the second tie strip of the buffer's pair row, whose longer columns add about 4 fF from gate to drain on each side of the input pair. The input buffer change for the fall time lowered the buffer's bandwidth, loaded by the switch, from 2.31 to 1.91 GHz at typical (single runs of `signoff sim signoff/watdrive.toml buffer --corner typical` on the parent of f8d48ca and on 8766ea5, extracted core), and rising edges now reach the junction about 70 ps after falling ones (about 50 ps before; middle crossings of the settled edges in the single eye runs at typical), so a lone one lasts about 30 ps of its 100 ps and stops at 3.3 mA of 7.0 at typical and 1.8 of 6.0 at slow_cold. The circuit before that change reads 57.1, 37.4 and 72.4% with the same measure (single runs of `signoff sim` on the parent of f8d48ca), so slow_cold missed already. The circuit is left as it is, since the change met the binding fall-time rows.
+- eye-10g-stretch: stretch row eye_10g reads 26.2% at typical, 5.3% at slow_cold and 49.3% at fast_hot against at least 40% (eye bench, opening over the bits sent as a share of Imod, extracted core, clean-clone run of d906cb8). It read 28.2, 7.4 and 50.8% in the clean-clone runs of 8766ea5 and 78d637d and in single runs of `signoff sim signoff/watdrive.toml eye --corner C --at bitrate=10e9`, before the second tie strip of the buffer's pair row, whose longer columns add about 4 fF from gate to drain on each side of the input pair (extracted netlists of `signoff run signoff/core.toml --only pex` on f9965d4 and d906cb8). The input buffer change for the fall time lowered the buffer's bandwidth, loaded by the switch, from 2.31 to 1.91 GHz at typical (single runs of `signoff sim signoff/watdrive.toml buffer --corner typical` on the parent of f8d48ca and on 8766ea5, extracted core), and rising edges now reach the junction about 70 ps after falling ones (about 50 ps before; middle crossings of the settled edges in the single eye runs at typical), so a lone one lasts about 30 ps of its 100 ps and stops at 3.3 mA of 7.0 at typical and 1.8 of 6.0 at slow_cold. The circuit before that change reads 57.1, 37.4 and 72.4% with the same measure (single runs of `signoff sim` on the parent of f8d48ca), so slow_cold missed already. The circuit is left as it is, since the change met the binding fall-time rows.
 - third-cut-findings: the review of the third cut (doc/design_review.rst, cases 32 to 37, schematic scratch decks and single `signoff sim` runs of the reviewer) left four faults open: the Ibias ripple reads 1.64% at ss, bcs passives, 70 C, 1.08 V against at most 2%, nearly all of it the off switch leaking 10 to 31 uA into OUT with 0.31 to 0.35 V of V_GS, which also takes about 0.6% off Imod unseen by the trim (case 33; since the buffer change for the fall time at ss and 70 C the low switch gate sits near 0.3 V, and `make crossings` on the schematics reads 0.133% there, but the review's scratch decks have not been rerun); the supply supervisor has no hysteresis, and a draw that trips at 1.058 V toggles bias_ok on every cycle of a 30 mV, 1 MHz tone at 1.08 V (case 34); VCAS spans 1.51 to 1.94 V, the off-side drain reaches 1.352 V at ss, wcs, 70 C, 1.32 and 3.6 V (1.480 V in the sequence bench after the buffer change for the fall time, 1.376 V before it, single runs of `signoff sim ... sequence`, extracted core; lv_stress at typical now reads 1.310 V against at most 1.32 V), and the VDD-absent pull-down takes 4.3 uA of the replica current at ss, 70 C, 1.08 V (case 35); the laser peaks at 1.45 times its settled current for a 10 us VDDH ramp after VDD at tt (1.34 at ff, 70 C, 1.35 at ss, 0 C), 1.25 for 100 us (case 36, as case 21). Case 37 (Imod over Ibias in mismatch) is covered by the own row bias_ratio_mismatch.
 - tie-distance-lu-b: tool: the drc check of signoff runs the kit's KLayout deck, whose LU.b flags an N+ active shape in PWell only where no part of it lies within 20 um of a substrate tie, so a long finger with one part beyond 20 um passes. `make ties` (layout/ties.py, run by `make check` before signoff) holds every part of N+ active in PWell to 20 um in the three drawn cells and stands in.

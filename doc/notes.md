@@ -362,9 +362,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 
 ### Buffer pair fingers beyond 20 um of a tie
 
-- What failed: the middle of every 10 um finger of the buffer's input and output pairs, 40 parts of 0.72 um at y = 46.5 to 47.2 um, lay more than 20 um from a substrate tie (rule LU.b). The worst part was 20.5 um from one.
+- What failed: the middle of every 10 um finger of the buffer's input and output pairs, 40 parts of 0.72 um at y = 46.5 to 47.2 um, lay more than 20 um from a substrate tie (rule LU.b). The worst part was 20.5 um from one (`layout/ties.py` on the drawn layout of f9965d4).
 - Cause: the pair row had one tie strip, below its tail tracks, which put the fingers 14 um above it, and the load row's strip stood over the output tracks on the other side. The kit's KLayout deck, which signoff's drc runs, flags only an N+ active shape with no part within 20 um of a tie, so the fingers passed there.
-- Fix: the pair row has a second tie strip over its gate bars, joined to the lower one on Metal1 at its left end, as the switch's cascode row has. Every part of N+ active now lies within 11.5, 13.5 and 16.0 um of a tie in the input buffer, current switch and modulation sink. `make ties` (`layout/ties.py`, run by `make check`) reads the rule on every part of N+ active in PWell, with the tie grown in 0.5 um octagonal steps as in the kit's deck, and the listed row tie-distance-lu-b in `signoff/pending` says why it stands in. The strip adds 1.4 um to the pair row. The extracted buffer's wiring grows from 794.5 to 819.4 fF, most of it gate to drain of the input pair (INN to xp 8.98 to 12.83 fF, INP to xn 18.45 to 22.28 fF), and the edges slow a little. In the clean-clone run of d906cb8 (extracted core) against that of 78d637d, the eye bench's fall reads 61.6, 65.4 and 60.7 ps against 61.1, 64.8 and 60.2 ps, the slowest fall (ss, wcs, 70 C, low supplies) 67.4 against 66.7 ps, and the stretch row eye_10g 26.2, 5.3 and 49.3% against 28.2, 7.4 and 50.8%. Every binding row is still met. The benches run no slower: the eye bench at typical took 225.6 s against 232.4 s on the parent commit, side by side.
+- Fix: the pair row has a second tie strip over its gate bars, joined to the lower one on Metal1 at its left end, as the switch's cascode row has. Every part of N+ active now lies within 11.5, 13.5 and 16.0 um of a tie in the input buffer, current switch and modulation sink (`make ties` in the clean-clone run of d906cb8). `make ties` (`layout/ties.py`, run by `make check`) reads the rule on every part of N+ active in PWell, with the tie grown in 0.5 um octagonal steps as in the kit's deck, and the listed row tie-distance-lu-b in `signoff/pending` says why it stands in. The strip adds 1.4 um to the pair row. The extracted buffer's wiring grows from 794.5 to 819.4 fF (`signoff run signoff/core.toml --only pex` on f9965d4 and on the change), most of it gate to drain of the input pair (INN to xp 8.98 to 12.83 fF, INP to xn 18.45 to 22.28 fF), and the edges slow a little. In the clean-clone run of d906cb8 (extracted core) against that of 78d637d, the eye bench's fall reads 61.6, 65.4 and 60.7 ps against 61.1, 64.8 and 60.2 ps, the slowest fall (ss, wcs, 70 C, low supplies) 67.4 against 66.7 ps, and the stretch row eye_10g 26.2, 5.3 and 49.3% against 28.2, 7.4 and 50.8%. Every binding row is still met. The benches run no slower: the eye bench at typical took 225.6 s against 232.4 s on the parent commit, side by side.
 
 ## Calibration logic and comparator
 
